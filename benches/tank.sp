@@ -1,0 +1,29 @@
+tank bench of the spiral
+* -----------------------------------------------------------------------------
+* tank.sp   Differential SRF, Rp and L of the spiral
+* -----------------------------------------------------------------------------
+
+* balanced drive at the core's common mode
+Vp     la    0     dc {vdd/2}  ac 0.5
+Vn     lb    0     dc {vdd/2}  ac 0.5 180
+
+* spiral
+Xdut   la lb 0     spiral
+
+.control
+ac dec 400 10meg 20g
+let idiff = (i(vn) - i(vp)) / 2
+let zdiff = (v(la) - v(lb)) / idiff
+let zim   = imag(zdiff)
+let rpar  = 1 / real(1 / zdiff)
+let lser  = zim / (2 * pi * frequency)
+meas ac srf   when zim=0 fall=1
+meas ac rp    find rpar at=433meg
+meas ac lh    find lser at=433meg
+let srf_mhz = srf / 1e6
+let l_nh    = lh * 1e9
+echo "srf_mhz = $&srf_mhz"
+echo "rp_ohm = $&rp"
+echo "l_nh = $&l_nh"
+.endc
+.end

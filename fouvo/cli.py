@@ -1,0 +1,186 @@
+# -----------------------------------------------------------------------------
+# cli.py   Command line of the Fouvo flow
+# -----------------------------------------------------------------------------
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from fouvo import FouvoError, kit
+
+# -----------------------------------------------------------------------------
+# Shared options
+# -----------------------------------------------------------------------------
+
+
+def _stack_options(parser):
+    parser.add_argument("--stack", help="stack.json written by 'fouvo stack' (default: read the kit)")
+    parser.add_argument("--kit", default="ihp-sg13g2", help="kit under $PDK_ROOT (default ihp-sg13g2)")
+
+
+def _stack(args):
+    return kit.load_stack(args.stack) if args.stack else kit.read_stack(args.kit)
+
+
+def _print_json(value):
+    print(json.dumps(value, indent=2))
+
+
+# -----------------------------------------------------------------------------
+# Commands
+# -----------------------------------------------------------------------------
+
+
+def cmd_stack(args):
+    stack = kit.read_stack(args.kit)
+    path = kit.write_stack(stack, args.out)
+    heights = stack["heights"]
+    print(f"stack: {path}")
+    print(f"  TopMetal2 to Metal1    {heights['tm2_to_m1_um']:.3f} um")
+    print(f"  TopMetal2 to TopMetal1 {heights['tm2_to_tm1_um']:.3f} um")
+    return 0
+
+
+def cmd_spiral(args):
+    from fouvo.spiral import model
+    stack = _stack(args)
+    figures = model.scalar(model.evaluate(args.shape, args.diameter, args.width, args.turns, stack, s=args.spacing,
+                                          frequency=args.frequency * 1e6, temperature=args.temperature))
+    figures["breaks"] = model.broken(args.shape, args.diameter, args.width, args.turns, stack, s=args.spacing)
+    if args.json:
+        _print_json(figures)
+        return 0
+    rows = [("d", "d_um", "um"), ("w", "w_um", "um"), ("s", "s_um", "um"), ("turns", "n", ""),
+            ("d inner", "d_in_um", "um"), ("fill", "fill", ""), ("length", "length_um", "um"),
+            ("L", "l_nh", "nH"), ("Rdc", "rdc_ohm", "ohm"), ("Rs", "rs_ohm", "ohm"), ("Cox", "cox_ff", "fF"),
+            ("Cturn", "cturn_ff", "fF"), ("Ccross", "ccross_ff", "fF"), ("Q", "q", ""), ("Rp", "rp_ohm", "ohm"),
+            ("SRF", "srf_mhz", "MHz")]
+    print(f"{args.shape} spiral at {args.frequency:g} MHz and {args.temperature:g} C")
+    for label, key, unit in rows:
+        print(f"  {label:<8} {figures[key]:>12.4g} {unit}")
+    print(f"  breaks   {', '.join(figures['breaks']) or 'nothing'}")
+    return 0
+
+
+def cmd_search(args):
+    from fouvo.spiral import search
+    stack = _stack(args)
+    targets = search.load_targets(args.targets)
+    result = search.search(args.shape, stack, targets, goal=args.goal, generations=args.generations,
+                           seed=args.seed, progress=lambda line: print(line, flush=True))
+    best, table = search.write(result, args.out)
+    top = result["best"]
+    print(f"best: d {top['d_um']:.2f} um, w {top['w_um']:.2f} um, n {top['n']:g}, L {top['l_nh']:.2f} nH, "
+          f"Q {top['q']:.2f}, Rp {top['rp_ohm']:.0f} ohm, SRF {top['srf_mhz']:.0f} MHz")
+    print(f"wrote {best} and {table}")
+    return 0
+
+
+def cmd_tank(args):
+    from fouvo import tank
+    stack = _stack(args)
+    written = tank.write(json.loads(Path(args.best).read_text()), stack, args.out)
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def cmd_layout(args):
+    from fouvo.layout import spiral
+    stack = _stack(args)
+    path = spiral.write(json.loads(Path(args.tank).read_text()), stack, args.out)
+    print(f"wrote {path}")
+    return 0
+
+
+def cmd_netlists(args):
+    from fouvo import netlist
+    for path in netlist.write_spiral(json.loads(Path(args.tank).read_text()), args.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def cmd_check_geometry(args):
+    from fouvo.checks import geometry
+    stack = _stack(args)
+    report = geometry.check(args.gds, json.loads(Path(args.tank).read_text()), cell=args.cell, grid_um=stack["grid_um"])
+    for line in report["lines"]:
+        print(line)
+    print("GEOMETRY PASS" if report["pass"] else "GEOMETRY FAIL")
+    return 0 if report["pass"] else 1
+
+
+# -----------------------------------------------------------------------------
+# Parser
+# -----------------------------------------------------------------------------
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="fouvo", description="Spiral search and VCO sizing on IHP SG13G2")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    one = commands.add_parser("stack", help="read the metal stack and rule values from the kit")
+    one.add_argument("--kit", default="ihp-sg13g2")
+    one.add_argument("--out", default="build/kit/stack.json")
+    one.set_defaults(run=cmd_stack)
+
+    one = commands.add_parser("spiral", help="lumped model of one spiral, with the rules it breaks")
+    one.add_argument("--shape", required=True, choices=("octagon", "square"))
+    one.add_argument("--diameter", type=float, required=True, help="outer diameter, um")
+    one.add_argument("--width", type=float, required=True, help="turn width, um")
+    one.add_argument("--spacing", type=float, help="turn spacing, um (default: the TopMetal2 rule)")
+    one.add_argument("--turns", type=float, required=True)
+    one.add_argument("--frequency", type=float, default=433.0, help="MHz")
+    one.add_argument("--temperature", type=float, default=27.0, help="C")
+    one.add_argument("--json", action="store_true")
+    _stack_options(one)
+    one.set_defaults(run=cmd_spiral)
+
+    one = commands.add_parser("search", help="guided random search over spirals")
+    one.add_argument("--shape", required=True, choices=("octagon", "square"))
+    one.add_argument("--generations", type=int, default=2000)
+    one.add_argument("--seed", type=int, default=1)
+    one.add_argument("--goal", help="named goal (default: the targets file's)")
+    one.add_argument("--targets", default="targets/spiral.toml")
+    one.add_argument("--out", default="build/spiral")
+    _stack_options(one)
+    one.set_defaults(run=cmd_search)
+
+    one = commands.add_parser("tank", help="write spiral_pi, inductor2 and tank.json of the chosen spiral")
+    one.add_argument("--best", default="build/spiral/best.json")
+    one.add_argument("--out", default="build/spiral")
+    _stack_options(one)
+    one.set_defaults(run=cmd_tank)
+
+    one = commands.add_parser("layout", help="draw the chosen spiral")
+    one.add_argument("--tank", default="build/spiral/tank.json")
+    one.add_argument("--out", default="build/gds/spiral.gds")
+    _stack_options(one)
+    one.set_defaults(run=cmd_layout)
+
+    one = commands.add_parser("netlists", help="render the spiral's schematic and own extracted netlist")
+    one.add_argument("--tank", default="build/spiral/tank.json")
+    one.add_argument("--out", default="build")
+    one.set_defaults(run=cmd_netlists)
+
+    one = commands.add_parser("check-geometry", help="measure the drawn spiral against the model")
+    one.add_argument("gds")
+    one.add_argument("--tank", default="build/spiral/tank.json")
+    one.add_argument("--cell", default="spiral")
+    _stack_options(one)
+    one.set_defaults(run=cmd_check_geometry)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        return args.run(args)
+    except FouvoError as error:
+        print(f"fouvo {args.command}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
