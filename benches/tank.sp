@@ -11,7 +11,7 @@ Vn     lb    0     dc {vdd/2}  ac 0.5 180
 Xdut   la lb 0     spiral
 
 .control
-ac dec 400 10meg 20g
+ac dec 4000 10meg 20g
 let idiff = (i(vn) - i(vp)) / 2
 let zdiff = (v(la) - v(lb)) / idiff
 let zim   = imag(zdiff)

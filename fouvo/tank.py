@@ -21,7 +21,7 @@ def elements(spiral, stack):
     if missing:
         raise FouvoError(f"the chosen spiral has no {', '.join(missing)}")
     figures = model.scalar(model.evaluate(spiral["shape"], spiral["d_um"], spiral["w_um"], spiral["n"], stack,
-                                          s=spiral["s_um"]))
+                                          s=spiral["s_um"], srf_temperature=spiral.get("srf_temperature_c")))
     broken = model.broken(spiral["shape"], spiral["d_um"], spiral["w_um"], spiral["n"], stack, s=spiral["s_um"])
     if broken:
         raise FouvoError(f"the chosen spiral breaks {', '.join(broken)}")

@@ -144,8 +144,25 @@ def test_quality_and_parallel_resistance(stack):
     omega = 2 * math.pi * 433e6
     assert found["q"] == pytest.approx(omega * found["l_nh"] * 1e-9 / found["rs_ohm"], rel=1e-12)
     assert found["rp_ohm"] == pytest.approx(found["rs_ohm"] * (found["q"] ** 2 + 1), rel=1e-12)
+    inductance = found["l_nh"] * 1e-9
     capacitance = (found["cacross_ff"] + found["cox_ff"] / 4) * 1e-15
-    assert found["srf_mhz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(found["l_nh"] * 1e-9 * capacitance)) / 1e6)
+    lossless = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    damped = math.sqrt(1 / (inductance * capacitance) - (found["rs_ohm"] / inductance) ** 2) / (2 * math.pi)
+    assert found["srf_mhz"] == pytest.approx(damped / 1e6, rel=1e-12)
+    assert found["srf_mhz"] < lossless / 1e6
+
+
+def test_srf_falls_with_the_hot_resistance(stack):
+    """The SRF row is judged at 85 C, where Rs is higher and the zero of Im(Z) lower."""
+    cold = figures(stack, "octagon", 300.0, 6.0, 6, s=5.0)
+    hot = figures(stack, "octagon", 300.0, 6.0, 6, s=5.0, srf_temperature=85.0)
+    inductance = cold["l_nh"] * 1e-9
+    capacitance = (cold["cacross_ff"] + cold["cox_ff"] / 4) * 1e-15
+    rs_hot = cold["rs_ohm"] * (1 + stack["wiring_tc1"] * 58.0)
+    hand = math.sqrt(1 / (inductance * capacitance) - (rs_hot / inductance) ** 2) / (2 * math.pi)
+    assert hot["rs_ohm"] == cold["rs_ohm"]
+    assert hot["srf_mhz"] == pytest.approx(hand / 1e6, rel=1e-12)
+    assert hot["srf_mhz"] < cold["srf_mhz"]
 
 
 def test_resistance_rises_with_temperature(stack):

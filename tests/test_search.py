@@ -4,6 +4,7 @@
 
 import copy
 import json
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -215,6 +216,12 @@ def test_diameter_past_the_goal_cap_is_rejected(targets):
 # -----------------------------------------------------------------------------
 # Targets file
 # -----------------------------------------------------------------------------
+
+def test_srf_temperature_is_the_hottest_corner(targets):
+    """The search judges SRF at the temperature of the hottest sign-off corner."""
+    limits = tomllib.loads((TARGETS.parents[1] / "signoff" / "vco.limits.toml").read_text())
+    assert targets["srf_temperature_c"] == max(corner["temp"] for corner in limits["corner"])
+
 
 def test_missing_targets_file_is_an_error(tmp_path):
     with pytest.raises(FouvoError, match="missing"):

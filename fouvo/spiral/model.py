@@ -125,8 +125,11 @@ def _square_weights(d, w, s, n, side_cap, cross_cap):
 # Model
 # -----------------------------------------------------------------------------
 
-def evaluate(shape, d, w, n, stack, s=None, frequency=F0, temperature=TNOM):
-    """Lumped figures of spirals of outer diameter d, width w and n turns (um)."""
+def evaluate(shape, d, w, n, stack, s=None, frequency=F0, temperature=TNOM, srf_temperature=None):
+    """Lumped figures of spirals of outer diameter d, width w and n turns (um).
+
+    SRF is taken with Rs at srf_temperature (default: temperature).
+    """
     geometry.check_shape(shape)
     d, w, n = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (d, w, n)))
     rules = stack["rules"]
@@ -158,6 +161,8 @@ def evaluate(shape, d, w, n, stack, s=None, frequency=F0, temperature=TNOM):
     rs = (rdc_top * skin_factor(top2, frequency) * eddy_factor(top2, w, s, frequency)
           + jumpers * (rdc_jumper * skin_factor(top1, frequency) + 2 * via_array))
     warm = 1 + stack["wiring_tc1"] * (temperature - TNOM)
+    srf_temperature = temperature if srf_temperature is None else srf_temperature
+    rs_srf = rs * (1 + stack["wiring_tc1"] * (srf_temperature - TNOM))
     rdc, rs = rdc * warm, rs * warm
 
     # capacitance
@@ -176,8 +181,10 @@ def evaluate(shape, d, w, n, stack, s=None, frequency=F0, temperature=TNOM):
     q = omega * inductance / rs
     rp = rs * (q**2 + 1)
     # The plate capacitance sits at the ports here, as in the sign-off view, so
-    # this SRF lies below the pi model's.
-    srf = 1 / (2 * np.pi * np.sqrt(inductance * (cacross + cox / 4)))
+    # this SRF lies below the pi model's. The series resistance pulls the zero
+    # of Im(Z) down by the factor sqrt(1 - 1/Q^2), with Q taken at the SRF.
+    capacitance = cacross + cox / 4
+    srf = np.sqrt(np.maximum(1 / (inductance * capacitance) - (rs_srf / inductance) ** 2, 0.0)) / (2 * np.pi)
 
     return {
         "shape": shape, "d_um": d, "w_um": w, "s_um": s, "n": n,
@@ -185,7 +192,7 @@ def evaluate(shape, d, w, n, stack, s=None, frequency=F0, temperature=TNOM):
         "l_nh": inductance * 1e9, "rdc_ohm": rdc, "rs_ohm": rs,
         "cox_ff": cox * 1e15, "ccross_ff": ccross * 1e15, "cturn_ff": cturn * 1e15, "cacross_ff": cacross * 1e15,
         "q": q, "rp_ohm": rp, "srf_mhz": srf / 1e6,
-        "frequency_mhz": frequency / 1e6, "temperature_c": temperature,
+        "frequency_mhz": frequency / 1e6, "temperature_c": temperature, "srf_temperature_c": srf_temperature,
     }
 
 

@@ -96,6 +96,9 @@ def _positive(value, name, where):
 def check_targets(targets, where="targets"):
     for keys in NUMBERS:
         _positive(_lookup(targets, keys, where), ".".join(keys), where)
+    hottest = _lookup(targets, ("srf_temperature_c",), where)
+    if isinstance(hottest, bool) or not isinstance(hottest, (int, float)) or not math.isfinite(hottest):
+        raise FouvoError(f"{where}: srf_temperature_c = {hottest!r} is not a temperature")
     if not isinstance(_lookup(targets, ("goal",), where), str):
         raise FouvoError(f"{where}: goal must be a goal name")
     n_steps = _lookup(targets, ("steps", "n_steps"), where)
@@ -166,6 +169,7 @@ def limits(shape, targets, goal):
     window = targets["window"]
     return {
         "srf_min_mhz": float(targets["srf_min_mhz"]),
+        "srf_temperature_c": float(targets["srf_temperature_c"]),
         "l_min_nh":    1e9 / (omega**2 * window["c_budget_ff"] * 1e-15),
         "l_max_nh":    1e9 / (omega**2 * window["c_fixed_ff"] * 1e-15),
         "d_um":        [float(value) for value in space["d_um"]],
@@ -196,7 +200,7 @@ def infeasible(figures, bounds):
 def judge(shape, d, w, n, stack, bounds):
     """Figures, {rule or constraint: True where rejected} and the rejected mask."""
     with np.errstate(all="ignore"):
-        figures = model.evaluate(shape, d, w, n, stack)
+        figures = model.evaluate(shape, d, w, n, stack, srf_temperature=bounds["srf_temperature_c"])
         missed = {f"{name} rule": np.asarray(hit) for name, hit in model.violations(shape, d, w, n, stack).items()}
         missed.update(infeasible(figures, bounds))
     rejected = np.zeros(np.shape(d), dtype=bool)
@@ -374,6 +378,7 @@ def search(shape, stack, targets, *, goal=None, generations=2000, seed=1, progre
         "parent_redraws":  parent_redraws,
         "frequency_mhz":   float(targets["frequency_mhz"]),
         "srf_min_mhz":     bounds["srf_min_mhz"],
+        "srf_temperature_c": bounds["srf_temperature_c"],
         "l_min_nh":        bounds["l_min_nh"],
         "l_max_nh":        bounds["l_max_nh"],
         "space":           {key: space[key] for key in (*RANGES, "n_step")},
