@@ -6,6 +6,7 @@ PYTHON      ?= .venv/bin/python
 SHAPE       ?= octagon
 GENERATIONS ?= 2000
 SEED        ?= 1
+STUDY_GENERATIONS ?= 100000
 BUILD       ?= build
 
 STACK  = $(BUILD)/kit/stack.json
@@ -15,7 +16,7 @@ GDS    = $(BUILD)/gds/spiral.gds
 NETS   = $(BUILD)/netlists/spiral.spice $(BUILD)/extracted/spiral.spice
 SOURCE = $(wildcard fouvo/*.py fouvo/*/*.py)
 
-.PHONY: all venv stack search tank netlists layout check test signoff clean
+.PHONY: all venv stack search tank netlists layout check test signoff study benchmark clean
 
 all: stack search tank netlists layout check
 
@@ -58,6 +59,19 @@ $(GDS): $(TANK)
 
 check: $(GDS)
 	$(PYTHON) -m fouvo check-geometry $(GDS) --tank $(TANK) --stack $(STACK)
+
+# -----------------------------------------------------------------------------
+# Study and benchmark, outside CI (make -j2 study runs one shape a core)
+# -----------------------------------------------------------------------------
+
+study: $(BUILD)/study/square/study.json $(BUILD)/study/octagon/study.json
+
+$(BUILD)/study/%/study.json: $(STACK) targets/spiral.toml
+	$(PYTHON) -m fouvo study --shape $* --generations $(STUDY_GENERATIONS) --seed $(SEED) \
+	    --stack $(STACK) --out $(BUILD)/study --figures doc/figures
+
+benchmark: $(STACK)
+	$(PYTHON) -m fouvo benchmark --stack $(STACK)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -24,12 +24,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The paper's equal weights drive the search to one-turn spirals of about 1.6 ohm of Rp, which need 75 mA to 200 mA.
      - high
      - Named goals after the paper's Section IV. The VCO uses max Rp and min d, with SRF as a constraint and an L window from the tank capacitance.
-     - tests/test_search.py (goal tests)
+     - tests/test_search.py (max-Rp winner under 1.5 mA), tests/test_study.py (equal weights over the whole octagon grid with no L window pick one turn, 0.9 ohm and 243 mA). With the L window and the SRF floor the search itself does not reach such spirals, which is a listed miss in tests/misses.md.
    * - 3
      - Plain mirrors cannot hold UP/DN within 3 % over 0.3 V to 0.9 V.
      - high
      - Regulated pump with a replica leg, and a feasibility study with its own review at the start of Release 4.
-     - Release 4 (charge pump), not built yet
+     - Release 4 (charge pump match bench and feasibility study), not built yet
    * - 4
      - The sign-off budget left out the tuning bench and the length of the noise record.
      - high
@@ -54,12 +54,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Octagon d 500 um, w 5 um, 15 turns: lumped L 131.5 nH against 152.3 nH from Y11.
      - medium
      - The tool reports the effective Leff, Q, Rp and SRF of its own pi model, and the ngspice and scikit-rf checks compare those.
-     - Release 1 proof (Y11 and AC tests), not built yet; the lumped L of this spiral is held to a hand calculation in tests/test_model.py
+     - tests/test_effective.py (ngspice AC of spiral_pi against the effective figures, and this spiral), tests/test_twoport.py (scikit-rf Leff and Q). With the turn-to-turn capacitance of the second review the gap is larger than the finding's: lumped 131.5 nH against an effective 269.4 nH with LB grounded and 207.4 nH balanced.
    * - 9
      - The reject-and-redraw loop has no bound, so an impossible SRF floor or a garbled width rule never ends a generation.
      - medium
      - At most 200 draws a child, then an error that names the constraint that rejected most draws.
-     - tests/test_search.py (impossible SRF floor, garbled rule file)
+     - tests/test_search.py (impossible SRF floor, garbled rule file, and a feasible corner that must not stop the search)
    * - 10
      - At ss, 0 C and 1.14 V, Vgs,n + Vsg,p at gm/Id 15 is 1.148 V, above the supply.
      - medium

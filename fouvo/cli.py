@@ -83,6 +83,13 @@ def cmd_tank(args):
     written = tank.write(json.loads(Path(args.best).read_text()), stack, args.out)
     for path in written:
         print(f"wrote {path}")
+    effective = json.loads(written[-1].read_text())["effective"]
+    srf = lambda value: "none below 1 THz" if value is None else f"{value:.1f} MHz"
+    print(f"pi model as a two-port at {effective['frequency_mhz']:g} MHz and {effective['temperature_c']:g} C")
+    print(f"  LB grounded    Leff {effective['leff_nh']:8.2f} nH   Q {effective['q']:6.3f}   "
+          f"SRF {srf(effective['srf_y11_mhz'])}")
+    print(f"  differential   L    {effective['l_diff_nh']:8.2f} nH   Q {effective['q_diff']:6.3f}   "
+          f"SRF {srf(effective['srf_diff_mhz'])}   Rp {effective['rp_diff_ohm']:.0f} ohm")
     return 0
 
 
@@ -109,6 +116,63 @@ def cmd_check_geometry(args):
         print(line)
     print("GEOMETRY PASS" if report["pass"] else "GEOMETRY FAIL")
     return 0 if report["pass"] else 1
+
+
+def cmd_y11(args):
+    from fouvo import twoport
+    bound = lambda text: None if text is None else twoport.frequency(text)
+    result = twoport.y11(args.file, cell=args.cell, start=bound(args.start), stop=bound(args.stop),
+                         at=twoport.frequency(args.at), points=args.points)
+    if args.json:
+        _print_json(result)
+        return 0
+    number = lambda value, form: "none" if value is None else format(value, form)
+    srf = "above the sweep" if result["srf_mhz"] is None else f"{result['srf_mhz']:12.4f} MHz"
+    print(f"{result['cell'] or 'Touchstone'} of {result['source']}, "
+          f"{result['from_mhz']:g} MHz to {result['to_mhz']:g} MHz, {result['points']} points")
+    print(f"  scikit-rf Y11 at {result['at_mhz']:g} MHz")
+    print(f"    Leff     {number(result['leff_nh'], '12.4f')} nH")
+    print(f"    Q        {number(result['q'], '12.4f')}")
+    print(f"    peak Q   {number(result['q_peak'], '12.4f')}     at {number(result['q_peak_mhz'], '.2f')} MHz")
+    print(f"    SRF      {srf}")
+    if result["ngspice_leff_nh"] is not None:
+        print(f"  ngspice Y11, port 2 grounded, at {result['at_mhz']:g} MHz")
+        print(f"    Leff     {number(result['ngspice_leff_nh'], '12.4f')} nH  "
+              f"{number(result['leff_difference_pct'], '+.4f')} % from scikit-rf")
+        print(f"    Q        {number(result['ngspice_q'], '12.4f')}     "
+              f"{number(result['q_difference_pct'], '+.4f')} % from scikit-rf")
+    return 0
+
+
+def cmd_study(args):
+    from fouvo.spiral import plots, search, study
+    stack = _stack(args)
+    targets = search.load_targets(args.targets)
+    for shape in args.shape:
+        part = study.run_shape(shape, stack, targets, generations=args.generations, seed=args.seed,
+                               progress=lambda line: print(line, flush=True))
+        result = {"generations": args.generations, "seed": args.seed, "shapes": {shape: part}}
+        path = study.write(result, Path(args.out) / shape)
+        figure = plots.shape_figure(shape, part, args.generations, Path(args.figures or path.parent) /
+                                    f"study_{shape}.png")
+        print(study.table(result))
+        print(f"wrote {path} and {figure}")
+    return 0
+
+
+def cmd_benchmark(args):
+    from fouvo.spiral import benchmark, search
+    stack = _stack(args)
+    targets = search.load_targets(args.targets)
+    for shape in args.shape:
+        found = benchmark.run(shape, stack, targets, generations=args.generations,
+                              loop_generations=args.loop_generations, seed=args.seed)
+        print(f"{shape}: vectorised {found['vector_per_s']:10.0f} children/s over {found['vector_children']} children")
+        print(f"{shape}: per-child  {found['loop_per_s']:10.0f} children/s over {found['loop_children']} children")
+        print(f"{shape}: ratio      {found['ratio']:10.1f}")
+        print(f"{shape}: search     {found['search_ms_per_generation']:10.2f} ms a generation, "
+              f"{found['search_100k_s']:.0f} s for 100,000 generations")
+    return 0
 
 
 # -----------------------------------------------------------------------------
@@ -147,6 +211,25 @@ def parser():
     _stack_options(one)
     one.set_defaults(run=cmd_search)
 
+    one = commands.add_parser("study", help="max-Rp against max-Q picks at each cap, with the dense grid")
+    one.add_argument("--shape", nargs="+", default=["square", "octagon"], choices=("octagon", "square"))
+    one.add_argument("--generations", type=int, default=2000)
+    one.add_argument("--seed", type=int, default=1)
+    one.add_argument("--targets", default="targets/spiral.toml")
+    one.add_argument("--out", default="build/study")
+    one.add_argument("--figures", help="folder of the figures (default: beside study.json)")
+    _stack_options(one)
+    one.set_defaults(run=cmd_study)
+
+    one = commands.add_parser("benchmark", help="children a second, vectorised against a per-child loop")
+    one.add_argument("--shape", nargs="+", default=["octagon", "square"], choices=("octagon", "square"))
+    one.add_argument("--generations", type=int, default=20)
+    one.add_argument("--loop-generations", type=int, default=2)
+    one.add_argument("--seed", type=int, default=1)
+    one.add_argument("--targets", default="targets/spiral.toml")
+    _stack_options(one)
+    one.set_defaults(run=cmd_benchmark)
+
     one = commands.add_parser("tank", help="write spiral_pi, inductor2 and tank.json of the chosen spiral")
     one.add_argument("--best", default="build/spiral/best.json")
     one.add_argument("--out", default="build/spiral")
@@ -170,6 +253,16 @@ def parser():
     one.add_argument("--cell", default="spiral")
     _stack_options(one)
     one.set_defaults(run=cmd_check_geometry)
+
+    one = commands.add_parser("y11", help="Leff, Q and SRF from Y11 of a two-port subcircuit or Touchstone file")
+    one.add_argument("file", help="SPICE file with the subcircuit, or a .s2p Touchstone file")
+    one.add_argument("--cell", help="subcircuit with port 1, port 2 and reference pins")
+    one.add_argument("--from", dest="start", help="sweep start, e.g. 10MHz (default 10MHz, or the file's)")
+    one.add_argument("--to", dest="stop", help="sweep stop, e.g. 5GHz (default 5GHz, or the file's)")
+    one.add_argument("--at", default="433MHz", help="frequency of Leff and Q (default 433MHz)")
+    one.add_argument("--points", type=int, default=200, help="points a decade (default 200)")
+    one.add_argument("--json", action="store_true")
+    one.set_defaults(run=cmd_y11)
     return top
 
 

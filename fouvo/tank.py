@@ -5,10 +5,16 @@
 import json
 from pathlib import Path
 
+import numpy as np
+from scipy.optimize import brentq
+
 from fouvo import FouvoError
 from fouvo.spiral import model
 
 FIELDS = ("shape", "d_um", "w_um", "s_um", "n")
+
+# nodes of spiral_pi, VSS as ground
+LA, MID, LB = 0, 1, 2
 
 
 # -----------------------------------------------------------------------------
@@ -80,6 +86,76 @@ C1  LA   LB   {_number(values["cacross_f"])}
 """
 
 
+# -----------------------------------------------------------------------------
+# Effective figures
+# -----------------------------------------------------------------------------
+
+def pi_admittance(values, frequency, temperature=27.0):
+    """Two-port Y of spiral_pi, ports LA and LB against VSS, one 2 x 2 matrix a frequency."""
+    omega = 2 * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+    warm = 1 + values["tc1"] * (temperature - values["tnom_c"])
+    section = 1 / (values["rs_ohm"] * warm / 2 + 1j * omega * values["l_h"] / 2)
+    across = 1j * omega * 2 * values["cacross_f"]
+    plate = 1j * omega * values["cox_f"]
+    branches = [(LA, MID, section + across), (MID, LB, section + across),
+                (LA, None, plate / 4), (MID, None, plate / 2), (LB, None, plate / 4)]
+
+    # nodal matrix
+    nodal = np.zeros(omega.shape + (3, 3), dtype=complex)
+    for one, other, admittance in branches:
+        nodal[:, one, one] += admittance
+        if other is not None:
+            nodal[:, other, other] += admittance
+            nodal[:, one, other] -= admittance
+            nodal[:, other, one] -= admittance
+
+    # MID eliminated
+    ports = [LA, LB]
+    return (nodal[:, ports][:, :, ports]
+            - nodal[:, ports, MID][:, :, None] * nodal[:, MID, ports][:, None, :] / nodal[:, MID, MID][:, None, None])
+
+
+def _single_impedance(values, frequency, temperature):
+    return 1 / pi_admittance(values, frequency, temperature)[:, 0, 0]
+
+
+def _differential_impedance(values, frequency, temperature):
+    y = pi_admittance(values, frequency, temperature)
+    return 4 / (y[:, 0, 0] - y[:, 0, 1] - y[:, 1, 0] + y[:, 1, 1])
+
+
+def _falling_zero(impedance, values, temperature, low=1e6, high=1e12):
+    """First frequency where Im(Z) falls through zero, None if it does not below high."""
+    grid = np.geomspace(low, high, 4001)
+    reactance = impedance(values, grid, temperature).imag
+    falling = np.nonzero((reactance[:-1] > 0) & (reactance[1:] <= 0))[0]
+    if not falling.size:
+        return None
+    k = falling[0]
+    return brentq(lambda f: impedance(values, f, temperature).imag[0], grid[k], grid[k + 1], xtol=1e-3, rtol=1e-12)
+
+
+def effective(values, frequency=433e6, temperature=27.0):
+    """Leff, Q and SRF that a two-port sees of spiral_pi, single-ended with LB
+    grounded and driven balanced as in benches/tank.sp."""
+    omega = 2 * np.pi * frequency
+    single = _single_impedance(values, frequency, temperature)[0]
+    differential = _differential_impedance(values, frequency, temperature)[0]
+    srf_single = _falling_zero(_single_impedance, values, temperature)
+    srf_differential = _falling_zero(_differential_impedance, values, temperature)
+    return {
+        "frequency_mhz": frequency / 1e6,
+        "temperature_c": temperature,
+        "leff_nh":       float(single.imag / omega * 1e9),
+        "q":             float(single.imag / single.real),
+        "srf_y11_mhz":   None if srf_single is None else float(srf_single / 1e6),
+        "l_diff_nh":     float(differential.imag / omega * 1e9),
+        "rp_diff_ohm":   float(1 / (1 / differential).real),
+        "q_diff":        float(differential.imag / differential.real),
+        "srf_diff_mhz":  None if srf_differential is None else float(srf_differential / 1e6),
+    }
+
+
 def write(best, stack, folder):
     """spiral_pi.spice, inductor2.spice and tank.json of the best spiral."""
     spiral = best.get("best", best)
@@ -90,5 +166,5 @@ def write(best, stack, folder):
     paths = [folder / "spiral_pi.spice", folder / "inductor2.spice", folder / "tank.json"]
     paths[0].write_text(pi_model(values, source))
     paths[1].write_text(inductor2_view(values, source))
-    paths[2].write_text(json.dumps({**figures, "elements": values}, indent=2) + "\n")
+    paths[2].write_text(json.dumps({**figures, "elements": values, "effective": effective(values)}, indent=2) + "\n")
     return paths

@@ -109,13 +109,12 @@ def test_garbled_rule_stops_with_the_rule_named(stack, targets, tmp_path):
         search.search("octagon", broken, targets, generations=2000, seed=1)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="a fixed 2 % step and 200 draws a child stop a feasible search at a corner "
-                          "of three limits, such as the max_q_cap octagon at the 477 um cap")
 def test_draw_bound_spares_a_feasible_corner(stack, targets):
     """Design review, finding 9: the draw bound is meant for searches that cannot
     go on. At the corner where the max_q_cap octagon settles (cap, L floor and
-    inner diameter) a 2000-generation run must not stop on it by chance."""
+    inner diameter) a 2000-generation run must not stop on it by chance. The
+    chance that one child spends all its draws is the product of the rejection
+    rates of its shrinking steps."""
     space, steps = targets["space"]["octagon"], targets["steps"]
     bounds = search.limits("octagon", targets, "max_q_cap")
     corner = {"d_um": np.array([477.0]), "w_um": np.array([11.32]), "n": np.array([10.0])}
@@ -124,11 +123,33 @@ def test_draw_bound_spares_a_feasible_corner(stack, targets):
         pytest.fail("the corner spiral is no longer acceptable; find the max_q_cap corner again")
 
     rng = np.random.default_rng(5)
-    d, w, n = search.perturb(corner, np.zeros(100_000, dtype=int), rng, space, steps)
-    _, _, rejected = search.judge("octagon", d, w, n, stack, bounds)
-    stuck = rejected.mean() ** search.DRAWS
+    stuck = 1.0
+    for level in range(search.DRAWS // search.SHRINK_EVERY):
+        drawn = np.full(20_000, level * search.SHRINK_EVERY)
+        d, w, n = search.perturb(corner, np.zeros(drawn.size, dtype=int), rng, space, steps, drawn)
+        _, _, rejected = search.judge("octagon", d, w, n, stack, bounds)
+        stuck *= rejected.mean() ** search.SHRINK_EVERY
     children = search.PARENTS * search.CHILDREN * 2000
     assert 1 - (1 - stuck) ** children < 0.01
+
+    children, _, _ = search._accept(lambda slots, number: search.perturb(corner, np.zeros(slots.size, dtype=int), rng,
+                                                                      space, steps, number),
+                                 20_000, "octagon", stack, bounds, "corner children")
+    assert children["d_um"].size == 20_000
+
+
+def test_step_shrinks_onto_the_parent():
+    """After enough rejections a child's draw snaps back onto its parent."""
+    space = {"d_um": [60.0, 600.0], "w_um": [2.0, 30.0], "turns": [1.0, 20.0], "n_step": 1.0}
+    steps = {"d_share": 0.02, "w_share": 0.02, "n_steps": 1, "snap_um": 0.01}
+    parent = {"d_um": np.array([400.0]), "w_um": np.array([8.0]), "n": np.array([10.0])}
+    rng = np.random.default_rng(2)
+    origin = np.zeros(1000, dtype=int)
+
+    fresh = search.perturb(parent, origin, rng, space, steps, 0)
+    late = search.perturb(parent, origin, rng, space, steps, search.DRAWS - 1)
+    assert np.mean(fresh[0] == 400.0) < 0.05
+    assert np.all(late[0] == 400.0) and np.all(late[1] == 8.0) and np.all(late[2] == 10.0)
 
 
 # -----------------------------------------------------------------------------
@@ -169,7 +190,7 @@ def test_equal_weights_pick_a_low_rp_spiral(targets, max_rp, equal):
 
 
 def test_unknown_goal_lists_the_known_ones(stack, targets):
-    with pytest.raises(FouvoError, match="max_rp, max_q, max_q_cap, equal"):
+    with pytest.raises(FouvoError, match="max_rp, max_q, max_q_cap, equal, rp_at_cap, q_at_cap"):
         search.search("octagon", stack, targets, goal="max_l", generations=10)
 
 

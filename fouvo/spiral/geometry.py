@@ -90,6 +90,20 @@ def square_segments(d, w, s, n, q_max):
     return np.maximum(full, 0.0) * share
 
 
+def square_length(d, w, s, n):
+    """Centre-line length of a square spiral; closed form in whole quarter turns."""
+    d, w, s, n = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (d, w, s, n)))
+    segments = np.rint(4 * n)
+    pairs = np.maximum(segments - 2, 0.0)
+    length = segments * (d - w) - (w + s) * np.floor(pairs / 2) * np.ceil(pairs / 2)
+    part = np.abs(4 * n - segments) >= 1e-9
+    if np.any(part):
+        length = np.array(length, dtype=float)
+        quarters = int(np.ceil(np.max(4 * n[part]))) + 1
+        length[part] = square_segments(d[part], w[part], s[part], n[part], quarters).sum(axis=-1)
+    return length
+
+
 def winding_band(shape, d, w, s, n):
     """Width of the band that the turns fill, and its centre-line perimeter."""
     band = n * w + (n - 1) * s

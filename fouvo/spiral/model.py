@@ -65,44 +65,104 @@ def plate_and_fringe(width, thickness, height):
 # Turn-to-turn and crossover weights
 # -----------------------------------------------------------------------------
 
+def _power_sums(m):
+    """Sums of k^j over k = 0 .. m for j = 0 .. 5; all zero where m < 0."""
+    m = np.maximum(m, -1.0)
+    p1 = m * (m + 1) / 2
+    return (
+        m + 1,
+        p1,
+        m * (m + 1) * (2 * m + 1) / 6,
+        p1**2,
+        m * (m + 1) * (2 * m + 1) * (3 * m**2 + 3 * m - 1) / 30,
+        m**2 * (m + 1) ** 2 * (2 * m**2 + 2 * m - 1) / 12,
+    )
+
+
+def _polynomial_sum(coefficients, sums):
+    return sum(coefficient * power for coefficient, power in zip(coefficients, sums))
+
+
+def _square(c0, c1, c2):
+    return c0 * c0, 2 * c0 * c1, c1 * c1 + 2 * c0 * c2, 2 * c1 * c2, c2 * c2
+
+
 def _octagon_weights(d, w, s, n, side_cap, cross_cap):
     """Turn-to-turn and crossover capacitance across LA-LB, each gap weighted by
     the square of its share of the port voltage.
 
     From LA the winding runs down the rings on alternate sides (path A) and
     back out on the other sides (path B), so neighbouring rings sit near
-    opposite ends of the winding.
+    opposite ends of the winding. Ring k has diameter A - B k, so every
+    position along the winding is a polynomial in k and the sums over the
+    gaps are taken in closed form.
     """
-    n_int = np.rint(n).astype(int)
-    n_max = max(int(n_int.max(initial=1)), 1)
-    rings = geometry.octagon_rings(d, w, s, n_max)
-    used = np.arange(n_max) < n_int[..., None]
-    rings = np.where(used, rings, 0.0)
-    total = 2 * rings.sum(axis=-1, keepdims=True)
+    turns = np.rint(n)
+    pitch = w + s
+    a, b = d - w, 2 * pitch
+    total = 2 * (turns * a - b * turns * (turns - 1) / 2)
     total = np.where(total > 0, total, 1.0)
-    before = np.cumsum(rings, axis=-1) - rings
-    after = rings.sum(axis=-1, keepdims=True) - before - rings
-    middle_a = (before + rings / 2) / total
-    middle_b = (total / 2 + after + rings / 2) / total
-    even = (np.arange(n_max) % 2 == 0)
-    left = np.where(even, middle_a, middle_b)
-    right = np.where(even, middle_b, middle_a)
+    sums = _power_sums(turns - 2)
 
-    pitch = np.asarray(w + s)[..., None]
-    gap_used = used[..., 1:]
-    half_gap = 4 * TAN8 * (rings[..., :-1] - pitch)
-    share = (left[..., :-1] - left[..., 1:]) ** 2 + (right[..., :-1] - right[..., 1:]) ** 2
-    turn = np.where(gap_used, side_cap[..., None] * half_gap * 1e-6 * share, 0.0).sum(axis=-1)
+    # facing sidewalls of rings k and k+1, k = 0 .. n-2
+    q0, q1, q2 = 2 * a - b / 2 - total, 2 * a - b, -b
+    square = _square(q0, q1, q2)
+    g0, g1 = a - pitch, -b
+    facing = [g0 * square[0]] + [g0 * square[j] + g1 * square[j - 1] for j in range(1, 5)] + [g1 * square[4]]
+    turn = 2 * side_cap * 4 * TAN8 * 1e-6 * _polynomial_sum(facing, sums) / total**2
 
-    end_a = np.cumsum(rings, axis=-1) / total
-    start_b = (total / 2 + after) / total
-    swing = (start_b[..., 1:] - end_a[..., :-1]) ** 2
-    cross = np.where(gap_used, cross_cap[..., None] * swing, 0.0).sum(axis=-1)
+    # crossover from the end of ring k on path A to ring k+1 on path B
+    u0, u1, u2 = total - 3 * a + b, 2 * b - 2 * a, b
+    cross = cross_cap * _polynomial_sum(_square(u0, u1, u2), sums) / total**2
     return turn, cross
 
 
+def _cubic(g0, g1, h0, h1):
+    """Coefficients of (g0 + g1 k)(h0 + h1 k)^2."""
+    return g0 * h0 * h0, 2 * g0 * h0 * h1 + g1 * h0 * h0, g0 * h1 * h1 + 2 * g1 * h0 * h1, g1 * h1 * h1
+
+
 def _square_weights(d, w, s, n, side_cap, cross_cap):
-    """Square spiral: segment j faces segment j+4, one turn further along."""
+    """Square spiral: segment j faces segment j+4, one turn further along.
+
+    Segment j runs a - p floor((j-1)/2) for j >= 1, so any four neighbours
+    add up to 4a - 2pj and the sums split into even and odd j in closed form.
+    Spirals that end in a part segment take the segment-by-segment sum.
+    """
+    a, pitch = d - w, w + s
+    segments = np.rint(4 * n)
+    whole = np.abs(4 * n - segments) < 1e-9
+    total = segments * a - pitch * _pair_floor_sum(segments - 2)
+    total = np.where(total > 0, total, 1.0)
+
+    # j = 0, then even j = 2i + 2 and odd j = 2i + 1 for i = 0, 1, ...
+    first = np.where(segments >= 5, (a - pitch) * (4 * a - pitch) ** 2, 0.0)
+    even = _polynomial_sum(_cubic(a - 2 * pitch, -pitch, 4 * a - 4 * pitch, -4 * pitch),
+                           _power_sums(np.floor((segments - 5) / 2) - 1))
+    odd = _polynomial_sum(_cubic(a - 2 * pitch, -pitch, 4 * a - 2 * pitch, -4 * pitch),
+                          _power_sums(np.floor((segments - 6) / 2)))
+    turn = side_cap * 1e-6 * (first + even + odd) / total**2
+
+    # one crossing of the underpass under each turn, at mid-turn
+    crossed = np.ceil(n - 1e-9)
+    cross = cross_cap * _polynomial_sum(_square(1 - 0.5 / n, -1 / n, 0.0)[:3], _power_sums(crossed - 1))
+
+    if not np.all(whole):
+        part = ~whole
+        turn, cross = np.array(turn, dtype=float), np.array(cross, dtype=float)
+        turn[part], cross[part] = _square_weights_by_segment(d[part], w[part], s[part], n[part],
+                                                             side_cap[part], cross_cap[part])
+    return turn, cross
+
+
+def _pair_floor_sum(m):
+    """Sum of floor(i/2) over i = 0 .. m."""
+    m = np.maximum(m, 0.0)
+    return np.floor(m / 2) * np.ceil(m / 2)
+
+
+def _square_weights_by_segment(d, w, s, n, side_cap, cross_cap):
+    """Segment-by-segment sums of the square spiral, for any turn count."""
     q_max = int(np.ceil(np.max(4 * np.asarray(n), initial=4))) + 5
     segments = geometry.square_segments(d, w, s, n, q_max)
     total = segments.sum(axis=-1, keepdims=True)
@@ -146,8 +206,7 @@ def evaluate(shape, d, w, n, stack, s=None, frequency=F0, temperature=TNOM, srf_
         jumpers = np.maximum(np.rint(n) - 1, 0)
         jumper_length = geometry.crossover_jumper_length(w, s)
     else:
-        quarters = int(np.ceil(np.max(4 * n, initial=4))) + 1
-        length = geometry.square_segments(d, w, s, n, quarters).sum(axis=-1)
+        length = geometry.square_length(d, w, s, n)
         jumpers = np.ones_like(n)
         jumper_length = geometry.underpass_length(d, w, s, n)
     length = np.maximum(length, 0.0)

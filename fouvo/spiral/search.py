@@ -15,6 +15,7 @@ from fouvo.spiral import geometry, model
 PARENTS  = 10
 CHILDREN = 180
 DRAWS    = 200
+SHRINK_EVERY = 10
 RANKED   = 20
 
 # -----------------------------------------------------------------------------
@@ -23,12 +24,16 @@ RANKED   = 20
 
 SCORED = ("rp_ohm", "q", "srf_mhz", "d_um")
 
+# At a fixed cap the d weight only pulls a pick below the cap, so the study's
+# picks at each cap score their own figure alone (rp_at_cap, q_at_cap).
 GOALS = {
     #             rp_ohm  q     srf_mhz  d_um    capped
     "max_rp":    ((1.0,   0.0,  0.0,    -1.0),  False),
     "max_q":     ((0.0,   1.0,  0.0,    -1.0),  False),
     "max_q_cap": ((0.0,   1.0,  0.0,    -1.0),  True),
     "equal":     ((1.0,   1.0,  1.0,    -1.0),  False),
+    "rp_at_cap": ((1.0,   0.0,  0.0,     0.0),  True),
+    "q_at_cap":  ((0.0,   1.0,  0.0,     0.0),  True),
 }
 
 ROW = ("generation", "d_um", "w_um", "n", "l_nh", "rs_ohm", "q", "rp_ohm", "srf_mhz", "score", "redraws")
@@ -161,19 +166,21 @@ def implied_current_ma(rp_ohm, targets):
 # Feasibility
 # -----------------------------------------------------------------------------
 
-def limits(shape, targets, goal):
-    """Bounds that every scored spiral meets."""
+def limits(shape, targets, goal, window=True, cap_um=None):
+    """Bounds that every scored spiral meets; window=False drops the L window,
+    as in the paper's own search."""
     space = _space(targets, shape)
     _, capped = goal_weights(goal)
     omega = 2 * np.pi * targets["frequency_mhz"] * 1e6
-    window = targets["window"]
+    capacitance = targets["window"]
     return {
         "srf_min_mhz": float(targets["srf_min_mhz"]),
         "srf_temperature_c": float(targets["srf_temperature_c"]),
-        "l_min_nh":    1e9 / (omega**2 * window["c_budget_ff"] * 1e-15),
-        "l_max_nh":    1e9 / (omega**2 * window["c_fixed_ff"] * 1e-15),
+        "l_min_nh":    1e9 / (omega**2 * capacitance["c_budget_ff"] * 1e-15) if window else 0.0,
+        "l_max_nh":    1e9 / (omega**2 * capacitance["c_fixed_ff"] * 1e-15) if window else math.inf,
         "d_um":        [float(value) for value in space["d_um"]],
-        "cap_um":      float(targets["caps"]["goal_cap_um"]) if capped else None,
+        "cap_um":      float(cap_um) if cap_um is not None else
+                       float(targets["caps"]["goal_cap_um"]) if capped else None,
     }
 
 
@@ -233,47 +240,85 @@ def scatter(size, rng, space, steps):
     return _place(d, w, n, space, steps["snap_um"])
 
 
-def perturb(parents, origin, rng, space, steps):
-    """Children of parents[origin], one small random step away."""
-    sigma_d = steps["d_share"] * (space["d_um"][1] - space["d_um"][0])
-    sigma_w = steps["w_share"] * (space["w_um"][1] - space["w_um"][0])
+def shrink(rejected):
+    """Step scale of a child after so many rejected draws: halved every SHRINK_EVERY."""
+    return 0.5 ** (np.asarray(rejected) // SHRINK_EVERY)
+
+
+def perturb(parents, origin, rng, space, steps, rejected=0):
+    """Children of parents[origin], one small random step away.
+
+    A child whose draws keep being rejected sits at a corner of the limits,
+    so its step shrinks with every SHRINK_EVERY rejections and the turn step
+    is kept only with the same chance. Far enough down, the draw snaps back
+    onto its parent, which is always acceptable.
+    """
+    scale = np.broadcast_to(shrink(rejected), origin.shape)
+    sigma_d = steps["d_share"] * (space["d_um"][1] - space["d_um"][0]) * scale
+    sigma_w = steps["w_share"] * (space["w_um"][1] - space["w_um"][0]) * scale
     reach = steps["n_steps"]
-    d = parents["d_um"][origin] + rng.normal(0.0, sigma_d, origin.size)
-    w = parents["w_um"][origin] + rng.normal(0.0, sigma_w, origin.size)
-    n = parents["n"][origin] + rng.integers(-reach, reach + 1, origin.size) * space["n_step"]
+    d = parents["d_um"][origin] + rng.normal(0.0, 1.0, origin.size) * sigma_d
+    w = parents["w_um"][origin] + rng.normal(0.0, 1.0, origin.size) * sigma_w
+    turn = rng.integers(-reach, reach + 1, origin.size) * (rng.random(origin.size) < scale)
+    n = parents["n"][origin] + turn * space["n_step"]
     return _place(d, w, n, space, steps["snap_um"])
 
 
-def _accept(propose, count, shape, stack, bounds, what):
-    """Draw count spirals, redrawing every rejected one at once, DRAWS draws each at most.
+def _accept(propose, count, shape, stack, bounds, what, copies=2):
+    """Draw count spirals, DRAWS draws each at most, and keep the first
+    acceptable draw of each.
 
-    Returns the figures of the kept draws and the number of redraws.
+    Each round draws several candidates for every slot still open, as many
+    as the last round's acceptance asks for, so that a generation takes a
+    few vectorised calls. Candidates behind a slot's first acceptable one are
+    dropped unjudged in effect and not counted. Returns the figures of the
+    kept draws, the number of rejected draws and the candidates a slot that
+    the next call should start with.
     """
-    drawn = None
     pending = np.arange(count)
-    draws = 0
-    for _ in range(DRAWS):
-        d, w, n = propose(pending)
+    rejected_draws = np.zeros(count, dtype=np.int64)
+    drawn, names, tallies = None, None, None
+
+    while pending.size:
+        slots = np.repeat(pending, copies)
+        place = np.tile(np.arange(copies), pending.size)
+        number = rejected_draws[slots] + place
+        d, w, n = propose(slots, number)
         figures, missed, rejected = judge(shape, d, w, n, stack, bounds)
-        draws += pending.size
         if drawn is None:
-            drawn = {key: np.empty(count) for key, value in figures.items() if isinstance(value, np.ndarray)}
             names = list(missed)
             tallies = np.zeros((count, len(names)), dtype=np.int64)
-        tallies[pending] += np.column_stack([missed[name] for name in names])
-        kept = ~rejected
-        for key in drawn:
-            drawn[key][pending[kept]] = figures[key][kept]
-        pending = pending[rejected]
-        if not pending.size:
-            break
+            drawn = {key: np.empty(count) for key, value in figures.items() if isinstance(value, np.ndarray)}
 
-    if pending.size:
-        hits = tallies[pending].sum(axis=0)
+        # first acceptable candidate of each slot, within its draw bound
+        refused = (rejected | (number >= DRAWS)).reshape(pending.size, copies)
+        found = ~refused.all(axis=1)
+        first = np.where(found, np.argmax(~refused, axis=1), copies)
+        counted = (place.reshape(pending.size, copies) < first[:, None]) & (number.reshape(pending.size, copies) < DRAWS)
+        hits = np.stack([missed[name] for name in names], axis=1).reshape(pending.size, copies, len(names))
+        tallies[pending] += (hits & counted[..., None]).sum(axis=1)
+        rejected_draws[pending] += counted.sum(axis=1)
+
+        taken = (np.arange(pending.size) * copies + first)[found]
+        for key in drawn:
+            drawn[key][pending[found]] = figures[key][taken]
+
+        accepted = found.sum() / max(int(counted.sum() + found.sum()), 1)
+        pending = pending[~found]
+        if pending.size and np.all(rejected_draws[pending] >= DRAWS):
+            break
+        pending = pending[rejected_draws[pending] < DRAWS]
+        copies = int(np.clip(np.ceil(2.0 / max(accepted, 1e-3)), 2, 64))
+
+    stuck = np.flatnonzero(rejected_draws >= DRAWS)
+    if stuck.size:
+        hits = tallies[stuck].sum(axis=0)
         worst = int(np.argmax(hits))
-        raise FouvoError(f"{what}: {pending.size} of {count} spirals found nothing acceptable in {DRAWS} draws each; "
-                         f"{names[worst]} rejected {hits[worst]} of {pending.size * DRAWS} draws")
-    return {key: drawn.get(key, value) for key, value in figures.items()}, draws - count
+        raise FouvoError(f"{what}: {stuck.size} of {count} spirals found nothing acceptable in {DRAWS} draws each; "
+                         f"{names[worst]} rejected {hits[worst]} of {stuck.size * DRAWS} draws")
+    share = count / (count + int(rejected_draws.sum()))
+    start = int(np.clip(np.ceil(1.5 / share), 1, 64))
+    return {key: drawn.get(key, value) for key, value in figures.items()}, int(rejected_draws.sum()), start
 
 
 def _pick(figures, index):
@@ -289,19 +334,27 @@ def _marks(generations):
 # Search
 # -----------------------------------------------------------------------------
 
-def search(shape, stack, targets, *, goal=None, generations=2000, seed=1, progress=None):
+def search(shape, stack, targets, *, goal=None, generations=2000, seed=1, progress=None, window=True, cap_um=None,
+           observe=None):
+    """Guided random search; observe(generation, children) sees every scored generation."""
     check_targets(targets)
     goal = targets["goal"] if goal is None else goal
     weights, _ = goal_weights(goal)
     if isinstance(generations, bool) or not isinstance(generations, int) or generations < 1:
         raise FouvoError(f"generations = {generations!r} is not a positive whole number")
     space = _space(targets, shape)
-    bounds = limits(shape, targets, goal)
+    bounds = limits(shape, targets, goal, window, cap_um)
+    if bounds["cap_um"] is not None:
+        # draw and clip inside the cap, so that the parents are found at once
+        low, high = space["d_um"]
+        if bounds["cap_um"] <= low:
+            raise FouvoError(f"the {bounds['cap_um']:g} um cap lies below the space's {low:g} um")
+        space = dict(space, d_um=[low, min(high, bounds["cap_um"])])
     steps = targets["steps"]
     rng = np.random.default_rng(seed)
 
     # generation 0
-    parents, parent_redraws = _accept(lambda slots: scatter(slots.size, rng, space, steps), PARENTS,
+    parents, parent_redraws, _ = _accept(lambda slots, number: scatter(slots.size, rng, space, steps), PARENTS,
                                       shape, stack, bounds, "generation 0 parents")
 
     # best list, cap picks and rows
@@ -315,11 +368,16 @@ def search(shape, stack, targets, *, goal=None, generations=2000, seed=1, progre
     redraws = 0
     marks = _marks(generations)
     family = np.arange(PARENTS * CHILDREN) // CHILDREN
+    copies = 2
 
     for generation in range(1, generations + 1):
-        children, count = _accept(lambda slots: perturb(parents, family[slots], rng, space, steps),
-                                  PARENTS * CHILDREN, shape, stack, bounds, f"generation {generation} children")
+        children, count, copies = _accept(lambda slots, number: perturb(parents, family[slots], rng, space, steps,
+                                                                        number),
+                                          PARENTS * CHILDREN, shape, stack, bounds,
+                                          f"generation {generation} children", copies)
         redraws += count
+        if observe is not None:
+            observe(generation, children)
 
         order, scores = rank(children, weights)
         top = order[0]
@@ -379,8 +437,9 @@ def search(shape, stack, targets, *, goal=None, generations=2000, seed=1, progre
         "frequency_mhz":   float(targets["frequency_mhz"]),
         "srf_min_mhz":     bounds["srf_min_mhz"],
         "srf_temperature_c": bounds["srf_temperature_c"],
-        "l_min_nh":        bounds["l_min_nh"],
-        "l_max_nh":        bounds["l_max_nh"],
+        "l_min_nh":        bounds["l_min_nh"] if window else None,
+        "l_max_nh":        bounds["l_max_nh"] if window else None,
+        "l_window":        window,
         "space":           {key: space[key] for key in (*RANGES, "n_step")},
         "caps_um":         [float(cap) for cap in caps],
         "goal_cap_um":     bounds["cap_um"],

@@ -1,0 +1,36 @@
+# -----------------------------------------------------------------------------
+# test_benchmark.py   Scoring benchmark runs and its two scorers agree
+# -----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from fouvo import FouvoError, kit
+from fouvo.spiral import benchmark, search
+
+TARGETS = Path(__file__).resolve().parents[1] / "targets" / "spiral.toml"
+
+
+@pytest.fixture(scope="module")
+def stack():
+    return kit.read_stack()
+
+
+@pytest.fixture(scope="module")
+def targets():
+    return search.load_targets(TARGETS)
+
+
+@pytest.mark.parametrize("shape", ["octagon", "square"])
+def test_both_scorers_see_the_same_children(stack, targets, shape):
+    """Counts only; the rates are printed by make benchmark and never held."""
+    found = benchmark.run(shape, stack, targets, generations=2, loop_generations=1, repeats=1)
+    assert found["vector_children"] == 2 * 1800
+    assert found["loop_children"] == 1800
+    assert found["ratio"] == found["vector_per_s"] / found["loop_per_s"]
+
+
+def test_loop_cannot_outrun_the_draws(stack, targets):
+    with pytest.raises(FouvoError, match="more generations than were drawn"):
+        benchmark.run("octagon", stack, targets, generations=1, loop_generations=2)

@@ -38,7 +38,17 @@ Each step is a make target that writes under `build/` and reads only what the st
 
 `fouvo spiral --shape square --diameter 435.3 --width 9.9 --spacing 2.4 --turns 10.9 --json` prints the lumped model of any geometry, with the rules it breaks.
 
-## 4 Repository
+## 4 Cross-checks and study
+
+The commands below run outside the main job. `make study` takes hours on two cores and its figures go to `doc/figures`; doc/study.rst gives its results.
+
+| Command | Result |
+|---|---|
+| `fouvo y11 FILE.spice --cell NAME --from 10MHz --to 5GHz --at 433MHz` | Leff, Q, peak Q and SRF from Y11 of a two-port subcircuit (ngspice, then scikit-rf on its Touchstone file), or of a .s2p file |
+| `make -j2 study` | max-Rp against max-Q picks at each diameter cap, 100,000 generations a search, with the dense-grid optimum |
+| `make benchmark` | children a second of the vectorised scoring against a per-child loop over the same children |
+
+## 5 Repository
 
 | Path | Contents |
 |---|---|
