@@ -2,24 +2,10 @@
 # test_benchmark.py   Scoring benchmark runs and its two scorers agree
 # -----------------------------------------------------------------------------
 
-from pathlib import Path
-
 import pytest
 
-from fouvo import FouvoError, kit
-from fouvo.spiral import benchmark, search
-
-TARGETS = Path(__file__).resolve().parents[1] / "targets" / "spiral.toml"
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return kit.read_stack()
-
-
-@pytest.fixture(scope="module")
-def targets():
-    return search.load_targets(TARGETS)
+from fouvo import FouvoError
+from fouvo.spiral import benchmark
 
 
 @pytest.mark.parametrize("shape", ["octagon", "square"])

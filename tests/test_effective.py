@@ -8,17 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from fouvo import kit, ngspice, tank, twoport
+from fouvo import ngspice, tank, twoport
 from fouvo.spiral import geometry
 
 BENCH = Path(__file__).parents[1] / "benches" / "tank.sp"
 CHOSEN = {"shape": "octagon", "d_um": 345.96, "w_um": 3.86, "s_um": 2.0, "n": 19}
 OMEGA = 2 * math.pi * 433e6
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return kit.read_stack()
 
 
 def _bench(values, folder):

@@ -3,22 +3,16 @@
 # -----------------------------------------------------------------------------
 
 import json
-import math
 
 import klayout.db as db
 import pytest
 
-from fouvo import FouvoError, kit
+from fouvo import FouvoError
 from fouvo.checks import magic_cap
 from fouvo.layout import spiral, tech
 from fouvo.spiral import field, model
 
 EPS0 = 8.8541878128e-12
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return kit.read_stack()
 
 
 def _model_per_length(stack, turns, width, space):

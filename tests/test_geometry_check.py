@@ -9,7 +9,7 @@ import random
 import klayout.db as db
 import pytest
 
-from fouvo import FouvoError, cli, kit
+from fouvo import FouvoError, cli
 from fouvo.checks import geometry
 from fouvo.layout import spiral, tech
 from fouvo.spiral import geometry as outline
@@ -21,11 +21,6 @@ FLAT  = 10.0     # um either side of the scan line, well inside every flat
 LINES = ("outer diameter", "inner diameter", "turns left", "turns right",
          "width least", "width most", "gap least", "gap most", "width anywhere", "space anywhere",
          "crossovers", "leads", "continuity")
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return kit.read_stack()
 
 
 @pytest.fixture(scope="module")

@@ -7,16 +7,10 @@ import math
 import numpy as np
 import pytest
 
-from fouvo import kit
 from fouvo.spiral import geometry, model
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return kit.read_stack()
 
 
 def figures(stack, shape, d, w, n, s=None, **options):

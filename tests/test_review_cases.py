@@ -2,8 +2,6 @@
 # test_review_cases.py   Cases of the second plan review, simulated
 # -----------------------------------------------------------------------------
 
-import pytest
-
 from fouvo import kit, ngspice, tank
 from fouvo.spiral import model
 

@@ -19,16 +19,6 @@ LONG = 300
 
 
 @pytest.fixture(scope="module")
-def stack():
-    return kit.read_stack()
-
-
-@pytest.fixture(scope="module")
-def targets():
-    return search.load_targets(TARGETS)
-
-
-@pytest.fixture(scope="module")
 def max_rp(stack, targets):
     return search.search("octagon", stack, targets, goal="max_rp", generations=LONG, seed=1)
 

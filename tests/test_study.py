@@ -5,10 +5,9 @@
 import copy
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from fouvo import FouvoError, kit
+from fouvo import FouvoError
 from fouvo.spiral import model, plots, search, study
 
 TARGETS = Path(__file__).resolve().parents[1] / "targets" / "spiral.toml"
@@ -20,16 +19,6 @@ MISSES = {
                         "(w 5 um at the wide-line spacing step, SRF at the floor), so the two picks differ "
                         "only by how close each search came",
 }
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return kit.read_stack()
-
-
-@pytest.fixture(scope="module")
-def targets():
-    return search.load_targets(TARGETS)
 
 
 @pytest.fixture(scope="module")

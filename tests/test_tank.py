@@ -7,14 +7,9 @@ import re
 
 import pytest
 
-from fouvo import FouvoError, kit, netlist, tank
+from fouvo import FouvoError, netlist, tank
 
 SPIRAL = {"shape": "octagon", "d_um": 300.0, "w_um": 4.0, "s_um": 2.0, "n": 6}
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return kit.read_stack()
 
 
 @pytest.fixture()

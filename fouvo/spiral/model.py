@@ -5,7 +5,7 @@
 import numpy as np
 
 from fouvo.spiral import geometry
-from fouvo.spiral.geometry import SQRT2, TAN8
+from fouvo.spiral.geometry import TAN8
 
 MU0 = 4e-7 * np.pi
 EPSILON0 = 8.8541878128e-12

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from fouvo import FouvoError
-from fouvo.spiral import model, search
+from fouvo.spiral import search
 
 SHAPES = ("square", "octagon")
 CHUNK  = 400_000
