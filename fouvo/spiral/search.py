@@ -271,7 +271,7 @@ def _accept(propose, count, shape, stack, bounds, what, copies=2):
     Each round draws several candidates for every slot still open, as many
     as the last round's acceptance asks for, so that a generation takes a
     few vectorised calls. Candidates behind a slot's first acceptable one are
-    dropped unjudged in effect and not counted. Returns the figures of the
+    dropped and not counted as draws. Returns the figures of the
     kept draws, the number of rejected draws and the candidates a slot that
     the next call should start with.
     """
