@@ -19,6 +19,13 @@ def _stack_options(parser):
     parser.add_argument("--kit", default="ihp-sg13g2", help="kit under $PDK_ROOT (default ihp-sg13g2)")
 
 
+def _search_options(parser, generations):
+    parser.add_argument("--generations", type=int, default=generations)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--targets", default="targets/spiral.toml")
+    _stack_options(parser)
+
+
 def _stack(args):
     return kit.load_stack(args.stack) if args.stack else kit.read_stack(args.kit)
 
@@ -203,31 +210,22 @@ def parser():
 
     one = commands.add_parser("search", help="guided random search over spirals")
     one.add_argument("--shape", required=True, choices=("octagon", "square"))
-    one.add_argument("--generations", type=int, default=2000)
-    one.add_argument("--seed", type=int, default=1)
     one.add_argument("--goal", help="named goal (default: the targets file's)")
-    one.add_argument("--targets", default="targets/spiral.toml")
     one.add_argument("--out", default="build/spiral")
-    _stack_options(one)
+    _search_options(one, 2000)
     one.set_defaults(run=cmd_search)
 
     one = commands.add_parser("study", help="max-Rp against max-Q picks at each cap, with the dense grid")
     one.add_argument("--shape", nargs="+", default=["square", "octagon"], choices=("octagon", "square"))
-    one.add_argument("--generations", type=int, default=2000)
-    one.add_argument("--seed", type=int, default=1)
-    one.add_argument("--targets", default="targets/spiral.toml")
     one.add_argument("--out", default="build/study")
     one.add_argument("--figures", help="folder of the figures (default: beside study.json)")
-    _stack_options(one)
+    _search_options(one, 2000)
     one.set_defaults(run=cmd_study)
 
     one = commands.add_parser("benchmark", help="children a second, vectorised against a per-child loop")
     one.add_argument("--shape", nargs="+", default=["octagon", "square"], choices=("octagon", "square"))
-    one.add_argument("--generations", type=int, default=20)
     one.add_argument("--loop-generations", type=int, default=2)
-    one.add_argument("--seed", type=int, default=1)
-    one.add_argument("--targets", default="targets/spiral.toml")
-    _stack_options(one)
+    _search_options(one, 20)
     one.set_defaults(run=cmd_benchmark)
 
     one = commands.add_parser("tank", help="write spiral_pi, inductor2 and tank.json of the chosen spiral")
