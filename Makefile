@@ -18,6 +18,9 @@ SOURCE = $(wildcard fouvo/*.py fouvo/*/*.py)
 
 .PHONY: all venv stack search tank netlists layout check test signoff study benchmark clean
 
+# A recipe that fails leaves no target behind with a new time stamp.
+.DELETE_ON_ERROR:
+
 all: stack search tank netlists layout check
 
 # -----------------------------------------------------------------------------
@@ -49,8 +52,9 @@ tank: $(TANK)
 $(TANK): $(BEST)
 	$(PYTHON) -m fouvo tank --best $< --stack $(STACK) --out $(dir $@)
 
+# one run writes both netlists, so they are one grouped target
 netlists: $(NETS)
-$(NETS): $(TANK) $(wildcard templates/*.j2)
+$(NETS) &: $(TANK) $(wildcard templates/*.j2)
 	$(PYTHON) -m fouvo netlists --tank $(TANK) --out $(BUILD)
 
 layout: $(GDS)

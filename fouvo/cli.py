@@ -3,26 +3,78 @@
 # -----------------------------------------------------------------------------
 
 import argparse
-import json
+import math
 import sys
 from pathlib import Path
 
-from fouvo import FouvoError, kit
+from fouvo import FouvoError, files, kit
+from fouvo.spiral.geometry import SHAPES
+from fouvo.spiral.search import GOALS
+
+SPIRAL = ("d_um", "w_um", "s_um", "n")
 
 # -----------------------------------------------------------------------------
-# Shared options
+# Option values
+# -----------------------------------------------------------------------------
+
+
+def _real(accept, wanted):
+    def read(text):
+        try:
+            value = float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+        if not math.isfinite(value) or not accept(value):
+            raise argparse.ArgumentTypeError(f"{text!r} is not {wanted}")
+        return value
+    return read
+
+
+def _whole(least):
+    def read(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+        if value < least:
+            raise argparse.ArgumentTypeError(f"{text!r} is below {least}")
+        return value
+    return read
+
+
+POSITIVE    = _real(lambda value: value > 0, "a finite number above zero")
+TEMPERATURE = _real(lambda value: value > -273.15, "a finite temperature above -273.15 C")
+COUNT       = _whole(1)
+SEED        = _whole(0)
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # one line, as the flow's own errors
+        self.exit(2, f"{self.prog}: {message} (see {self.prog} --help)\n")
+
+
+class _Help(argparse.ArgumentDefaultsHelpFormatter):
+    def _get_help_string(self, action):
+        if action.default is None or isinstance(action.default, bool):
+            return action.help
+        return super()._get_help_string(action)
+
+
+# -----------------------------------------------------------------------------
+# Shared options and inputs
 # -----------------------------------------------------------------------------
 
 
 def _stack_options(parser):
     parser.add_argument("--stack", help="stack.json written by 'fouvo stack' (default: read the kit)")
-    parser.add_argument("--kit", default="ihp-sg13g2", help="kit under $PDK_ROOT (default ihp-sg13g2)")
+    parser.add_argument("--kit", default="ihp-sg13g2", help="kit under $PDK_ROOT")
 
 
 def _search_options(parser, generations):
-    parser.add_argument("--generations", type=int, default=generations)
-    parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--targets", default="targets/spiral.toml")
+    parser.add_argument("--generations", type=COUNT, default=generations, help="generations of each search")
+    parser.add_argument("--seed", type=SEED, default=1, help="seed of the random draws, 0 or above")
+    parser.add_argument("--targets", default="targets/spiral.toml", help="targets file of the search")
     _stack_options(parser)
 
 
@@ -30,8 +82,16 @@ def _stack(args):
     return kit.load_stack(args.stack) if args.stack else kit.read_stack(args.kit)
 
 
+def _spiral(path, writer, inside=None, numbers=SPIRAL):
+    """The spiral of a best.json or tank.json, checked before it is used."""
+    spiral = files.record(files.read_json(path, writer), path, texts=("shape",), numbers=numbers, inside=inside)
+    if spiral["shape"] not in SHAPES:
+        raise FouvoError(f"{path}: shape {spiral['shape']!r} is not one of {', '.join(SHAPES)}")
+    return spiral
+
+
 def _print_json(value):
-    print(json.dumps(value, indent=2))
+    print(files.json_text(value, "the JSON output"), end="")
 
 
 # -----------------------------------------------------------------------------
@@ -40,6 +100,7 @@ def _print_json(value):
 
 
 def cmd_stack(args):
+    files.target(args.out, "--out")
     stack = kit.read_stack(args.kit)
     path = kit.write_stack(stack, args.out)
     heights = stack["heights"]
@@ -50,11 +111,24 @@ def cmd_stack(args):
 
 
 def cmd_spiral(args):
-    from fouvo.spiral import model
+    from fouvo.spiral import geometry, model
     stack = _stack(args)
+    spacing = float(geometry.spacing(args.width, stack["rules"])) if args.spacing is None else args.spacing
+    inner = geometry.inner_diameter(args.diameter, args.width, spacing, args.turns)
+    if not 0 < inner < args.diameter:
+        label = "spacing" if args.spacing is None else "--spacing"
+        raise FouvoError(f"--diameter {args.diameter:g}, --width {args.width:g}, {label} {spacing:g} and "
+                         f"--turns {args.turns:g} give an inner diameter of {inner:.4g} um, which is not between "
+                         f"zero and the outer diameter")
+    if 1 + stack["wiring_tc1"] * (args.temperature - model.TNOM) <= 0:
+        raise FouvoError(f"--temperature {args.temperature:g} C takes the wiring resistance to zero or below "
+                         f"(TC1 {stack['wiring_tc1']:g} /K)")
     figures = model.scalar(model.evaluate(args.shape, args.diameter, args.width, args.turns, stack, s=args.spacing,
                                           frequency=args.frequency * 1e6, temperature=args.temperature))
     figures["breaks"] = model.broken(args.shape, args.diameter, args.width, args.turns, stack, s=args.spacing)
+    unphysical = [key for key in model.FIGURES if not math.isfinite(figures[key]) or figures[key] < 0]
+    if unphysical:
+        raise FouvoError(f"the model gives no physical {', '.join(unphysical)} for this spiral")
     if args.json:
         _print_json(figures)
         return 0
@@ -72,6 +146,7 @@ def cmd_spiral(args):
 
 def cmd_search(args):
     from fouvo.spiral import search
+    files.folder(args.out, "--out")
     stack = _stack(args)
     targets = search.load_targets(args.targets)
     result = search.search(args.shape, stack, targets, goal=args.goal, generations=args.generations,
@@ -86,11 +161,13 @@ def cmd_search(args):
 
 def cmd_tank(args):
     from fouvo import tank
+    best = _spiral(args.best, "'fouvo search'", inside="best")
+    files.folder(args.out, "--out")
     stack = _stack(args)
-    written = tank.write(json.loads(Path(args.best).read_text()), stack, args.out)
+    written = tank.write(best, stack, args.out)
     for path in written:
         print(f"wrote {path}")
-    effective = json.loads(written[-1].read_text())["effective"]
+    effective = files.read_json(written[-1], "'fouvo tank'")["effective"]
     srf = lambda value: "none below 1 THz" if value is None else f"{value:.1f} MHz"
     print(f"pi model as a two-port at {effective['frequency_mhz']:g} MHz and {effective['temperature_c']:g} C")
     print(f"  LB grounded    Leff {effective['leff_nh']:8.2f} nH   Q {effective['q']:6.3f}   "
@@ -102,23 +179,28 @@ def cmd_tank(args):
 
 def cmd_layout(args):
     from fouvo.layout import spiral
+    tank = _spiral(args.tank, "'fouvo tank'")
+    files.target(args.out, "--out")
     stack = _stack(args)
-    path = spiral.write(json.loads(Path(args.tank).read_text()), stack, args.out)
+    path = spiral.write(tank, stack, args.out)
     print(f"wrote {path}")
     return 0
 
 
 def cmd_netlists(args):
     from fouvo import netlist
-    for path in netlist.write_spiral(json.loads(Path(args.tank).read_text()), args.out):
+    tank = _spiral(args.tank, "'fouvo tank'", numbers=("w_um", "s_um", "d_in_um", "n", "cox_ff"))
+    files.folder(args.out, "--out")
+    for path in netlist.write_spiral(tank, args.out):
         print(f"wrote {path}")
     return 0
 
 
 def cmd_check_geometry(args):
     from fouvo.checks import geometry
+    tank = _spiral(args.tank, "'fouvo tank'")
     stack = _stack(args)
-    report = geometry.check(args.gds, json.loads(Path(args.tank).read_text()), cell=args.cell, grid_um=stack["grid_um"])
+    report = geometry.check(args.gds, tank, cell=args.cell, grid_um=stack["grid_um"])
     for line in report["lines"]:
         print(line)
     print("GEOMETRY PASS" if report["pass"] else "GEOMETRY FAIL")
@@ -142,6 +224,11 @@ def cmd_y11(args):
     print(f"    Q        {number(result['q'], '12.4f')}")
     print(f"    peak Q   {number(result['q_peak'], '12.4f')}     at {number(result['q_peak_mhz'], '.2f')} MHz")
     print(f"    SRF      {srf}")
+    if result["above_srf"]:
+        print(f"  note: {result['at_mhz']:g} MHz lies above the SRF, where the two-port is capacitive "
+              f"and Leff is negative")
+    elif result["leff_nh"] is not None and result["leff_nh"] < 0:
+        print(f"  note: the two-port is capacitive at {result['at_mhz']:g} MHz, so Leff is negative")
     if result["ngspice_leff_nh"] is not None:
         print(f"  ngspice Y11, port 2 grounded, at {result['at_mhz']:g} MHz")
         print(f"    Leff     {number(result['ngspice_leff_nh'], '12.4f')} nH  "
@@ -153,6 +240,9 @@ def cmd_y11(args):
 
 def cmd_study(args):
     from fouvo.spiral import plots, search, study
+    files.folder(args.out, "--out")
+    if args.figures:
+        files.folder(args.figures, "--figures")
     stack = _stack(args)
     targets = search.load_targets(args.targets)
     for shape in args.shape:
@@ -188,79 +278,77 @@ def cmd_benchmark(args):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="fouvo", description="Spiral search and VCO sizing on IHP SG13G2")
-    commands = top.add_subparsers(dest="command", required=True)
+    top = _Parser(prog="fouvo", description="Spiral search and VCO sizing on IHP SG13G2")
+    commands = top.add_subparsers(dest="command", required=True, title="commands", metavar="command")
 
-    one = commands.add_parser("stack", help="read the metal stack and rule values from the kit")
-    one.add_argument("--kit", default="ihp-sg13g2")
-    one.add_argument("--out", default="build/kit/stack.json")
-    one.set_defaults(run=cmd_stack)
+    def command(name, text, run):
+        one = commands.add_parser(name, help=text, description=text[0].upper() + text[1:] + ".",
+                                  formatter_class=_Help)
+        one.set_defaults(run=run)
+        return one
 
-    one = commands.add_parser("spiral", help="lumped model of one spiral, with the rules it breaks")
-    one.add_argument("--shape", required=True, choices=("octagon", "square"))
-    one.add_argument("--diameter", type=float, required=True, help="outer diameter, um")
-    one.add_argument("--width", type=float, required=True, help="turn width, um")
-    one.add_argument("--spacing", type=float, help="turn spacing, um (default: the TopMetal2 rule)")
-    one.add_argument("--turns", type=float, required=True)
-    one.add_argument("--frequency", type=float, default=433.0, help="MHz")
-    one.add_argument("--temperature", type=float, default=27.0, help="C")
-    one.add_argument("--json", action="store_true")
+    one = command("stack", "read the metal stack and rule values from the kit", cmd_stack)
+    one.add_argument("--kit", default="ihp-sg13g2", help="kit under $PDK_ROOT")
+    one.add_argument("--out", default="build/kit/stack.json", help="stack file written")
+
+    one = command("spiral", "lumped model of one spiral, with the rules it breaks", cmd_spiral)
+    one.add_argument("--shape", required=True, choices=SHAPES, help="spiral outline")
+    one.add_argument("--diameter", type=POSITIVE, required=True, help="outer diameter, um")
+    one.add_argument("--width", type=POSITIVE, required=True, help="turn width, um")
+    one.add_argument("--spacing", type=POSITIVE, help="turn spacing, um (default: the TopMetal2 rule for the width)")
+    one.add_argument("--turns", type=POSITIVE, required=True, help="number of turns")
+    one.add_argument("--frequency", type=POSITIVE, default=433.0, help="frequency of L, Q and Rp, MHz")
+    one.add_argument("--temperature", type=TEMPERATURE, default=27.0, help="wiring temperature, C")
+    one.add_argument("--json", action="store_true", help="print the figures as JSON")
     _stack_options(one)
-    one.set_defaults(run=cmd_spiral)
 
-    one = commands.add_parser("search", help="guided random search over spirals")
-    one.add_argument("--shape", required=True, choices=("octagon", "square"))
-    one.add_argument("--goal", help="named goal (default: the targets file's)")
-    one.add_argument("--out", default="build/spiral")
+    one = command("search", "guided random search over spirals", cmd_search)
+    one.add_argument("--shape", required=True, choices=SHAPES, help="spiral outline")
+    one.add_argument("--goal", choices=tuple(GOALS), metavar="GOAL",
+                     help=f"named goal, one of {', '.join(GOALS)} (default: the goal of the targets file)")
+    one.add_argument("--out", default="build/spiral", help="folder of best.json and generations.csv")
     _search_options(one, 2000)
-    one.set_defaults(run=cmd_search)
 
-    one = commands.add_parser("study", help="max-Rp against max-Q picks at each cap, with the dense grid")
-    one.add_argument("--shape", nargs="+", default=["square", "octagon"], choices=("octagon", "square"))
-    one.add_argument("--out", default="build/study")
+    one = command("study", "max-Rp against max-Q picks at each cap, with the dense grid", cmd_study)
+    one.add_argument("--shape", nargs="+", default=["square", "octagon"], choices=SHAPES, help="spiral outlines")
+    one.add_argument("--out", default="build/study", help="folder that gets one folder of study.json a shape")
     one.add_argument("--figures", help="folder of the figures (default: beside study.json)")
     _search_options(one, 2000)
-    one.set_defaults(run=cmd_study)
 
-    one = commands.add_parser("benchmark", help="children a second, vectorised against a per-child loop")
-    one.add_argument("--shape", nargs="+", default=["octagon", "square"], choices=("octagon", "square"))
-    one.add_argument("--loop-generations", type=int, default=2)
+    one = command("benchmark", "children a second, vectorised against a per-child loop", cmd_benchmark)
+    one.add_argument("--shape", nargs="+", default=["octagon", "square"], choices=SHAPES, help="spiral outlines")
+    one.add_argument("--loop-generations", type=COUNT, default=2, help="generations timed in the per-child loop")
     _search_options(one, 20)
-    one.set_defaults(run=cmd_benchmark)
 
-    one = commands.add_parser("tank", help="write spiral_pi, inductor2 and tank.json of the chosen spiral")
-    one.add_argument("--best", default="build/spiral/best.json")
-    one.add_argument("--out", default="build/spiral")
+    one = command("tank", "write spiral_pi, inductor2 and tank.json of the chosen spiral", cmd_tank)
+    one.add_argument("--best", default="build/spiral/best.json", help="best.json written by 'fouvo search'")
+    one.add_argument("--out", default="build/spiral", help="folder of spiral_pi.spice, inductor2.spice, tank.json")
     _stack_options(one)
-    one.set_defaults(run=cmd_tank)
 
-    one = commands.add_parser("layout", help="draw the chosen spiral")
-    one.add_argument("--tank", default="build/spiral/tank.json")
-    one.add_argument("--out", default="build/gds/spiral.gds")
+    one = command("layout", "draw the chosen spiral", cmd_layout)
+    one.add_argument("--tank", default="build/spiral/tank.json", help="tank.json written by 'fouvo tank'")
+    one.add_argument("--out", default="build/gds/spiral.gds", help="GDS file written")
     _stack_options(one)
-    one.set_defaults(run=cmd_layout)
 
-    one = commands.add_parser("netlists", help="render the spiral's schematic and own extracted netlist")
-    one.add_argument("--tank", default="build/spiral/tank.json")
-    one.add_argument("--out", default="build")
-    one.set_defaults(run=cmd_netlists)
+    one = command("netlists", "render the spiral's schematic and own extracted netlist", cmd_netlists)
+    one.add_argument("--tank", default="build/spiral/tank.json", help="tank.json written by 'fouvo tank'")
+    one.add_argument("--out", default="build",
+                     help="build folder, which gets netlists/spiral.spice and extracted/spiral.spice")
 
-    one = commands.add_parser("check-geometry", help="measure the drawn spiral against the model")
-    one.add_argument("gds")
-    one.add_argument("--tank", default="build/spiral/tank.json")
-    one.add_argument("--cell", default="spiral")
+    one = command("check-geometry", "measure the drawn spiral against the model", cmd_check_geometry)
+    one.add_argument("gds", help="GDS file written by 'fouvo layout'")
+    one.add_argument("--tank", default="build/spiral/tank.json", help="tank.json written by 'fouvo tank'")
+    one.add_argument("--cell", default="spiral", help="cell that holds the spiral")
     _stack_options(one)
-    one.set_defaults(run=cmd_check_geometry)
 
-    one = commands.add_parser("y11", help="Leff, Q and SRF from Y11 of a two-port subcircuit or Touchstone file")
+    one = command("y11", "Leff, Q and SRF from Y11 of a two-port subcircuit or Touchstone file", cmd_y11)
     one.add_argument("file", help="SPICE file with the subcircuit, or a .s2p Touchstone file")
-    one.add_argument("--cell", help="subcircuit with port 1, port 2 and reference pins")
-    one.add_argument("--from", dest="start", help="sweep start, e.g. 10MHz (default 10MHz, or the file's)")
-    one.add_argument("--to", dest="stop", help="sweep stop, e.g. 5GHz (default 5GHz, or the file's)")
-    one.add_argument("--at", default="433MHz", help="frequency of Leff and Q (default 433MHz)")
-    one.add_argument("--points", type=int, default=200, help="points a decade (default 200)")
-    one.add_argument("--json", action="store_true")
-    one.set_defaults(run=cmd_y11)
+    one.add_argument("--cell", help="subcircuit with port 1, port 2 and reference pins (SPICE file only)")
+    one.add_argument("--from", dest="start", help="sweep start, e.g. 10MHz (default 10MHz, or the file's first)")
+    one.add_argument("--to", dest="stop", help="sweep stop, e.g. 5GHz (default 5GHz, or the file's last)")
+    one.add_argument("--at", default="433MHz", help="frequency of Leff and Q, with Hz, kHz, MHz or GHz")
+    one.add_argument("--points", type=COUNT, default=200, help="points a decade of the ngspice sweep")
+    one.add_argument("--json", action="store_true", help="print the figures as JSON")
     return top
 
 
@@ -270,6 +358,10 @@ def main(argv=None):
         return args.run(args)
     except FouvoError as error:
         print(f"fouvo {args.command}: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"fouvo {args.command}: {where}{error.strerror or error}", file=sys.stderr)
         return 2
 
 

@@ -2,13 +2,14 @@
 # kit.py   Metal stack and rule values read from the kit
 # -----------------------------------------------------------------------------
 
+import difflib
 import json
 import math
 import os
 import re
 from pathlib import Path
 
-from fouvo import FouvoError
+from fouvo import FouvoError, files
 
 # -----------------------------------------------------------------------------
 # Kit files
@@ -21,6 +22,26 @@ KITS = {
         "rules":  "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
         "models": "libs.tech/ngspice/models/resistors_mod.lib",
     },
+}
+
+# Dielectrics and conductors of each kit's ITF, top to bottom. Some dielectrics
+# can be dropped without leaving any conductor out of place (the passivation,
+# either of the two oxTopMetal2 entries, nitride, Trench), so the ITF is held
+# to the whole list.
+LAYERS = {
+    "ihp-sg13g2": (
+        "air", "nitTop", "oxTopMetal2", "oxTopMetal2", "TopMetal2",
+        "oxTopMetal1", "TopMetal1", "ox5", "Metal5", "ox4", "Metal4", "ox3", "Metal3",
+        "ox2", "Metal2", "ox1", "Metal1",
+        "dummyOx", "nitride", "GatPoly", "fox", "Activ", "Trench",
+    ),
+}
+
+# ITF fields that hold a positive size, resistance or permittivity
+POSITIVE = {
+    "DIELECTRIC": ("THICKNESS", "ER"),
+    "CONDUCTOR":  ("THICKNESS", "RPSQ"),
+    "VIA":        ("AREA", "RPV"),
 }
 
 METALS = ("TopMetal2", "TopMetal1", "Metal1")
@@ -52,7 +73,10 @@ def kit_files(kit, pdk_root=None):
 def _number(text, where):
     if not _NUMBER.match(text.strip()):
         raise FouvoError(f"{where}: {text!r} is not a number")
-    return float(text)
+    value = float(text)
+    if not math.isfinite(value):
+        raise FouvoError(f"{where}: {text!r} is not a finite number")
+    return value
 
 
 def _read(path, what):
@@ -102,7 +126,11 @@ def place_layers(layers, path):
     def field(layer, key):
         if key not in layer["fields"]:
             raise FouvoError(f"{path}:{layer['line']}: {layer['name']} has no {key}")
-        return _number(layer["fields"][key], f"{path}:{layer['line']} {layer['name']} {key}")
+        where = f"{path}:{layer['line']} {layer['name']} {key}"
+        value = _number(layer["fields"][key], where)
+        if key in POSITIVE[layer["kind"]] and value <= 0:
+            raise FouvoError(f"{where}: {layer['fields'][key]!r} is not above zero")
+        return value
 
     dielectrics, conductors, vias = [], {}, {}
     stacked = [layer for layer in layers if layer["kind"] != "VIA"]
@@ -115,7 +143,9 @@ def place_layers(layers, path):
             dielectrics.append({"name": layer["name"], "bottom_um": round(bottom, 9), "top_um": round(bottom + thickness, 9),
                                 "er": field(layer, "ER")})
             bottom += thickness
-    # conductors: on the bottom of the dielectric listed just above them
+
+    # conductors: each on the bottom of its own dielectric, the one listed just above it
+    hosts = {}
     for index, layer in enumerate(stacked):
         if layer["kind"] != "CONDUCTOR":
             continue
@@ -123,22 +153,63 @@ def place_layers(layers, path):
         if not above:
             raise FouvoError(f"{path}:{layer['line']}: {layer['name']} has no dielectric above it")
         host = next(one for one in placed if one[0] is above[-1])
+        if id(above[-1]) in hosts:
+            raise FouvoError(f"{path}:{layer['line']}: {layer['name']} sits in {above[-1]['name']} with "
+                             f"{hosts[id(above[-1])]}, so a dielectric between them is missing")
+        hosts[id(above[-1])] = layer["name"]
         thickness = field(layer, "THICKNESS")
         conductors[layer["name"]] = {
             "bottom_um": round(host[1], 9), "top_um": round(host[1] + thickness, 9), "thickness_um": thickness,
             "sheet_ohm": field(layer, "RPSQ"), "host": host[0]["name"],
         }
+
+    # vias: each rises from the top of one conductor to the bottom of another
     for layer in layers:
-        if layer["kind"] == "VIA":
-            vias[layer["name"]] = {"from": layer["fields"].get("FROM"), "to": layer["fields"].get("TO"),
-                                   "area_um2": field(layer, "AREA"), "ohm": field(layer, "RPV")}
+        if layer["kind"] != "VIA":
+            continue
+        for key in ("FROM", "TO"):
+            if key not in layer["fields"]:
+                raise FouvoError(f"{path}:{layer['line']}: via {layer['name']} has no {key}")
+        ends = [layer["fields"][key] for key in ("FROM", "TO")]
+        unknown = [name for name in ends if name not in conductors]
+        if unknown:
+            raise FouvoError(f"{path}:{layer['line']}: via {layer['name']} joins {unknown[0]}, "
+                             f"which is not a conductor")
+        low, high = (conductors[name] for name in ends)
+        if high["bottom_um"] <= low["top_um"]:
+            raise FouvoError(f"{path}:{layer['line']}: via {layer['name']} has no height, as {ends[1]} starts at "
+                             f"{high['bottom_um']:g} um and {ends[0]} ends at {low['top_um']:g} um")
+        vias[layer["name"]] = {"from": ends[0], "to": ends[1],
+                               "area_um2": field(layer, "AREA"), "ohm": field(layer, "RPV")}
     return dielectrics, conductors, vias
 
 
-def gap(dielectrics, low, high):
+def check_layers(layers, expected, path, kit):
+    """Refuse an ITF whose dielectrics and conductors differ from the kit's list."""
+    stacked = [layer for layer in layers if layer["kind"] != "VIA"]
+    names = [layer["name"] for layer in stacked]
+    for change, low, high, first, last in difflib.SequenceMatcher(a=expected, b=names, autojunk=False).get_opcodes():
+        if change == "equal":
+            continue
+        if change == "delete":
+            if not low:
+                place = f"above {expected[high]}"
+            elif high == len(expected):
+                place = f"below {expected[low - 1]}"
+            else:
+                place = f"between {expected[low - 1]} and {expected[high]}"
+            raise FouvoError(f"{path}: layer {expected[low]} is missing {place}, where the {kit} stack has it")
+        layer = stacked[first]
+        if change == "insert":
+            raise FouvoError(f"{path}:{layer['line']}: layer {layer['name']} is not in the {kit} stack")
+        raise FouvoError(f"{path}:{layer['line']}: layer {layer['name']} stands where the {kit} stack has "
+                         f"{expected[low]}")
+
+
+def gap(dielectrics, low, high, where="the stack"):
     """Height and series permittivity of the oxide between two heights."""
     if high <= low:
-        raise FouvoError(f"no gap between {low} um and {high} um")
+        raise FouvoError(f"{where}: no gap between {low:g} um and {high:g} um")
     inverse = 0.0
     for layer in dielectrics:
         overlap = min(high, layer["top_um"]) - max(low, layer["bottom_um"])
@@ -186,26 +257,30 @@ def read_wiring_tc(path):
 # -----------------------------------------------------------------------------
 
 def read_stack(kit="ihp-sg13g2", pdk_root=None, itf=None, rules=None, models=None):
-    files = kit_files(kit, pdk_root)
-    files = {"itf": Path(itf or files["itf"]), "rules": Path(rules or files["rules"]),
-             "models": Path(models or files["models"])}
-    dielectrics, conductors, vias = place_layers(read_itf(files["itf"]), files["itf"])
+    found = kit_files(kit, pdk_root)
+    paths = {"itf": Path(itf or found["itf"]), "rules": Path(rules or found["rules"]),
+             "models": Path(models or found["models"])}
+    layers = read_itf(paths["itf"])
+    check_layers(layers, LAYERS[kit], paths["itf"], kit)
+    dielectrics, conductors, vias = place_layers(layers, paths["itf"])
     for name in METALS:
         if name not in conductors:
-            raise FouvoError(f"{files['itf']}: conductor {name} is missing")
+            raise FouvoError(f"{paths['itf']}: conductor {name} is missing")
     if "TopVia2" not in vias:
-        raise FouvoError(f"{files['itf']}: via TopVia2 is missing")
-    values = read_rules(files["rules"])
+        raise FouvoError(f"{paths['itf']}: via TopVia2 is missing")
+    values = read_rules(paths["rules"])
 
     top2, top1, metal1 = (conductors[name] for name in METALS)
-    shield_height, shield_er = gap(dielectrics, metal1["top_um"], top2["bottom_um"])
-    cross_height, cross_er = gap(dielectrics, top1["top_um"], top2["bottom_um"])
+    shield_height, shield_er = gap(dielectrics, metal1["top_um"], top2["bottom_um"],
+                                   f"{paths['itf']}: Metal1 to TopMetal2")
+    cross_height, cross_er = gap(dielectrics, top1["top_um"], top2["bottom_um"],
+                                 f"{paths['itf']}: TopMetal1 to TopMetal2")
     metals = {name: {key: conductors[name][key] for key in ("bottom_um", "top_um", "thickness_um", "sheet_ohm")}
               for name in METALS}
     host = next(layer for layer in dielectrics if layer["name"] == conductors["TopMetal2"]["host"])
     return {
         "kit": kit,
-        "files": {key: str(path) for key, path in files.items()},
+        "files": {key: str(path) for key, path in paths.items()},
         "grid_um": values["grid"],
         "metals": metals,
         "topvia2": {"ohm": vias["TopVia2"]["ohm"], "area_um2": vias["TopVia2"]["area_um2"]},
@@ -215,19 +290,13 @@ def read_stack(kit="ihp-sg13g2", pdk_root=None, itf=None, rules=None, models=Non
             "tm2_side_er": host["er"],
         },
         "dielectrics": [{key: layer[key] for key in ("name", "bottom_um", "top_um", "er")} for layer in dielectrics],
-        "wiring_tc1": read_wiring_tc(files["models"]),
+        "wiring_tc1": read_wiring_tc(paths["models"]),
         "rules": values,
     }
 
 
 def load_stack(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FouvoError(f"stack {path} is missing; run 'fouvo stack' first")
-    try:
-        stack = json.loads(path.read_text())
-    except ValueError as error:
-        raise FouvoError(f"{path}: cannot read the stack ({error})") from None
+    stack = files.read_json(path, "'fouvo stack'")
     for key in ("metals", "heights", "rules", "topvia2", "wiring_tc1", "grid_um"):
         if key not in stack:
             raise FouvoError(f"{path}: the stack has no {key}")
@@ -235,7 +304,4 @@ def load_stack(path):
 
 
 def write_stack(stack, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(stack, indent=2) + "\n")
-    return path
+    return files.write_json(path, stack)

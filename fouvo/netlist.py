@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from fouvo import FouvoError
+from fouvo import FouvoError, files
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
@@ -38,7 +38,7 @@ def write_spiral(tank, build="build"):
     values = spiral_values(tank)
     build = Path(build)
     paths = [build / "netlists" / "spiral.spice", build / "extracted" / "spiral.spice"]
-    for path, name in zip(paths, ("spiral.spice.j2", "spiral_extracted.spice.j2")):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(render(name, values))
+    texts = [render(name, values) for name in ("spiral.spice.j2", "spiral_extracted.spice.j2")]
+    for path, text in zip(paths, texts):
+        files.write_text(path, text)
     return paths

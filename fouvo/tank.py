@@ -2,13 +2,10 @@
 # tank.py   Pi model and sign-off view of the chosen spiral
 # -----------------------------------------------------------------------------
 
-import json
-from pathlib import Path
-
 import numpy as np
 from scipy.optimize import brentq
 
-from fouvo import FouvoError
+from fouvo import FouvoError, files
 from fouvo.spiral import model
 
 FIELDS = ("shape", "d_um", "w_um", "s_um", "n")
@@ -160,11 +157,13 @@ def write(best, stack, folder):
     """spiral_pi.spice, inductor2.spice and tank.json of the best spiral."""
     spiral = best.get("best", best)
     figures, values = elements(spiral, stack)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = files.folder(folder)
     source = "the search's best.json"
     paths = [folder / "spiral_pi.spice", folder / "inductor2.spice", folder / "tank.json"]
-    paths[0].write_text(pi_model(values, source))
-    paths[1].write_text(inductor2_view(values, source))
-    paths[2].write_text(json.dumps({**figures, "elements": values, "effective": effective(values)}, indent=2) + "\n")
+    texts = [pi_model(values, source), inductor2_view(values, source),
+             files.json_text({**figures, "elements": values, "effective": effective(values)}, paths[2])]
+
+    # tank.json, the make target, goes last
+    for path, text in zip(paths, texts):
+        files.write_text(path, text)
     return paths

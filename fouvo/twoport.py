@@ -16,6 +16,17 @@ Z0 = 50.0
 UNITS = {"": 1.0, "hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 _FREQUENCY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([a-zA-Z]*)\s*$")
 
+# A SPICE number: mantissa, exponent, scale factor, then unit letters only.
+# ngspice reads the leading number of anything else and drops the rest, so
+# 4.3x4e-08 would be taken as 4.3.
+_MANTISSA = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_SPICE_NUMBER = re.compile(rf"^{_MANTISSA}(?:meg|mil|[fpnumkgt])?[a-z]*$", re.I)
+_LEADING = re.compile(rf"^{_MANTISSA}")
+_LOOKS_NUMERIC = re.compile(r"^[-+]?\.?\d")
+
+# elements whose fourth token is their value
+VALUED = {"r": "resistor", "l": "inductor", "c": "capacitor", "k": "coupling"}
+
 # ngspice 45 has the sp analysis with portnum and z0 on the port sources, and
 # wrs2p writes its Touchstone file. wrs2p takes the reference impedance from a
 # vector Rbase, which the sp analysis does not make, so the deck sets it.
@@ -68,17 +79,41 @@ def frequency(text):
 
 
 def _logical_lines(text):
-    """SPICE lines with comments dropped and '+' continuations joined."""
+    """(line number, line) of SPICE lines with comments dropped and '+' continuations joined."""
     lines = []
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split(";")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
+            lines[-1][1] += " " + line.lstrip()[1:]
         else:
-            lines.append(line.strip())
-    return lines
+            lines.append([number, line.strip()])
+    return [tuple(line) for line in lines]
+
+
+def check_values(path):
+    """Refuse element values that ngspice would read only in part."""
+    path = Path(path)
+    if not path.is_file():
+        raise FouvoError(f"{path}: no such file")
+    control = False
+    for number, line in _logical_lines(path.read_text(errors="replace")):
+        head = line.split()[0].lower()
+        if head in (".control", ".endc"):
+            control = head == ".control"
+        if control or head.startswith("."):
+            continue
+        tokens = re.sub(r"\s*=\s*", "=", line).split()
+        values = [(f"{tokens[0]} {key}", value) for key, _, value in
+                  (token.partition("=") for token in tokens[1:] if "=" in token)]
+        if head[0] in VALUED and len(tokens) > 3 and "=" not in tokens[3]:
+            values.insert(0, (f"{VALUED[head[0]]} {tokens[0]} value", tokens[3]))
+        for what, value in values:
+            if _LOOKS_NUMERIC.match(value) and not _SPICE_NUMBER.match(value):
+                read = _LEADING.match(value)
+                raise FouvoError(f"{path}:{number}: {what} {value!r} is not a SPICE number "
+                                 f"(ngspice would read {read.group(0) if read else 'nothing'})")
 
 
 def pins(path, cell):
@@ -87,7 +122,7 @@ def pins(path, cell):
     if not path.is_file():
         raise FouvoError(f"{path}: no such file")
     found = []
-    for line in _logical_lines(path.read_text(errors="replace")):
+    for _, line in _logical_lines(path.read_text(errors="replace")):
         tokens = re.sub(r"\s*=\s*", "=", line).split()
         if len(tokens) < 2 or tokens[0].lower() != ".subckt":
             continue
@@ -242,6 +277,7 @@ def y11(path, cell=None, start=None, stop=None, at=433e6, points=200, folder=Non
         stop = 5e9 if stop is None else stop
         if not start <= at <= stop:
             raise FouvoError(f"{at / 1e6:g} MHz lies outside the sweep, {start / 1e6:g} MHz to {stop / 1e6:g} MHz")
+        check_values(path)
         with tempfile.TemporaryDirectory(prefix="fouvo_y11_") as scratch:
             touchstone, direct_f, direct_y11 = simulate(path, cell, start, stop, points, folder or scratch)
             network = read_touchstone(touchstone)
@@ -259,6 +295,7 @@ def y11(path, cell=None, start=None, stop=None, at=433e6, points=200, folder=Non
         "ngspice_leff_nh":   None,
         "ngspice_q":         None,
     }
+    result["above_srf"] = result["srf_mhz"] is not None and result["at_mhz"] > result["srf_mhz"]
     if direct is not None:
         result["ngspice_leff_nh"], result["ngspice_q"] = direct["leff_nh"], direct["q"]
     result["leff_difference_pct"] = _difference_pct(result["ngspice_leff_nh"], result["leff_nh"])

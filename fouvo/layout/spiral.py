@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from fouvo import FouvoError
+from fouvo import FouvoError, files
 from fouvo.layout import tech
 from fouvo.spiral import geometry
 
@@ -248,7 +248,6 @@ def _substrate_tie(cell, layers, box, rules, grid):
 
 def write(tank, stack, path):
     layout, _ = draw(tank, stack)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    with files.replacing(path) as temporary:
+        layout.write(str(temporary))
+    return Path(path)

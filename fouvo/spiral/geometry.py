@@ -4,6 +4,8 @@
 
 import numpy as np
 
+from fouvo import FouvoError
+
 SHAPES = ("octagon", "square")
 
 TAN8 = np.tan(np.pi / 8)
@@ -19,7 +21,7 @@ MOHAN = {
 
 def check_shape(shape):
     if shape not in SHAPES:
-        raise ValueError(f"unknown shape {shape!r}; shapes are {', '.join(SHAPES)}")
+        raise FouvoError(f"unknown shape {shape!r}; shapes are {', '.join(SHAPES)}")
 
 
 # -----------------------------------------------------------------------------

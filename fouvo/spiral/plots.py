@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fouvo import FouvoError
+from fouvo import FouvoError, files
 
 PANELS = (
     ("srf_mhz", "rp_ohm", "SRF (MHz)",      "Rp (ohm)"),
@@ -56,8 +56,9 @@ def shape_figure(shape, part, generations, path):
     unique = dict(zip(labels, handles))
     axes.flat[0].legend(unique.values(), unique.keys(), fontsize=7, loc="best", markerscale=1.0)
     figure.suptitle(f"{shape} spirals on SG13G2, {generations} generations a search")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
-    return path
+    try:
+        with files.replacing(path) as temporary:
+            figure.savefig(temporary, dpi=90)
+    finally:
+        plt.close(figure)
+    return Path(path)

@@ -452,14 +452,24 @@ def search(shape, stack, targets, *, goal=None, generations=2000, seed=1, progre
 # -----------------------------------------------------------------------------
 
 def write(result, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    """generations.csv, then best.json, each renamed into place whole.
+
+    best.json goes last because make takes it for the whole set, so an
+    interrupted write leaves it old and the search runs again.
+    """
+    from fouvo import files
+
+    folder = files.folder(folder)
     best = folder / "best.json"
     table = folder / "generations.csv"
-    summary = {key: value for key, value in result.items() if key != "generations"}
-    best.write_text(json.dumps(summary, indent=2) + "\n")
+    try:
+        summary = json.dumps({key: value for key, value in result.items() if key != "generations"}, indent=2,
+                             allow_nan=False) + "\n"
+    except ValueError:
+        raise FouvoError(f"{best}: the result holds NaN or Infinity, which JSON cannot hold") from None
     lines = [",".join(ROW)]
     for row in result["generations"]:
         lines.append(",".join(str(row[key]) if isinstance(row[key], int) else f"{row[key]:.8g}" for key in ROW))
-    table.write_text("\n".join(lines) + "\n")
+    files.write_text(table, "\n".join(lines) + "\n")
+    files.write_text(best, summary)
     return best, table

@@ -2,13 +2,11 @@
 # study.py   Max-Rp against max-Q study and dense-grid optimum
 # -----------------------------------------------------------------------------
 
-import json
 import math
-from pathlib import Path
 
 import numpy as np
 
-from fouvo import FouvoError
+from fouvo import FouvoError, files
 from fouvo.spiral import search
 
 SHAPES = ("square", "octagon")
@@ -200,11 +198,8 @@ def _plain(value):
 
 
 def write(study, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "study.json"
-    path.write_text(json.dumps(_plain(study), indent=1) + "\n")
-    return path
+    path = files.folder(folder) / "study.json"
+    return files.write_json(path, _plain(study), indent=1)
 
 
 def table(study):
