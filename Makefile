@@ -12,6 +12,7 @@ BUILD       ?= build
 STACK  = $(BUILD)/kit/stack.json
 BEST   = $(BUILD)/spiral/best.json
 TANK   = $(BUILD)/spiral/tank.json
+PLOT   = $(BUILD)/spiral/tank.png
 GDS    = $(BUILD)/gds/spiral.gds
 NETS   = $(BUILD)/netlists/spiral.spice $(BUILD)/extracted/spiral.spice
 SOURCE = $(wildcard fouvo/*.py fouvo/*/*.py)
@@ -45,9 +46,9 @@ $(BEST): $(STACK) targets/spiral.toml
 	$(PYTHON) -m fouvo search --shape $(SHAPE) --generations $(GENERATIONS) --seed $(SEED) \
 	    --stack $(STACK) --out $(dir $@)
 
-tank: $(TANK)
-$(TANK): $(BEST)
-	$(PYTHON) -m fouvo tank --best $< --stack $(STACK) --out $(dir $@)
+tank: $(TANK) $(PLOT)
+$(TANK) $(PLOT) &: $(BEST)
+	$(PYTHON) -m fouvo tank --best $< --stack $(STACK) --out $(dir $(TANK))
 
 netlists: $(NETS)
 $(NETS): $(TANK) $(wildcard templates/*.j2)

@@ -74,7 +74,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 2 Second review
 ---------------
 
-A second reading of the plan and the specification gave the cases below. Each was run as the shortest simulation that shows it, or is recorded for the part that will hold it. The table gives the outcome of each case that held for the plan.
+A second reading of the plan and the specification gave the five cases below, and the fix of each is now in the plan. Cases 1 and 2 concern the spiral, and the tests named in the table hold their spiral part. The figures of case 1 come from the ngspice deck of tests/test_review_cases.py. Cases 3 to 5 concern the VCO core, which is not built yet, so their figures are those of the reading and have not been run in this project. Until the bench that checks each of them exists, the rule stands in an open item of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +104,65 @@ A second reading of the plan and the specification gave the cases below. Each wa
      - The benches left out the 50 fF loads that the sizing assumes, which moves the top band edge by 1.4 %.
      - Every vco_core bench places 50 fF from LA to VSS and from LB to VSS, on the schematic and on the extracted runs.
      - Release 2 (every core bench), not built yet; the rule stands in the open items of the core's rows
+
+3 Release 2 review
+------------------
+
+Before the VCO core is sized, the Release 2 plan was read against the Release 1 figures of the chosen octagon (d 555.28 um, w 7.78 um, 15 turns, lumped L 86.8 nH and Rp 1418 ohm, balanced L 102.8 nH at 433 MHz). Five findings came back, numbered on from the plan review, and each is now fixed in the plan. The failing cases give the figures of that reading. The table below gives each finding with its failing case, its severity, the fix in the plan and the test, run or issue that covers it. Findings 12, 13 and 16 concern the VCO sizing of Release 2, which is not built yet, so each names the test that is planned with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The balanced effective L of 102.8 nH already holds 0.243 pF of the spiral's own capacitance. Adding that capacitance again puts a 433 MHz tank at 397.7 MHz, and a bank sized to it runs at 471 MHz, 8.8 % high. A fixed L also overstates the tuning gain by 12 %.
+     - high
+     - Resonance is solved on the admittance of spiral_pi itself at each corner's temperature, and only the core's capacitance is added to it.
+     - Release 2 VCO sizing, not built yet: the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %, and each code's predicted frequency against the tuning bench at tt within 1 %
+   * - 13
+     - At ss and 85 C the hot spiral has Rp 1192 ohm at 433 MHz but 1058 ohm at 407 MHz, the low end of the lowest code, so a ratio sized to 2.2 at 433 MHz falls to 1.95 there.
+     - medium
+     - The tank loss is the real part of the spiral's admittance at each code's own frequency and at both VTUNE ends.
+     - Release 2 VCO sizing, not built yet: the tool's ratio at each code end against the start-up bench's gm_ratio at ss within 3 %, and a sizing case whose lowest code spans 407 MHz to 424 MHz
+   * - 14
+     - The chosen spiral resonates at 866 MHz differentially on the sign-off view, at about 1,076 MHz differentially on the pi model and at 709.6 MHz single-ended with LB grounded, so the SRF row could pass or fail on a convention.
+     - high, held in part
+     - One measure is used everywhere (srf_mhz), the differential SRF at 85 C with the whole plate capacitance at the ports, because the spiral is only ever driven differentially. The tank bench prints the single-ended SRF beside it as srf_single_mhz, which gates nothing.
+     - tests/test_srf_measure.py runs benches/tank.sp in ngspice at 85 C on the sign-off view (the inductor2 view and the own extraction) of the d 555.28 um pick and of the d 345.96 um octagon, and holds its srf_mhz to the search's judged SRF within 1 %. It holds srf_single_mhz to a hand sum of the same view, and both SRFs of the bench on spiral_pi to the tool's effective figures.
+   * - 15
+     - The plan put the CI time of Release 1 at 20 minutes, where the landed CI took about 4 minutes on eight cores. The budget table's 48 minutes exceeded the 40 minutes given to signoff, DRC, LVS, extraction and the fault rebuilds were missing, and 2,900 steps at 150 us is 0.44 s, not 3 s.
+     - high, held in part
+     - The budget is redone with the measured 116 steps a cycle and the missing rows, about 43 CPU minutes in all.
+     - CI time of each landing on two cores (taskset -c 0,1 bash .ci/run) against the budget table, and the extracted step time in Release 3 when the core is drawn
+   * - 16
+     - The MIM corners move the frequency by about 3.7 % each way, so a bank sized only for overlap can leave six or seven codes inside 424 MHz to 442 MHz at a corner, which is 147 tuning runs in place of 84.
+     - medium
+     - The bank is sized so that at most four codes reach 424 MHz to 442 MHz at any corner, and the sizing reports the codes used, from which the budget is counted.
+     - Release 2 VCO sizing, not built yet: a sizing test that fails above four codes at any corner
+
+The run of tests/test_srf_measure.py with ngspice-45 gave the figures below at 85 C. The single-ended SRF of the sign-off view lies below that of the pi model because, with LB grounded, the whole plate capacitance at LA stands across the spiral, where the pi model spreads it over its middle node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Spiral
+     - Search SRF (MHz)
+     - Bench srf_mhz (MHz)
+     - Bench srf_single_mhz (MHz)
+     - Pi model, LB grounded (MHz)
+   * - octagon d 555.28 um, w 7.78 um, 15 turns
+     - 866.01
+     - 866.01
+     - 662.17
+     - 708.24
+   * - octagon d 345.96 um, w 3.86 um, 19 turns
+     - 866.01
+     - 866.01
+     - 753.98
+     - 787.69

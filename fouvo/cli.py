@@ -87,10 +87,14 @@ def cmd_search(args):
 def cmd_tank(args):
     from fouvo import tank
     stack = _stack(args)
+    # tank.png is an output of the step, so a missing matplotlib fails before anything is written
+    tank.pyplot()
     written = tank.write(json.loads(Path(args.best).read_text()), stack, args.out)
+    figures = json.loads(written[-1].read_text())
+    written.append(tank.plot(figures, Path(args.out) / "tank.png"))
     for path in written:
         print(f"wrote {path}")
-    effective = json.loads(written[-1].read_text())["effective"]
+    effective = figures["effective"]
     srf = lambda value: "none below 1 THz" if value is None else f"{value:.1f} MHz"
     print(f"pi model as a two-port at {effective['frequency_mhz']:g} MHz and {effective['temperature_c']:g} C")
     print(f"  LB grounded    Leff {effective['leff_nh']:8.2f} nH   Q {effective['q']:6.3f}   "

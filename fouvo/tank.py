@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# tank.py   Pi model and sign-off view of the chosen spiral
+# tank.py   Pi model, sign-off view and plot of the chosen spiral
 # -----------------------------------------------------------------------------
 
 import json
@@ -155,6 +155,101 @@ def effective(values, frequency=433e6, temperature=27.0):
         "srf_diff_mhz":  None if srf_differential is None else float(srf_differential / 1e6),
     }
 
+
+def curves(values, frequency, temperature=27.0):
+    """L in nH and Q of spiral_pi against frequency, with the keys of effective()."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    omega = 2 * np.pi * frequency
+    single = _single_impedance(values, frequency, temperature)
+    differential = _differential_impedance(values, frequency, temperature)
+    return {
+        "leff_nh":   single.imag / omega * 1e9,
+        "q":         single.imag / single.real,
+        "l_diff_nh": differential.imag / omega * 1e9,
+        "q_diff":    differential.imag / differential.real,
+    }
+
+
+# -----------------------------------------------------------------------------
+# Plot
+# -----------------------------------------------------------------------------
+
+def pyplot():
+    """matplotlib's pyplot on the file backend, or an error naming the extra."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        raise FouvoError("matplotlib is not installed, and tank.png needs it; "
+                         "install the plot extra (pip install -e '.[plot]')") from None
+    return plt
+
+
+def figure(tank):
+    """L and Q of spiral_pi against frequency, balanced and with LB grounded,
+    with the carrier and both SRFs marked."""
+    plt = pyplot()
+    try:
+        values, effective = tank["elements"], tank["effective"]
+        carrier, temperature = effective["frequency_mhz"], effective["temperature_c"]
+        marks = [(effective["srf_diff_mhz"], "balanced"), (effective["srf_y11_mhz"], "LB grounded")]
+        title = (f"spiral_pi of the {tank['shape']}, d {tank['d_um']:g} um, w {tank['w_um']:g} um, "
+                 f"{tank['n']:g} turns, at {temperature:g} C")
+    except (KeyError, TypeError) as error:
+        raise FouvoError(f"tank.json has no {error}") from None
+    missing = [key for key in ("l_h", "rs_ohm", "cox_f", "cacross_f", "tc1", "tnom_c") if key not in values]
+    if missing:
+        raise FouvoError(f"tank.json has no elements {', '.join(missing)}")
+
+    # sweep to past the higher SRF, through the carrier
+    highest = max([carrier * 2] + [srf for srf, _ in marks if srf is not None])
+    frequency_mhz = np.union1d(np.linspace(10.0, 1.4 * highest, 1400), [carrier])
+    found = curves(values, frequency_mhz * 1e6, temperature)
+
+    drawing, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7.0, 6.0), constrained_layout=True)
+    for axis, (balanced, grounded, label) in ((upper, ("l_diff_nh", "leff_nh", "L (nH)")),
+                                              (lower, ("q_diff", "q", "Q"))):
+        axis.plot(frequency_mhz, found[balanced], color="tab:blue", label="balanced, LA against LB")
+        axis.plot(frequency_mhz, found[grounded], color="tab:red", label="LB grounded, driven at LA")
+        axis.axhline(0.0, color="0.6", linewidth=0.8)
+        axis.axvline(carrier, color="black", linestyle=":", label=f"{carrier:g} MHz")
+        for (srf, name), color in zip(marks, ("tab:blue", "tab:red")):
+            if srf is not None:
+                axis.axvline(srf, color=color, linestyle="--", label=f"SRF {name}, {srf:.1f} MHz")
+        axis.set_ylabel(label)
+        axis.grid(True, color="0.9")
+
+    # L runs off to large values around the SRFs, and Q far below zero above them
+    span = 3 * max(abs(effective["leff_nh"]), abs(effective["l_diff_nh"]))
+    upper.set_ylim(-span, span)
+    peak = max(float(np.max(found["q_diff"])), float(np.max(found["q"])), 1.0)
+    lower.set_ylim(-1.5 * peak, 1.5 * peak)
+    upper.legend(fontsize=8, loc="lower left")
+    lower.set_xlabel("frequency (MHz)")
+    upper.set_title(title, fontsize=10)
+    return drawing
+
+
+def plot(tank, path):
+    """tank.png from the figures of tank.json, written beside it and renamed into place."""
+    plt = pyplot()
+    drawing = figure(tank)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.partial")
+    try:
+        drawing.savefig(partial, dpi=100, format="png")
+        partial.replace(path)
+    finally:
+        plt.close(drawing)
+        partial.unlink(missing_ok=True)
+    return path
+
+
+# -----------------------------------------------------------------------------
+# Files
+# -----------------------------------------------------------------------------
 
 def write(best, stack, folder):
     """spiral_pi.spice, inductor2.spice and tank.json of the best spiral."""

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 REVIEW = ROOT / "doc" / "design_review.rst"
 FINDINGS = 11
+RELEASE_2_FINDINGS = 16
 
 
 def _rows(section):
@@ -35,8 +36,16 @@ def test_every_finding_has_a_row():
         assert row[2] in ("high", "medium", "low")
 
 
+def test_release_2_findings_are_entered():
+    rows = _rows("3 Release 2 review")
+    assert [row[0] for row in rows] == [str(number) for number in range(FINDINGS + 1, RELEASE_2_FINDINGS + 1)]
+    for row in rows:
+        assert len(row) == 5 and all(row)
+        assert row[2] in ("high", "medium", "low", "high, held in part")
+
+
 def test_every_finding_names_a_test_run_or_release():
-    for row in _rows("1 Plan review"):
+    for row in _rows("1 Plan review") + _rows("3 Release 2 review"):
         cover = row[4]
         assert re.search(r"tests/\w+\.py|Release \d|CI time", cover), row[0]
 

@@ -4,10 +4,12 @@
 
 import json
 import re
+import sys
 
+import numpy as np
 import pytest
 
-from fouvo import FouvoError, netlist, tank
+from fouvo import FouvoError, cli, netlist, tank
 
 SPIRAL = {"shape": "octagon", "d_um": 300.0, "w_um": 4.0, "s_um": 2.0, "n": 6}
 
@@ -82,3 +84,80 @@ def test_netlist_needs_its_values(tmp_path):
         netlist.write_spiral({"w_um": 4.0, "s_um": 2.0, "d_in_um": 100.0, "n": 3}, tmp_path)
     with pytest.raises(FouvoError, match="missing"):
         netlist.render("none.spice.j2", {})
+
+
+# -----------------------------------------------------------------------------
+# tank.png
+# -----------------------------------------------------------------------------
+
+CHOSEN = {"shape": "octagon", "d_um": 555.28, "w_um": 7.78, "s_um": 5.0, "n": 15}
+BALANCED, GROUNDED = "balanced, LA against LB", "LB grounded, driven at LA"
+
+
+def _lines(drawing):
+    """{(y label, line label): (x, y)} of every labelled line of a figure."""
+    lines = {(axis.get_ylabel(), line.get_label()): (np.asarray(line.get_xdata(), dtype=float),
+                                                     np.asarray(line.get_ydata(), dtype=float))
+             for axis in drawing.axes for line in axis.get_lines() if not line.get_label().startswith("_")}
+    tank.pyplot().close(drawing)
+    return lines
+
+
+@pytest.fixture()
+def chosen(tmp_path, stack):
+    paths = tank.write({"best": CHOSEN}, stack, tmp_path)
+    return json.loads(paths[-1].read_text())
+
+
+def test_plot_draws_the_effective_figures(chosen, tmp_path):
+    """At 433 MHz each curve holds the tank.json figure of its own label, and the
+    balanced and grounded figures differ, so a swapped curve fails."""
+    path = tank.plot(chosen, tmp_path / "tank.png")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+    effective = chosen["effective"]
+    lines = _lines(tank.figure(chosen))
+    expected = {("L (nH)", BALANCED): "l_diff_nh", ("L (nH)", GROUNDED): "leff_nh",
+                ("Q", BALANCED): "q_diff", ("Q", GROUNDED): "q"}
+    for key, name in expected.items():
+        frequency, value = lines[key]
+        at = np.flatnonzero(frequency == effective["frequency_mhz"])
+        assert at.size == 1, key
+        assert value[at[0]] == pytest.approx(effective[name], rel=1e-9), key
+    assert effective["l_diff_nh"] < 0.9 * effective["leff_nh"]
+    assert effective["q_diff"] > 1.1 * effective["q"]
+
+
+def test_plot_marks_the_carrier_and_both_srfs(chosen):
+    effective = chosen["effective"]
+    lines = _lines(tank.figure(chosen))
+    marks = {label: frequency[0] for (axis, label), (frequency, _) in lines.items() if axis == "L (nH)"}
+    assert marks["433 MHz"] == 433.0
+    assert marks[f"SRF balanced, {effective['srf_diff_mhz']:.1f} MHz"] == effective["srf_diff_mhz"]
+    assert marks[f"SRF LB grounded, {effective['srf_y11_mhz']:.1f} MHz"] == effective["srf_y11_mhz"]
+
+
+def test_plot_refuses_a_garbled_tank(chosen, tmp_path):
+    with pytest.raises(FouvoError, match="effective"):
+        tank.plot({key: value for key, value in chosen.items() if key != "effective"}, tmp_path / "tank.png")
+    elements = {key: value for key, value in chosen["elements"].items() if key != "cox_f"}
+    with pytest.raises(FouvoError, match="cox_f"):
+        tank.plot({**chosen, "elements": elements}, tmp_path / "tank.png")
+    assert not (tmp_path / "tank.png").exists()
+
+
+def test_tank_command_writes_the_plot(tmp_path):
+    best = tmp_path / "best.json"
+    best.write_text(json.dumps({"best": CHOSEN}))
+    assert cli.main(["tank", "--best", str(best), "--out", str(tmp_path / "spiral")]) == 0
+    assert (tmp_path / "spiral" / "tank.png").stat().st_size > 0
+
+
+def test_tank_command_without_matplotlib_writes_nothing(tmp_path, monkeypatch, capsys):
+    best = tmp_path / "best.json"
+    best.write_text(json.dumps({"best": CHOSEN}))
+    monkeypatch.setitem(sys.modules, "matplotlib", None)
+    monkeypatch.setitem(sys.modules, "matplotlib.pyplot", None)
+    assert cli.main(["tank", "--best", str(best), "--out", str(tmp_path / "spiral")]) == 2
+    assert "matplotlib" in capsys.readouterr().err
+    assert not (tmp_path / "spiral").exists()

@@ -1,62 +1,141 @@
 # Fouvo
 
-Fouvo sizes the 433 MHz LC VCO of an implant telemetry chip, and the PLL charge pump beside it, on IHP SG13G2 with 1.2 V devices. It searches spiral inductors by the guided random search of "Power Minimization of a 433-MHz LC VCO for an Implantable Neural Recording System" (Section III), writes the chosen spiral as a two-section pi model and as the kit's `inductor2` sign-off view, and draws it as a symmetric octagon on the top metals. The metal stack and rule values are read from the kit under `$PDK_ROOT/ihp-sg13g2`.
+Fouvo is a Python sizing tool for the 433 MHz LC VCO of an implant telemetry chip on IHP SG13G2 with 1.2 V devices. Release 1, the spiral inductor, is built. The tool searches spiral inductors by the guided random search of "Power Minimization of a 433-MHz LC VCO for an Implantable Neural Recording System" (Section III), writes the chosen spiral as a two-section pi model (`spiral_pi`) and as the kit's `inductor2` sign-off view, and draws it as a symmetric octagon on the top metals. The metal stack and rule values are read from the kit under `$PDK_ROOT/ihp-sg13g2`. The VCO core and the PLL charge pump beside it are planned, and neither is sized by the tool yet (Section 7).
 
 ## 1 Set-up
 
-Two commands do everything on a fresh machine with the kit installed. The first runs the main job (kit stack, spiral search, tank model, netlists, spiral layout and its geometric check) and the second runs the tests.
+The machine needs the tools and access listed below. `make` installs everything else into a virtual environment in `.venv`.
+
+| Need | Used for |
+|---|---|
+| Python 3.11 or later as `python3`, with its venv module (python3-venv on Debian and Ubuntu) | the package and its virtual environment |
+| GNU make 4.3 or later | the flow, whose tank rule is a grouped target |
+| ngspice on PATH | the tank bench, the Y11 cross-check and the tests |
+| magic on PATH | the tests' extraction of the spiral's plate capacitance, and sign-off |
+| klayout on PATH | sign-off, whose LVS of the spiral runs the kit's KLayout deck |
+| `$PDK_ROOT` holding `ihp-sg13g2` | metal stack, rule values and device models |
+| access to PyPI | numpy, scipy, jinja2, scikit-rf and klayout, with pytest (extra `test`) and matplotlib (extra `plot`) |
+| the `signoff` command on PATH | sign-off only (Section 4) |
+
+Two commands do everything on a fresh clone. The first runs the main job (kit stack, spiral search, tank model and plot, netlists, spiral layout and its geometric check) and the second runs the tests.
 
 ```sh
 make
 make test
 ```
 
-Both create a virtual environment in `.venv` and install the package with its field libraries (numpy, jinja2, scikit-rf, klayout, pytest, matplotlib). All of them are served by PyPI here, so none is replaced.
+On a clean clone on an 8-core machine, `make` took about 40 s and `make test` about 2 min 20 s. The tests run on one core.
 
-## 2 Sign-off
+All the field libraries are served by PyPI here, so none is replaced. matplotlib is the `plot` extra, which `make` installs. `fouvo tank` draws tank.png with it and stops with an error, before it writes anything, when it is missing.
 
-The project needs the machine's `signoff` command, which runs the kit's DRC and LVS, extracts parasitics and runs the benches at the corners of the specification. It is configured in `signoff/vco.toml`, which includes the locked limits, and is run on what `make` has built.
+`make` leaves the `fouvo` command in the virtual environment, not on PATH. Call it as `.venv/bin/fouvo`, or activate the environment first.
+
+```sh
+.venv/bin/fouvo --help
+. .venv/bin/activate
+fouvo spiral --shape octagon --diameter 555.28 --width 7.78 --turns 15
+```
+
+## 2 Flow
+
+Each step is a make target that writes under `build/` and reads only what the steps before it wrote. The table below gives what each target writes. `make` alone runs every target from `stack` to `check`.
+
+| Target | Command | Writes |
+|---|---|---|
+| `venv` | `python3 -m venv .venv`, then pip | .venv, with the package and the `test` and `plot` extras |
+| `stack` | `fouvo stack` | build/kit/stack.json |
+| `search` | `fouvo search --shape octagon --generations 2000 --seed 1` | build/spiral/best.json, generations.csv |
+| `tank` | `fouvo tank` | build/spiral/spiral_pi.spice, inductor2.spice, tank.json, tank.png |
+| `netlists` | `fouvo netlists` | build/netlists/spiral.spice, build/extracted/spiral.spice |
+| `layout` | `fouvo layout` | build/gds/spiral.gds |
+| `check` | `fouvo check-geometry build/gds/spiral.gds` | no file, but prints each measure and GEOMETRY PASS or FAIL |
+| `test` | `pytest -q` | nothing under build/ |
+| `signoff` | `signoff run signoff/vco.toml`, after `make` | build/signoff/vco/ (report.json and each tool's logs) |
+| `study` | `fouvo study` | build/study/SHAPE/study.json, doc/figures/study_SHAPE.png |
+| `benchmark` | `fouvo benchmark` | no file, but prints children a second and the time of a search |
+| `clean` | | removes build/ |
+
+The search can be changed from the command line with `SHAPE`, `GENERATIONS` and `SEED` (for example `make SEED=2`), the study with `STUDY_GENERATIONS`, and the build folder with `BUILD`.
+
+tank.png plots L and Q of `spiral_pi` against frequency at 27 C, driven balanced and with LB grounded, with 433 MHz and both self-resonances marked.
+
+## 3 Design figures
+
+`make` prints the chosen spiral's figures in three ways, and only some of them are design figures. The design figures are those that the architecture gives for the tank ("Fouvo architecture", Section 5): the differential SRF, and L and Rp at 433 MHz driven balanced. The lumped figures and those with LB grounded are printed for reference. The table below lists each figure with its value for the seed 1 pick of `make` (octagon d 555.28 um, w 7.78 um, 15 turns).
+
+| Figure | Value | Printed by | Role |
+|---|---|---|---|
+| SRF, LA against LB, at 85 C with the whole plate capacitance at the ports (`srf_mhz`) | 866.0 MHz | `fouvo search` (line `best:`), tank.json, the tank bench | design, held to at least 866 MHz by the search and by signoff |
+| L balanced at 433 MHz and 27 C | 102.81 nH | `fouvo tank`, line `differential` | design |
+| Rp balanced at 433 MHz and 27 C | 1418 ohm | `fouvo tank`, line `differential` | design |
+| lumped L and Q at 433 MHz | 86.83 nH, 5.83 | `fouvo search` | reference (no capacitance) |
+| Leff, Q and SRF with LB grounded, of `spiral_pi` at 27 C | 128.82 nH, 3.733, 709.6 MHz | `fouvo tank`, line `LB grounded` | reference (the Y11 convention) |
+| SRF of `spiral_pi` driven balanced, at 27 C | 1076.4 MHz | `fouvo tank`, line `differential` | reference (`spiral_pi` spreads the plate capacitance over its middle node) |
+
+The tank bench (benches/tank.sp) also prints `srf_single_mhz`, the SRF of the sign-off view with LB grounded. It has no row in the specification and gates nothing. For the pick above it is 662.2 MHz at 85 C, below the 709.6 MHz of `spiral_pi`, because with LB grounded the whole plate capacitance at LA stands across the spiral.
+
+## 4 Sign-off
+
+The project needs the machine's `signoff` command, which runs the kit's DRC and LVS, extracts parasitics and runs the benches at the corners of the specification. It is not installed by `make`. Its configuration is signoff/vco.toml, which includes the locked limits, and it is run on what `make` has built.
 
 ```sh
 make signoff
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of `signoff/pending`. The project's own cases that fail are listed in `tests/misses.md`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of signoff/pending. On Release 1 the run ends in `SIGNOFF OPEN`, because the rows of the VCO core are open items. The spiral's items (DRC, LVS, extraction and the SRF row at tt, ss and ff) pass. `signoff sim signoff/vco.toml tank --corner ss` prints every figure of the tank bench, `srf_single_mhz` included. The project's own cases that fail are listed in tests/misses.md.
 
-## 3 Flow
+## 5 One spiral
 
-Each step is a make target that writes under `build/` and reads only what the steps before it wrote.
+`fouvo spiral` prints the lumped model of any geometry, with the rules that it breaks, and prints the figures even when a rule is broken. Its SRF takes Rs at `--temperature` (27 C unless given), where the search takes it at 85 C.
 
-| Target | Command | Writes |
-|---|---|---|
-| stack | `fouvo stack` | build/kit/stack.json |
-| search | `fouvo search --shape octagon --generations 2000 --seed 1` | build/spiral/best.json, generations.csv |
-| tank | `fouvo tank` | build/spiral/spiral_pi.spice, inductor2.spice, tank.json |
-| netlists | `fouvo netlists` | build/netlists/spiral.spice, build/extracted/spiral.spice |
-| layout | `fouvo layout` | build/gds/spiral.gds |
-| check | `fouvo check-geometry build/gds/spiral.gds` | geometric check of the drawn spiral |
+The square spiral of Table I of "Power Minimization of a 433-MHz LC VCO for an Implantable Neural Recording System" cannot be built on SG13G2 as given.
 
-`fouvo spiral --shape square --diameter 435.3 --width 9.9 --spacing 2.4 --turns 10.9 --json` prints the lumped model of any geometry, with the rules it breaks.
+```sh
+.venv/bin/fouvo spiral --shape square --diameter 435.3 --width 9.9 --spacing 2.4 --turns 10.9
+```
 
-## 4 Cross-checks and study
+It breaks one rule of the kit and one of the tool. The kit's TM2.bR (wide-line spacing) asks for 5 um between TopMetal2 lines wider than 5 um, against the paper's 2.4 um. The tool's turn count rule asks for whole quarter turns in the square family, against the paper's 10.9 turns. With the spacing of the kit's rules (the default when `--spacing` is left out) and 11 turns the same outline breaks nothing, and gives L 38.1 nH, Rp 559 ohm and SRF 1747 MHz at 27 C.
 
-The commands below run outside the main job. `make study` takes hours on two cores and its figures go to `doc/figures`; doc/study.rst gives its results.
+```sh
+.venv/bin/fouvo spiral --shape square --diameter 435.3 --width 9.9 --turns 11
+```
+
+Note that only the octagon is drawn. The square family is modelled and studied, because the kit's LVS deck reads a square spiral with one underpass as d=0 and nr_r=1.
+
+## 6 Cross-checks and study
+
+The commands below run outside the main job. The study's figures go to doc/figures, and doc/study.rst gives its results and the run times of its last run.
 
 | Command | Result |
 |---|---|
 | `fouvo y11 FILE.spice --cell NAME --from 10MHz --to 5GHz --at 433MHz` | Leff, Q, peak Q and SRF from Y11 of a two-port subcircuit (ngspice, then scikit-rf on its Touchstone file), or of a .s2p file |
-| `make -j2 study` | max-Rp against max-Q picks at each diameter cap, 100,000 generations a search, with the dense-grid optimum |
+| `make -j2 study` | max-Rp against max-Q picks at each diameter cap, 100,000 generations a search, with the dense-grid optimum, one shape a core |
 | `make benchmark` | children a second of the vectorised scoring against a per-child loop over the same children |
 
-## 5 Repository
+## 7 Built and planned
+
+The releases below follow the specification. Only Release 1 is built.
+
+| Release | Contents | State |
+|---|---|---|
+| 1 | spiral search, pi model and sign-off view, Y11 and ngspice cross-checks, max-Rp against max-Q study, spiral layout and its sign-off | built |
+| 2 | sizing of the complementary cross-coupled VCO core around `spiral_pi`, its netlists and benches, sign-off of its schematic | planned |
+| 3 | layout of the core and of the whole VCO, extracted sign-off, LEF, Verilog-A model and datasheet | planned |
+| 4 | the PLL charge pump, sized from Pelgrom coefficients fitted to the kit's Monte Carlo | planned |
+
+signoff/pending lists every row and item that is still open.
+
+## 8 Repository
+
+The tree follows the flow.
 
 | Path | Contents |
 |---|---|
-| fouvo/ | the package: kit stack reader, spiral geometry, model and search, tank views, netlists, layout and own checks |
+| fouvo/ | the package: kit stack reader, spiral geometry, model and search, tank views and plot, netlists, layout and own checks |
 | targets/ | targets and design space of the spiral search |
 | templates/ | Jinja2 SPICE templates |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | vco.toml, the copies of the locked limits, and the open items |
-| tests/ | pytest tests; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |
+| tests/ | pytest tests, the inputs that the project writes (cases/) and the listed misses (misses.md) |
 | doc/ | design review table and studies |
 | .ci/run | installs everything and runs the test and sign-off commands |
