@@ -161,13 +161,17 @@ def cmd_search(args):
 
 def cmd_tank(args):
     from fouvo import tank
+    # tank.png is an output of the step, so a missing matplotlib fails before anything is written
+    tank.pyplot()
     best = _spiral(args.best, "'fouvo search'", inside="best")
     files.folder(args.out, "--out")
     stack = _stack(args)
     written = tank.write(best, stack, args.out)
+    figures = files.read_json(written[-1], "'fouvo tank'")
+    written.append(tank.plot(figures, Path(args.out) / "tank.png"))
     for path in written:
         print(f"wrote {path}")
-    effective = files.read_json(written[-1], "'fouvo tank'")["effective"]
+    effective = figures["effective"]
     srf = lambda value: "none below 1 THz" if value is None else f"{value:.1f} MHz"
     print(f"pi model as a two-port at {effective['frequency_mhz']:g} MHz and {effective['temperature_c']:g} C")
     print(f"  LB grounded    Leff {effective['leff_nh']:8.2f} nH   Q {effective['q']:6.3f}   "
