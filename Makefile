@@ -8,15 +8,17 @@ GENERATIONS ?= 2000
 SEED        ?= 1
 STUDY_GENERATIONS ?= 100000
 BUILD       ?= build
+GMID_WORKERS ?= 2
 
 STACK  = $(BUILD)/kit/stack.json
 BEST   = $(BUILD)/spiral/best.json
 TANK   = $(BUILD)/spiral/tank.json
+GMID   = $(BUILD)/gmid/index.json
 GDS    = $(BUILD)/gds/spiral.gds
 NETS   = $(BUILD)/netlists/spiral.spice $(BUILD)/extracted/spiral.spice
 SOURCE = $(wildcard fouvo/*.py fouvo/*/*.py)
 
-.PHONY: all venv stack search tank netlists layout check test signoff study benchmark clean
+.PHONY: all venv stack search tank gmid netlists layout check test signoff study benchmark clean
 
 all: stack search tank netlists layout check
 
@@ -48,6 +50,11 @@ $(BEST): $(STACK) targets/spiral.toml
 tank: $(TANK)
 $(TANK): $(BEST)
 	$(PYTHON) -m fouvo tank --best $< --stack $(STACK) --out $(dir $@)
+
+gmid: $(GMID)
+$(GMID): .venv/.installed fouvo/gmid.py fouvo/ngspice.py signoff/vco.limits.toml targets/vco.toml
+	$(PYTHON) -m fouvo gmid --limits signoff/vco.limits.toml --targets targets/vco.toml \
+	    --workers $(GMID_WORKERS) --out $(dir $@)
 
 netlists: $(NETS)
 $(NETS): $(TANK) $(wildcard templates/*.j2)

@@ -182,6 +182,35 @@ def cmd_benchmark(args):
     return 0
 
 
+def cmd_gmid(args):
+    import time
+    from fouvo import gmid
+    everything = gmid.corners(args.limits, args.targets)
+    chosen = everything
+    if args.corner:
+        known = {corner["name"]: corner for corner in everything}
+        unknown = [name for name in args.corner if name not in known]
+        if unknown:
+            raise FouvoError(f"no corner or crossing {', '.join(unknown)}; known: {', '.join(known)}")
+        chosen = [known[name] for name in args.corner]
+    grid = gmid.load_grid(args.targets)
+    print(f"grid: L {', '.join(f'{value:g}' for value in grid['l_um'])} um; "
+          f"Vds {', '.join(f'{value:g}' for value in grid['vds_v'])} V; "
+          f"Vgs {grid['vgs_v'][0]:g} V to {grid['vgs_v'][-1]:g} V in {len(grid['vgs_v'])} points; "
+          f"W {grid['width_um']:g} um in {grid['fingers']} fingers")
+    started = time.monotonic()
+    written = gmid.build(chosen, grid, args.out, workers=args.workers, kit=args.kit,
+                         progress=lambda line: print(line, flush=True))
+    elapsed = time.monotonic() - started
+    for corner, path in zip(chosen, written):
+        table = gmid.load(path)
+        peaks = "   ".join(f"{device} gm/Id peak {table.data[(device, 'gm_id')].max():5.1f} /V" for device in gmid.DEVICES)
+        print(f"wrote {str(path):<28} {corner['kind']:<8} {corner['process']} {corner['temp']:5g} C "
+              f"{corner['vdd']:.2f} V   {peaks}")
+    print(f"{2 * len(chosen)} ngspice runs on {args.workers} workers in {elapsed:.1f} s")
+    return 0
+
+
 # -----------------------------------------------------------------------------
 # Parser
 # -----------------------------------------------------------------------------
@@ -261,6 +290,19 @@ def parser():
     one.add_argument("--points", type=int, default=200, help="points a decade (default 200)")
     one.add_argument("--json", action="store_true")
     one.set_defaults(run=cmd_y11)
+
+    one = commands.add_parser("gmid", help="device tables of sg13_lv_nmos and sg13_lv_pmos at each corner and crossing")
+    one.add_argument("--limits", default="signoff/vco.limits.toml",
+                     help="locked limits whose [[corner]] entries are swept (default signoff/vco.limits.toml)")
+    one.add_argument("--targets", default="targets/vco.toml",
+                     help="[[crossing]] entries and the [gmid] grid (default targets/vco.toml)")
+    one.add_argument("--corner", nargs="+", metavar="NAME",
+                     help="build only these corners or crossings (default: every one)")
+    one.add_argument("--workers", type=int, default=2,
+                     help="ngspice runs at once, one thread each (default 2)")
+    one.add_argument("--out", default="build/gmid", help="folder of CORNER.npz (default build/gmid)")
+    one.add_argument("--kit", default="ihp-sg13g2", help="kit under $PDK_ROOT (default ihp-sg13g2)")
+    one.set_defaults(run=cmd_gmid)
     return top
 
 

@@ -168,3 +168,67 @@ def write(best, stack, folder):
     paths[1].write_text(inductor2_view(values, source))
     paths[2].write_text(json.dumps({**figures, "elements": values, "effective": effective(values)}, indent=2) + "\n")
     return paths
+
+
+# -----------------------------------------------------------------------------
+# Balanced admittance and resonance
+# -----------------------------------------------------------------------------
+
+def differential_admittance(values, frequency, temperature=27.0):
+    """Admittance of spiral_pi between LA and LB driven balanced, one value a
+    frequency. With LA at +V/2, LB at -V/2 and the differential current taken
+    as (I_LA - I_LB) / 2, Y_diff = (Y11 - Y12 - Y21 + Y22) / 4. A capacitor C
+    across LA-LB adds j omega C to it, and C from each of LA and LB to VSS adds
+    j omega C / 2. This is the reciprocal of the impedance that effective()
+    reports as l_diff_nh and rp_diff_ohm."""
+    y = pi_admittance(values, frequency, temperature)
+    return (y[:, 0, 0] - y[:, 0, 1] - y[:, 1, 0] + y[:, 1, 1]) / 4
+
+
+def _core_capacitance(core, frequency):
+    found = np.asarray(core(frequency) if callable(core) else core, dtype=float)
+    bad = ~np.isfinite(found) | (found < 0)
+    if np.any(bad):
+        where = np.broadcast_to(np.asarray(frequency, dtype=float), found.shape)[bad].flat[0] if found.ndim else None
+        at = "" if where is None else f" at {where / 1e6:g} MHz"
+        raise FouvoError(f"the core's differential capacitance {found[bad].flat[0]:g} F{at} is not a finite "
+                         f"value of zero or more")
+    return found
+
+
+def capacitance_for(values, frequency, temperature=27.0):
+    """Differential capacitance across LA-LB that resonates spiral_pi at frequency."""
+    omega = 2 * np.pi * frequency
+    capacitance = -differential_admittance(values, frequency, temperature)[0].imag / omega
+    if not capacitance > 0:
+        raise FouvoError(f"spiral_pi is not inductive at {frequency / 1e6:g} MHz and {temperature:g} C, "
+                         f"so no capacitance across it resonates there")
+    return float(capacitance)
+
+
+def resonance(values, temperature, core, low=1e6, high=1e11):
+    """Resonance of spiral_pi with the core's differential capacitance across
+    LA-LB, a value in F or a callable C(f). The spiral's own capacitance is in
+    its admittance already. Returns the frequency where Im(Y_diff) + omega C
+    rises through zero, and the spiral's loss conductance Re(Y_diff) there."""
+    def susceptance(frequency):
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        total = differential_admittance(values, frequency, temperature).imag
+        return total + 2 * np.pi * frequency * _core_capacitance(core, frequency)
+
+    grid = np.geomspace(low, high, 4001)
+    found = susceptance(grid)
+    rising = np.nonzero((found[:-1] < 0) & (found[1:] >= 0))[0]
+    if not rising.size:
+        raise FouvoError(f"spiral_pi with the core's capacitance does not resonate between {low / 1e6:g} MHz "
+                         f"and {high / 1e6:g} MHz at {temperature:g} C")
+    k = rising[0]
+    frequency = brentq(lambda f: susceptance(f)[0], grid[k], grid[k + 1], xtol=1e-6, rtol=1e-13)
+    conductance = float(differential_admittance(values, frequency, temperature)[0].real)
+    return {
+        "frequency_mhz": float(frequency / 1e6),
+        "temperature_c": float(temperature),
+        "c_core_ff":     float(np.ravel(_core_capacitance(core, np.array([frequency])))[0] * 1e15),
+        "g_loss_s":      conductance,
+        "rp_ohm":        1 / conductance,
+    }

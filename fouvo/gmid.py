@@ -1,0 +1,462 @@
+# -----------------------------------------------------------------------------
+# gmid.py   Device tables of the thin-oxide MOS devices
+# -----------------------------------------------------------------------------
+
+import json
+import math
+import os
+import tomllib
+import zipfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
+
+from fouvo import FouvoError, ngspice
+
+DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# stored quantities, per um of width where a unit says so
+UNITS = {
+    "id":    "A/um",
+    "gm":    "S/um",
+    "gds":   "S/um",
+    "cgg":   "F/um",
+    "cgs":   "F/um",
+    "cgd":   "F/um",
+    "cdd":   "F/um",
+    "vth":   "V",
+    "vdsat": "V",
+}
+QUANTITIES = tuple(UNITS) + ("gm_id",)
+AXES = ("l_um", "vds_v", "vgs_v")
+
+# interpolated as logarithms, because they span decades over Vgs
+_LOGARITHMIC = ("id", "gds")
+
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+
+
+def _toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise FouvoError(f"{what} {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise FouvoError(f"{what} {path} is not TOML: {error}") from None
+
+
+def _corner(entry, where, kind):
+    missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+    if missing:
+        raise FouvoError(f"{where}: a {kind} has no {', '.join(missing)}")
+    if entry["process"] not in PROCESSES:
+        raise FouvoError(f"{where}: {kind} {entry['name']!r} has process {entry['process']!r}, "
+                         f"not one of {', '.join(PROCESSES)}")
+    for key in ("vdd", "temp"):
+        if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+            raise FouvoError(f"{where}: {kind} {entry['name']!r} has {key} {entry[key]!r}, not a number")
+    if not 0.5 <= entry["vdd"] <= 2.0:
+        raise FouvoError(f"{where}: {kind} {entry['name']!r} has vdd {entry['vdd']} V, outside 0.5 V to 2 V")
+    return {"name": str(entry["name"]), "process": entry["process"], "vdd": float(entry["vdd"]),
+            "temp": float(entry["temp"]), "kind": kind}
+
+
+def corners(limits, targets):
+    """Corners of the locked limits, then the crossings of the targets file."""
+    found = [_corner(entry, limits, "corner") for entry in _toml(limits, "limits file").get("corner", [])]
+    if not found:
+        raise FouvoError(f"{limits}: no [[corner]] entries")
+    found += [_corner(entry, targets, "crossing") for entry in _toml(targets, "targets file").get("crossing", [])]
+    names = [corner["name"] for corner in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise FouvoError(f"corner names given twice: {', '.join(twice)}")
+    return found
+
+
+def _numbers(value, key, where, count=None):
+    if not isinstance(value, list) or not value or \
+            not all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in value):
+        raise FouvoError(f"{where}: [gmid] {key} is not a list of numbers")
+    if count is not None and len(value) != count:
+        raise FouvoError(f"{where}: [gmid] {key} holds {len(value)} numbers, not {count}")
+    return [float(item) for item in value]
+
+
+def load_grid(targets):
+    """Sweep grid and reference device of the [gmid] table of the targets file."""
+    section = _toml(targets, "targets file").get("gmid")
+    if not isinstance(section, dict):
+        raise FouvoError(f"{targets}: no [gmid] table")
+    keys = ("width_um", "fingers", "l_um", "vds_v", "vgs_v", "vgs_points", "frequency_mhz")
+    missing = [key for key in keys if key not in section]
+    if missing:
+        raise FouvoError(f"{targets}: [gmid] has no {', '.join(missing)}")
+    start, stop = _numbers(section["vgs_v"], "vgs_v", targets, count=2)
+    grid = {
+        "width_um":      float(section["width_um"]),
+        "fingers":       int(section["fingers"]),
+        "l_um":          _numbers(section["l_um"], "l_um", targets),
+        "vds_v":         _numbers(section["vds_v"], "vds_v", targets),
+        "vgs_v":         [float(value) for value in np.linspace(start, stop, int(section["vgs_points"]))],
+        "frequency_mhz": float(section["frequency_mhz"]),
+    }
+    for key in ("l_um", "vds_v", "vgs_v"):
+        values = grid[key]
+        if len(values) < 2 or np.any(np.diff(values) <= 0) or values[0] < 0:
+            raise FouvoError(f"{targets}: [gmid] {key} must rise strictly from 0 or above, with two points or more")
+    if grid["l_um"][0] < 0.13 or grid["l_um"][-1] > 10.0:
+        raise FouvoError(f"{targets}: [gmid] l_um must lie within the models' 0.13 um to 10 um")
+    if grid["fingers"] < 1 or grid["width_um"] / grid["fingers"] < 0.15 or grid["width_um"] / grid["fingers"] > 10:
+        raise FouvoError(f"{targets}: [gmid] width_um over fingers must lie within the models' 0.15 um to 10 um")
+    if grid["frequency_mhz"] <= 0:
+        raise FouvoError(f"{targets}: [gmid] frequency_mhz must be above zero")
+    return grid
+
+
+# -----------------------------------------------------------------------------
+# Sweep deck
+# -----------------------------------------------------------------------------
+
+
+def _cell(i, j):
+    return f"{i}_{j}"
+
+
+def deck(device, corner, grid):
+    """ngspice deck of one device at one corner. Each length and Vds gets three
+    copies of the device: one driven at the gate (Id, gm, Cgg), one at the
+    drain (gds, Cdd, Cgd) and one at the source (Cgs), each terminal read
+    through its own 0 V source. A DC sweep of Vgs gives Id, Vth and Vdsat, and
+    an AC point at every Vgs the small-signal figures."""
+    model = DEVICES[device]
+    sign = 1 if device == "nmos" else -1
+    width, fingers = grid["width_um"], grid["fingers"]
+    lines = [f"gmid sweep of {model} at {corner['name']}",
+             f".lib cornerMOSlv.lib mos_{corner['process']}",
+             f".temp {corner['temp']:g}",
+             # The DC sweep starts each point from the last, so the default
+             # reltol would leave Id about 0.05 % off a fresh operating point.
+             ".options reltol=1e-6",
+             "",
+             "* gate and source drives",
+             "Vgate  gdc  0    dc 0" if sign > 0 else "Vgate  0    gdc  dc 0",
+             "Vgg    gg   gdc  dc 0  ac 1",
+             "Vgd    gd   gdc  dc 0",
+             "Vgs    gs   gdc  dc 0",
+             "Vsrc   ss   0    dc 0  ac 1",
+             "",
+             "* drain bias and drive, one pair a Vds point"]
+    for j, vds in enumerate(grid["vds_v"]):
+        lines += [f"Vdg{j}  dg{j}  0  dc {sign * vds:g}",
+                  f"Vdd{j}  dd{j}  0  dc {sign * vds:g}  ac 1"]
+    lines += ["", "* three copies a length and Vds"]
+    saved = []
+    for i, length in enumerate(grid["l_um"]):
+        for j in range(len(grid["vds_v"])):
+            k = _cell(i, j)
+            size = f"w={width:g}u l={length:g}u ng={fingers}"
+            lines += [f"Vigg{k}  gg    ggg{k}  0",
+                      f"Vidg{k}  dg{j}  dgg{k}  0",
+                      f"Xg{k}  dgg{k} ggg{k} 0 0  {model} {size}",
+                      f"Vigd{k}  gd    ggd{k}  0",
+                      f"Vidd{k}  dd{j}  ddd{k}  0",
+                      f"Xd{k}  ddd{k} ggd{k} 0 0  {model} {size}",
+                      f"Vigs{k}  gs    ggs{k}  0",
+                      f"Xs{k}  dg{j} ggs{k} ss 0  {model} {size}"]
+            saved += [f"i(vigg{k})", f"i(vidg{k})", f"i(vigd{k})", f"i(vidd{k})", f"i(vigs{k})",
+                      f"@n.xg{k}.n{model}[vth]", f"@n.xg{k}.n{model}[vdss]"]
+    vgs = grid["vgs_v"]
+    step = (vgs[-1] - vgs[0]) / (len(vgs) - 1)
+    frequency = grid["frequency_mhz"] * 1e6
+    lines += ["", ".save " + " ".join(saved), "",
+              ".control",
+              "set filetype=binary",
+              f"dc vgate {vgs[0]:.9g} {vgs[-1]:.9g} {step:.9g}",
+              "write sweep.raw",
+              "set appendwrite",
+              "foreach v " + " ".join(f"{value:.9g}" for value in vgs),
+              "alter vgate dc = $v",
+              f"ac lin 1 {frequency:.9g} {frequency:.9g}",
+              "write sweep.raw",
+              "end",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+# -----------------------------------------------------------------------------
+# Sweeps
+# -----------------------------------------------------------------------------
+
+
+def _column(plot, name, where):
+    if "index" not in plot:
+        plot["index"] = {found: k for k, found in enumerate(plot["names"])}
+    if name not in plot["index"]:
+        raise FouvoError(f"{where}: ngspice wrote no {name}")
+    return plot["data"][:, plot["index"][name]]
+
+
+def _read_sweep(path, device, grid):
+    """Arrays of UNITS, each (lengths, Vds points, Vgs points), from a sweep's raw file."""
+    model = DEVICES[device]
+    plots = ngspice.read_raw(path)
+    vgs = np.array(grid["vgs_v"])
+    if len(plots) != len(vgs) + 1 or not plots[0]["name"].startswith("DC"):
+        raise FouvoError(f"{path}: holds {len(plots)} plots, not a DC sweep and {len(vgs)} AC points")
+    sweep = plots[0]
+    swept = np.abs(_column(sweep, "v(v-sweep)", path).real)
+    if len(swept) != len(vgs) or np.max(np.abs(swept - vgs)) > 1e-6:
+        raise FouvoError(f"{path}: the DC sweep's {len(swept)} gate points are not the table's {len(vgs)}")
+    for plot in plots[1:]:
+        if not plot["name"].startswith("AC") or plot["data"].shape[0] != 1 or plot["names"] != plots[1]["names"]:
+            raise FouvoError(f"{path}: plot {plot['name']!r} is not a one-point AC analysis of the saved currents")
+    points = {"name": "AC", "names": plots[1]["names"], "data": np.vstack([plot["data"] for plot in plots[1:]])}
+
+    omega = 2 * math.pi * grid["frequency_mhz"] * 1e6
+    shape = (len(grid["l_um"]), len(grid["vds_v"]), len(vgs))
+    found = {name: np.empty(shape) for name in UNITS}
+    for i in range(shape[0]):
+        for j in range(shape[1]):
+            k = _cell(i, j)
+            found["id"][i, j] = np.abs(_column(sweep, f"i(vidg{k})", path).real)
+            found["vth"][i, j] = np.abs(_column(sweep, f"v(@n.xg{k}.n{model}[vth])", path).real)
+            found["vdsat"][i, j] = np.abs(_column(sweep, f"v(@n.xg{k}.n{model}[vdss])", path).real)
+            small = {name: _column(points, f"i({name}{k})", path) for name in ("vigg", "vidg", "vigd", "vidd", "vigs")}
+            found["gm"][i, j] = small["vidg"].real
+            found["cgg"][i, j] = small["vigg"].imag / omega
+            found["gds"][i, j] = small["vidd"].real
+            found["cdd"][i, j] = small["vidd"].imag / omega
+            found["cgd"][i, j] = -small["vigd"].imag / omega
+            found["cgs"][i, j] = -small["vigs"].imag / omega
+    for name in ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd"):
+        found[name] /= grid["width_um"]
+    bad = [name for name, values in found.items() if not np.all(np.isfinite(values))]
+    if bad:
+        raise FouvoError(f"{path}: {', '.join(bad)} hold values that are not finite")
+    return found
+
+
+def sweep(device, corner, grid, folder, kit="ihp-sg13g2"):
+    """Run the sweep of one device at one corner and return its arrays."""
+    folder = Path(folder)
+    env = ngspice.kit_folder(folder, kit)
+    raw = folder / "sweep.raw"
+    raw.unlink(missing_ok=True)
+    ngspice.run(deck(device, corner, grid), folder, "sweep", env=env)
+    found = _read_sweep(raw, device, grid)
+    raw.unlink()
+    return found
+
+
+def _save(path, arrays):
+    """npz written beside its place and moved there, so a stopped run leaves no half table."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_name(path.name + ".part")
+    with open(part, "wb") as stream:
+        np.savez(stream, **arrays)
+    os.replace(part, path)
+    return path
+
+
+def build(corners_to_build, grid, folder, workers=2, kit="ihp-sg13g2", progress=None):
+    """One table a corner, folder/NAME.npz, with the runs spread over workers,
+    and index.json listing them last."""
+    if workers < 1:
+        raise FouvoError(f"workers must be 1 or more, not {workers}")
+    folder = Path(folder)
+    version = ngspice.version()
+    jobs = [(corner, device) for corner in corners_to_build for device in DEVICES]
+
+    def one(job):
+        corner, device = job
+        found = sweep(device, corner, grid, folder / "runs" / f"{corner['name']}_{device}", kit)
+        if progress:
+            progress(f"swept {DEVICES[device]} at {corner['name']}")
+        return found
+
+    # threads are enough, because each waits on its own ngspice process
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(one, jobs))
+    results = {(corner["name"], device): arrays for (corner, device), arrays in zip(jobs, found)}
+
+    written = []
+    for corner in corners_to_build:
+        meta = {
+            "corner":        corner["name"],
+            "kind":          corner["kind"],
+            "process":       corner["process"],
+            "temp_c":        corner["temp"],
+            "vdd_v":         corner["vdd"],
+            "kit":           kit,
+            "devices":       DEVICES,
+            "width_um":      grid["width_um"],
+            "fingers":       grid["fingers"],
+            "frequency_mhz": grid["frequency_mhz"],
+            "grid":          {"l_um": grid["l_um"], "vds_v": grid["vds_v"],
+                              "vgs_v": [grid["vgs_v"][0], grid["vgs_v"][-1], len(grid["vgs_v"])]},
+            "bias":          "source and bulk at 0 V; Vgs, Vds and currents as magnitudes",
+            "units":         UNITS,
+            "ngspice":       version,
+        }
+        arrays = {"meta": np.array(json.dumps(meta))}
+        arrays.update({axis: np.array(grid[axis]) for axis in AXES})
+        for device in DEVICES:
+            for name, values in results[(corner["name"], device)].items():
+                arrays[f"{device}_{name}"] = values
+        written.append(_save(folder / f"{corner['name']}.npz", arrays))
+
+    index = folder / "index.json"
+    part = index.with_name(index.name + ".part")
+    part.write_text(json.dumps({"tables": {path.stem: path.name for path in written}, "grid": grid,
+                                "ngspice": version}, indent=2) + "\n")
+    os.replace(part, index)
+    return written
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+
+class Table:
+    """Device table of one corner, read from CORNER.npz."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise FouvoError(f"device table {self.path} is missing; build it with 'fouvo gmid' (make gmid)")
+        try:
+            with np.load(self.path, allow_pickle=False) as stored:
+                arrays = {key: stored[key] for key in stored.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise FouvoError(f"device table {self.path} cannot be read: {type(error).__name__}: {error}") from None
+        needed = ["meta", *AXES] + [f"{device}_{name}" for device in DEVICES for name in UNITS]
+        missing = [key for key in needed if key not in arrays]
+        if missing:
+            raise FouvoError(f"device table {self.path} has no {', '.join(missing)}")
+        try:
+            self.meta = json.loads(str(arrays["meta"]))
+        except json.JSONDecodeError as error:
+            raise FouvoError(f"device table {self.path}: its metadata is not JSON ({error})") from None
+        if not isinstance(self.meta, dict):
+            raise FouvoError(f"device table {self.path}: its metadata is not a record")
+        self.axes = []
+        for axis in AXES:
+            values = np.asarray(arrays[axis], dtype=float)
+            if values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0):
+                raise FouvoError(f"device table {self.path}: axis {axis} does not rise strictly")
+            self.axes.append(values)
+        shape = tuple(len(values) for values in self.axes)
+        self.data = {}
+        for device in DEVICES:
+            for name in UNITS:
+                values = np.asarray(arrays[f"{device}_{name}"], dtype=float)
+                if values.shape != shape:
+                    raise FouvoError(f"device table {self.path}: {device}_{name} has shape {values.shape}, "
+                                     f"not {shape}")
+                if not np.all(np.isfinite(values)):
+                    raise FouvoError(f"device table {self.path}: {device}_{name} holds values that are not finite")
+                self.data[(device, name)] = values
+            with np.errstate(divide="ignore", invalid="ignore"):
+                self.data[(device, "gm_id")] = self.data[(device, "gm")] / self.data[(device, "id")]
+        self._interpolators = {}
+
+    @property
+    def corner(self):
+        return self.meta.get("corner", self.path.stem)
+
+    def _device(self, device):
+        for key, model in DEVICES.items():
+            if device in (key, model):
+                return key
+        raise FouvoError(f"no device {device!r} in the tables; known: {', '.join(DEVICES)}")
+
+    def _interpolator(self, device, quantity):
+        key = (device, quantity)
+        if key not in self._interpolators:
+            values = self.data[key]
+            logarithmic = quantity in _LOGARITHMIC and np.all(values > 0)
+            points = (np.log(self.axes[0]), self.axes[1], self.axes[2])
+            method = "pchip" if min(len(axis) for axis in self.axes) >= 4 else "linear"
+            table = RegularGridInterpolator(points, np.log(values) if logarithmic else values, method=method)
+            self._interpolators[key] = (table, logarithmic)
+        return self._interpolators[key]
+
+    def _check(self, l, vds, vgs):
+        for value, axis, label in zip((l, vds, vgs), self.axes, ("L", "Vds", "Vgs")):
+            value = np.asarray(value, dtype=float)
+            unit = "um" if label == "L" else "V"
+            slack = 1e-9 * max(1.0, abs(axis[-1]))
+            if not np.all(np.isfinite(value)) or np.any(value < axis[0] - slack) or np.any(value > axis[-1] + slack):
+                shown = value if value.ndim == 0 else value[(value < axis[0]) | (value > axis[-1])]
+                raise FouvoError(f"{label} {np.round(shown, 6)} {unit} lies outside the table's {axis[0]:g} {unit} "
+                                 f"to {axis[-1]:g} {unit} (corner {self.corner})")
+
+    def lookup(self, device, quantity, l, vds, vgs):
+        """One quantity at L (um), |Vds| and |Vgs| (V), interpolated in log L,
+        Vds and Vgs, monotone cubic where every axis has four points or more;
+        Id and gds as logarithms. Arrays broadcast."""
+        device = self._device(device)
+        if quantity not in QUANTITIES:
+            raise FouvoError(f"no quantity {quantity!r} in the tables; known: {', '.join(QUANTITIES)}")
+        self._check(l, vds, vgs)
+        if quantity == "gm":
+            return self.lookup(device, "gm_id", l, vds, vgs) * self.lookup(device, "id", l, vds, vgs)
+        l, vds, vgs = np.broadcast_arrays(*(np.clip(np.asarray(value, dtype=float), axis[0], axis[-1])
+                                            for value, axis in zip((l, vds, vgs), self.axes)))
+        table, logarithmic = self._interpolator(device, quantity)
+        found = table(np.stack([np.log(l), vds, vgs], axis=-1).reshape(-1, 3)).reshape(l.shape)
+        found = np.exp(found) if logarithmic else found
+        return float(found) if found.ndim == 0 else found
+
+    def vgs_at(self, device, gm_id, l, vds):
+        """|Vgs| at which gm/Id equals gm_id (1/V), on the side of the peak
+        towards strong inversion, where gm/Id falls with Vgs."""
+        device = self._device(device)
+        self._check(l, vds, self.axes[2][0])
+        vgs = self.axes[2]
+        curve = np.asarray(self.lookup(device, "gm_id", np.full_like(vgs, l), np.full_like(vgs, vds), vgs))
+        peak = int(np.argmax(curve))
+        if not gm_id <= curve[peak]:
+            raise FouvoError(f"gm/Id {gm_id:g} /V lies above the highest {curve[peak]:.4g} /V of {device} at "
+                             f"L {l:g} um and Vds {vds:g} V (corner {self.corner})")
+        if gm_id < curve[-1]:
+            raise FouvoError(f"gm/Id {gm_id:g} /V lies below the lowest {curve[-1]:.4g} /V of {device} at "
+                             f"L {l:g} um and Vds {vds:g} V, reached at Vgs {vgs[-1]:g} V (corner {self.corner})")
+        k = peak + int(np.nonzero(curve[peak:] <= gm_id)[0][0])
+        if k == peak:
+            return float(vgs[peak])
+        return float(brentq(lambda value: self.lookup(device, "gm_id", l, vds, value) - gm_id, vgs[k - 1], vgs[k],
+                            xtol=1e-9))
+
+    def at_gm_id(self, device, gm_id, l, vds):
+        """Every quantity at the |Vgs| that gives gm_id, with that Vgs."""
+        vgs = self.vgs_at(device, gm_id, l, vds)
+        found = {name: self.lookup(device, name, l, vds, vgs) for name in QUANTITIES}
+        found["vgs"] = vgs
+        return found
+
+
+def load(path):
+    return Table(path)
+
+
+def lookup(table, device, quantity, l, vds, vgs):
+    """table.lookup, with table a Table or the path of CORNER.npz."""
+    table = table if isinstance(table, Table) else Table(table)
+    return table.lookup(device, quantity, l, vds, vgs)
+
+
+def vgs_at(table, device, gm_id, l, vds):
+    table = table if isinstance(table, Table) else Table(table)
+    return table.vgs_at(device, gm_id, l, vds)
