@@ -276,6 +276,35 @@ def cmd_benchmark(args):
     return 0
 
 
+def cmd_gmid(args):
+    import time
+    from fouvo import gmid
+    everything = gmid.corners(args.limits, args.targets)
+    chosen = everything
+    if args.corner:
+        known = {corner["name"]: corner for corner in everything}
+        unknown = [name for name in args.corner if name not in known]
+        if unknown:
+            raise FouvoError(f"no corner or crossing {', '.join(unknown)}; known: {', '.join(known)}")
+        chosen = [known[name] for name in args.corner]
+    grid = gmid.load_grid(args.targets)
+    print(f"grid: L {', '.join(f'{value:g}' for value in grid['l_um'])} um; "
+          f"Vds {', '.join(f'{value:g}' for value in grid['vds_v'])} V; "
+          f"Vgs {grid['vgs_v'][0]:g} V to {grid['vgs_v'][-1]:g} V in {len(grid['vgs_v'])} points; "
+          f"W {grid['width_um']:g} um in {grid['fingers']} fingers")
+    started = time.monotonic()
+    written = gmid.build(chosen, grid, args.out, workers=args.workers, kit=args.kit,
+                         progress=lambda line: print(line, flush=True))
+    elapsed = time.monotonic() - started
+    for corner, path in zip(chosen, written):
+        table = gmid.load(path)
+        peaks = "   ".join(f"{device} gm/Id peak {table.data[(device, 'gm_id')].max():5.1f} /V" for device in gmid.DEVICES)
+        print(f"wrote {str(path):<28} {corner['kind']:<8} {corner['process']} {corner['temp']:5g} C "
+              f"{corner['vdd']:.2f} V   {peaks}")
+    print(f"{2 * len(chosen)} ngspice runs on {args.workers} workers in {elapsed:.1f} s")
+    return 0
+
+
 # -----------------------------------------------------------------------------
 # Parser
 # -----------------------------------------------------------------------------
@@ -353,6 +382,15 @@ def parser():
     one.add_argument("--at", default="433MHz", help="frequency of Leff and Q, with Hz, kHz, MHz or GHz")
     one.add_argument("--points", type=COUNT, default=200, help="points a decade of the ngspice sweep")
     one.add_argument("--json", action="store_true", help="print the figures as JSON")
+
+    one = command("gmid", "device tables of sg13_lv_nmos and sg13_lv_pmos at each corner and crossing", cmd_gmid)
+    one.add_argument("--limits", default="signoff/vco.limits.toml", help="locked limits whose corners are swept")
+    one.add_argument("--targets", default="targets/vco.toml", help="crossings and the table grid")
+    one.add_argument("--corner", nargs="+", metavar="NAME",
+                     help="build only these corners or crossings (default: every one)")
+    one.add_argument("--workers", type=COUNT, default=2, help="ngspice runs at once, one thread each")
+    one.add_argument("--out", default="build/gmid", help="folder of CORNER.npz and index.json")
+    one.add_argument("--kit", default="ihp-sg13g2", help="kit under $PDK_ROOT")
     return top
 
 
