@@ -13,10 +13,11 @@ GMID_WORKERS ?= 2
 STACK  = $(BUILD)/kit/stack.json
 BEST   = $(BUILD)/spiral/best.json
 TANK   = $(BUILD)/spiral/tank.json
+SIZES  = $(BUILD)/vco/sizes.json
 PLOT   = $(BUILD)/spiral/tank.png
 GMID   = $(BUILD)/gmid/index.json
 GDS    = $(BUILD)/gds/spiral.gds
-NETS   = $(BUILD)/netlists/spiral.spice $(BUILD)/extracted/spiral.spice
+NETS   = $(BUILD)/netlists/spiral.spice $(BUILD)/extracted/spiral.spice $(BUILD)/netlists/vco_core.spice
 SOURCE = $(wildcard fouvo/*.py fouvo/*/*.py)
 
 .PHONY: all venv stack search tank gmid netlists layout check test signoff study benchmark clean
@@ -60,10 +61,14 @@ $(GMID): .venv/.installed fouvo/gmid.py fouvo/ngspice.py signoff/vco.limits.toml
 	$(PYTHON) -m fouvo gmid --limits signoff/vco.limits.toml --targets targets/vco.toml \
 	    --workers $(GMID_WORKERS) --out $(dir $@)
 
-# one run writes both netlists, so they are one grouped target
+# One run writes every netlist, so they are one grouped target. Without
+# sizes.json it writes the spiral's alone and says that vco_core was not
+# rendered; the empty rule then makes it run again on every make.
 netlists: $(NETS)
-$(NETS) &: $(TANK) $(wildcard templates/*.j2)
-	$(PYTHON) -m fouvo netlists --tank $(TANK) --out $(BUILD)
+$(NETS) &: $(TANK) $(wildcard templates/*.j2) $(SIZES)
+	$(PYTHON) -m fouvo netlists --tank $(TANK) --sizes $(SIZES) --out $(BUILD)
+
+$(SIZES):
 
 layout: $(GDS)
 $(GDS): $(TANK)

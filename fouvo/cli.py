@@ -194,9 +194,21 @@ def cmd_layout(args):
 def cmd_netlists(args):
     from fouvo import netlist
     tank = _spiral(args.tank, "'fouvo tank'", numbers=("w_um", "s_um", "d_in_um", "n", "cox_ff"))
+    sizes = netlist.read_sizes(args.sizes) if Path(args.sizes).exists() else None
     files.folder(args.out, "--out")
     for path in netlist.write_spiral(tank, args.out):
         print(f"wrote {path}")
+
+    # The spiral's netlists do not need the sizing, so a missing sizes.json
+    # is reported and not refused; sign-off fails on the missing schematic.
+    core = Path(args.out) / "netlists" / "vco_core.spice"
+    if sizes is None:
+        stale = core.is_file()
+        core.unlink(missing_ok=True)
+        print(f"vco_core not rendered: {args.sizes} is missing; run 'fouvo size-vco' first"
+              + (f" (the old {core} was removed)" if stale else ""))
+        return 0
+    print(f"wrote {netlist.write_core(sizes, args.out, source=args.sizes)}")
     return 0
 
 
@@ -363,10 +375,13 @@ def parser():
     one.add_argument("--out", default="build/gds/spiral.gds", help="GDS file written")
     _stack_options(one)
 
-    one = command("netlists", "render the spiral's schematic and own extracted netlist", cmd_netlists)
+    one = command("netlists", "render the spiral's and the VCO core's netlists", cmd_netlists)
     one.add_argument("--tank", default="build/spiral/tank.json", help="tank.json written by 'fouvo tank'")
+    one.add_argument("--sizes", default="build/vco/sizes.json",
+                     help="sizes.json written by 'fouvo size-vco'; if it is missing, vco_core is not rendered")
     one.add_argument("--out", default="build",
-                     help="build folder, which gets netlists/spiral.spice and extracted/spiral.spice")
+                     help="build folder, which gets netlists/spiral.spice, netlists/vco_core.spice and "
+                          "extracted/spiral.spice")
 
     one = command("check-geometry", "measure the drawn spiral against the model", cmd_check_geometry)
     one.add_argument("gds", help="GDS file written by 'fouvo layout'")

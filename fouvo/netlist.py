@@ -2,6 +2,7 @@
 # netlist.py   SPICE netlists rendered from the Jinja2 templates
 # -----------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 import jinja2
@@ -42,3 +43,162 @@ def write_spiral(tank, build="build"):
     for path, text in zip(paths, texts):
         files.write_text(path, text)
     return paths
+
+
+# -----------------------------------------------------------------------------
+# VCO core
+# -----------------------------------------------------------------------------
+
+SIZES_WRITER = "'fouvo size-vco'"
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+CORE_DEVICES = {
+    "pair_n":          NMOS,
+    "pair_p":          PMOS,
+    "tail":            NMOS,
+    "reference":       NMOS,
+    "enable":          NMOS,
+    "enable_pulldown": NMOS,
+    "inverter_n":      NMOS,
+    "inverter_p":      PMOS,
+}
+BITS = 4
+
+# the kit's thin-oxide MOS models hold from L 0.13 um and a finger of 0.15 um
+MOS_L_MIN_UM = 0.13
+MOS_FINGER_MIN_UM = 0.15
+
+
+def _um(value):
+    return f"{value:.6g}u"
+
+
+def _key(where, key):
+    return f"{where}.{key}" if where else key
+
+
+def _positive(table, key, where):
+    value = table.get(key) if isinstance(table, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        shown = "missing" if not isinstance(table, dict) or key not in table else f"{value!r}, not a positive number"
+        raise FouvoError(f"{_key(where, key)} is {shown}")
+    return float(value)
+
+
+def _whole(table, key, where, least):
+    value = table.get(key) if isinstance(table, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value != int(value) or value < least:
+        shown = "missing" if not isinstance(table, dict) or key not in table else f"{value!r}"
+        raise FouvoError(f"{_key(where, key)} is {shown}, not a whole number of {least} or more")
+    return int(value)
+
+
+def _table(table, key, where):
+    value = table.get(key) if isinstance(table, dict) else None
+    if not isinstance(value, dict):
+        raise FouvoError(f"{_key(where, key)} is missing or not an object")
+    return value
+
+
+def _mos(table, key, where, model):
+    device = _table(table, key, where)
+    where = _key(where, key)
+    if device.get("model") != model:
+        raise FouvoError(f"{where}.model is {device.get('model')!r}, not {model}")
+    width, length = _positive(device, "w_um", where), _positive(device, "l_um", where)
+    fingers = _whole(device, "ng", where, 1)
+    if length < MOS_L_MIN_UM:
+        raise FouvoError(f"{where}.l_um is {length:g}, below the model's {MOS_L_MIN_UM:g} um")
+    if width / fingers < MOS_FINGER_MIN_UM - 1e-9:
+        raise FouvoError(f"{where} has fingers of {width / fingers:.4g} um, below the model's "
+                         f"{MOS_FINGER_MIN_UM:g} um")
+    return {"w_um": width, "l_um": length, "ng": fingers}
+
+
+def _plate(table, key, where):
+    plate = _table(table, key, where)
+    where = _key(where, key)
+    return {"w_um": _positive(plate, "w_um", where), "l_um": _positive(plate, "l_um", where)}
+
+
+def _shown(device):
+    shown = {"w": _um(device["w_um"]), "l": _um(device["l_um"])}
+    if "ng" in device:
+        shown["ng"] = str(device["ng"])
+    return shown
+
+
+def read_sizes(path):
+    """sizes.json of 'fouvo size-vco', with every value that vco_core needs checked."""
+    sizes = files.read_json(path, SIZES_WRITER)
+    try:
+        checked = _checked(sizes)
+    except FouvoError as error:
+        raise FouvoError(f"{path}: {error}") from None
+    return {**sizes, "ratio": int(sizes["ratio"]), "checked": checked}
+
+
+def _checked(sizes):
+    for key in ("iref_ua", "tail_ua", "startup_ua"):
+        _positive(sizes, key, "")
+    ratio = _whole(sizes, "ratio", "", 1)
+    devices = _table(sizes, "devices", "")
+    found = {name: _mos(devices, name, "devices", model) for name, model in CORE_DEVICES.items()}
+
+    # the tail is ratio copies of the reference unit
+    tail, unit = found["tail"], found["reference"]
+    if not (math.isclose(tail["w_um"], ratio * unit["w_um"], rel_tol=1e-6) and tail["ng"] == ratio * unit["ng"]
+            and math.isclose(tail["l_um"], unit["l_um"], rel_tol=1e-9)):
+        raise FouvoError(f"the tail ({tail['w_um']:g}/{tail['l_um']:g} um, ng {tail['ng']}) is not ratio {ratio} "
+                         f"times the reference ({unit['w_um']:g}/{unit['l_um']:g} um, ng {unit['ng']})")
+    if not math.isclose(sizes["tail_ua"], ratio * sizes["iref_ua"], rel_tol=1e-6):
+        raise FouvoError(f"tail_ua {sizes['tail_ua']:g} is not ratio {ratio} times iref_ua {sizes['iref_ua']:g}")
+
+    bank = _table(sizes, "bank", "")
+    bits = _whole(bank, "bits", "bank", 1)
+    if bits != BITS:
+        raise FouvoError(f"bank.bits is {bits}, but vco_core has the {BITS} band inputs B3 to B0")
+    count = _whole(_table(bank, "fixed", "bank"), "count", "bank.fixed", 0)
+    found["bank"] = {
+        "unit":        _plate(bank, "unit", "bank"),
+        "switch_unit": _mos(bank, "switch_unit", "bank", NMOS),
+        "pullup":      _mos(bank, "pullup", "bank", PMOS),
+        "fixed":       {"count": count, **(_plate(bank, "fixed", "bank") if count else {})},
+    }
+
+    varactor = _table(sizes, "varactor", "")
+    bias = _plate(varactor, "bias", "varactor")
+    bias["b"] = _whole(_table(varactor, "bias", "varactor"), "b", "varactor.bias", 0)
+    found["varactor"] = {
+        "device":   _mos(varactor, "device", "varactor", PMOS),
+        "coupling": _plate(varactor, "coupling", "varactor"),
+        "bias":     bias,
+    }
+    return found
+
+
+def core_values(sizes, source="sizes.json"):
+    """Template values of vco_core from the checked sizes of read_sizes()."""
+    found = sizes["checked"]
+    bank = found["bank"]
+    unit = bank["switch_unit"]
+    bits = [{"k": k, "units": 2 ** k,
+             "switch": _shown({"w_um": unit["w_um"] * 2 ** k, "l_um": unit["l_um"], "ng": unit["ng"] * 2 ** k})}
+            for k in range(BITS)]
+    fixed = {"count": bank["fixed"]["count"]}
+    if fixed["count"]:
+        fixed.update(_shown(bank["fixed"]))
+    values = {name: _shown(found[name]) for name in CORE_DEVICES}
+    values.update(
+        source=source, ratio=sizes["ratio"], bits=bits,
+        bank={"unit": _shown(bank["unit"]), "pullup": _shown(bank["pullup"]), "fixed": fixed},
+        varactor={"device": _shown(found["varactor"]["device"]), "coupling": _shown(found["varactor"]["coupling"]),
+                  "bias": {**_shown(found["varactor"]["bias"]), "b": str(found["varactor"]["bias"]["b"])}},
+    )
+    return values
+
+
+def write_core(sizes, build="build", source="sizes.json"):
+    path = Path(build) / "netlists" / "vco_core.spice"
+    files.write_text(path, render("vco_core.spice.j2", core_values(sizes, source)))
+    return path

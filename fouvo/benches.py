@@ -1,0 +1,181 @@
+# -----------------------------------------------------------------------------
+# benches.py   Bench decks run at a corner outside sign-off
+# -----------------------------------------------------------------------------
+
+import re
+import tomllib
+from pathlib import Path
+
+from fouvo import FouvoError, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+LIMITS = ROOT / "signoff" / "vco.limits.toml"
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+EXTREMES = ("typ", "wcs", "bcs")
+
+# 'name = number' as the benches print them; names may repeat
+_PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+_CODE = re.compile(r"^(fr_v0[39]_mhz|ratio_v0[39])_c(\d+)$")
+
+# -----------------------------------------------------------------------------
+# Corners
+# -----------------------------------------------------------------------------
+
+
+def corners(limits=LIMITS):
+    """Corners of the locked limits, with the MIM, resistor and HBT extremes
+    that signoff loads with each."""
+    path = Path(limits)
+    if not path.is_file():
+        raise FouvoError(f"limits file {path} is missing")
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner", [])
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise FouvoError(f"limits file {path} is not TOML: {error}") from None
+    found = {}
+    for entry in entries:
+        name = entry.get("name")
+        missing = [key for key in ("name", "process", "vdd", "temp", "res", "cap") if key not in entry]
+        if missing:
+            raise FouvoError(f"{path}: corner {name!r} has no {', '.join(missing)}")
+        if entry["process"] not in PROCESSES:
+            raise FouvoError(f"{path}: corner {name!r} has process {entry['process']!r}")
+        bad = [key for key in ("res", "cap", "hbt") if entry.get(key, "typ") not in EXTREMES]
+        if bad:
+            raise FouvoError(f"{path}: corner {name!r} has {bad[0]} {entry[bad[0]]!r}, not one of "
+                             f"{', '.join(EXTREMES)}")
+        for key in ("vdd", "temp"):
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+                raise FouvoError(f"{path}: corner {name!r} has {key} {entry[key]!r}, not a number")
+        found[name] = {"name": name, "process": entry["process"], "vdd": float(entry["vdd"]),
+                       "temp": float(entry["temp"]), "res": entry["res"], "cap": entry["cap"]}
+    if not found:
+        raise FouvoError(f"{path}: no [[corner]] entries")
+    return found
+
+
+def corner(name, limits=LIMITS):
+    found = corners(limits)
+    if name not in found:
+        raise FouvoError(f"no corner {name!r} in {limits}; known: {', '.join(found)}")
+    return found[name]
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+
+def header(corner):
+    """Model sections, temperature and supply of a corner, as signoff sets them."""
+    return "\n".join([
+        f"* run at {corner['name']}, {corner['vdd']:g} V, {corner['temp']:g} C, res {corner['res']}, "
+        f"cap {corner['cap']}",
+        f".lib cornerMOSlv.lib mos_{corner['process']}",
+        f".lib cornerRES.lib res_{corner['res']}",
+        f".lib cornerCAP.lib cap_{corner['cap']}",
+        f".temp {corner['temp']:g}",
+        f".param vdd={corner['vdd']:g}",
+    ])
+
+
+def deck(bench, corner, cells, replace=()):
+    """A bench deck with the corner's header and the cells' netlists after its
+    title line. replace holds (old, new) pairs of bench lines, each of which
+    must match exactly one line."""
+    path = Path(bench)
+    if not path.is_file():
+        raise FouvoError(f"bench {path} is missing")
+    title, body = path.read_text().split("\n", 1)
+    for old, new in replace:
+        pattern = re.compile(rf"^{re.escape(old)}$", re.M)
+        if len(pattern.findall(body)) != 1:
+            raise FouvoError(f"{path}: the line {old!r} is not there exactly once")
+        body = pattern.sub(lambda _: new, body)
+    includes = []
+    for cell in cells:
+        cell = Path(cell).resolve()
+        if not cell.is_file():
+            raise FouvoError(f"netlist {cell} is missing")
+        includes.append(f'.include "{cell}"')
+    return "\n".join([title, header(corner), *includes, body])
+
+
+def run(bench, corner, cells, folder, name=None, replace=()):
+    """Standard output of one ngspice run of a bench at a corner, one thread."""
+    folder = Path(folder)
+    env = ngspice.kit_folder(folder)
+    # the settings that signoff adds to the kit's
+    with open(folder / ".spiceinit", "a") as stream:
+        stream.write("set ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+    return ngspice.run(deck(bench, corner, cells, replace), folder, name or Path(bench).stem, env=env)
+
+
+def printed(output):
+    """Every 'name = number' line of a run, as lists of values by name."""
+    found = {}
+    for line in output.splitlines():
+        match = _PRINTED.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        if not _NUMBER.match(text):
+            raise FouvoError(f"the bench printed {name} = {text!r}, which is not a number")
+        found.setdefault(name, []).append(float(text))
+    return found
+
+
+def single(found, name):
+    values = found.get(name)
+    if not values:
+        raise FouvoError(f"the bench printed no {name}")
+    if len(values) > 1:
+        raise FouvoError(f"the bench printed {name} {len(values)} times")
+    return values[0]
+
+
+# -----------------------------------------------------------------------------
+# Start-up bench
+# -----------------------------------------------------------------------------
+
+
+def startup_figures(output):
+    """gm_ratio, the codes used with their resonances and ratios at VTUNE
+    0.3 V and 0.9 V, and the resonances of every code, from a startup run."""
+    found = printed(output)
+    codes = {}
+    for name, values in found.items():
+        match = _CODE.match(name)
+        if match:
+            if len(values) != 1:
+                raise FouvoError(f"the bench printed {name} {len(values)} times")
+            codes.setdefault(int(match.group(2)), {})[match.group(1)] = values[0]
+    used = [int(value) for value in found.get("code_used", [])]
+    count = single(found, "codes_used")
+    if count != len(used):
+        raise FouvoError(f"the bench printed codes_used = {count:g} but named {len(used)} codes")
+    for code in used:
+        missing = [key for key in ("ratio_v03", "ratio_v09") if key not in codes.get(code, {})]
+        if missing:
+            raise FouvoError(f"the bench printed no {missing[0]}_c{code}")
+    resonances = {code: (values["fr_v03_mhz"], values["fr_v09_mhz"]) for code, values in codes.items()
+                  if "fr_v03_mhz" in values and "fr_v09_mhz" in values}
+    if sorted(resonances) != list(range(16)):
+        raise FouvoError(f"the bench printed the resonances of {len(resonances)} codes, not 16")
+    return {
+        "gm_ratio":    single(found, "gm_ratio"),
+        "vcm_v":       single(found, "vcm_v"),
+        "resonances":  resonances,
+        "codes_used":  used,
+        "ratios":      {code: (codes[code]["ratio_v03"], codes[code]["ratio_v09"]) for code in used},
+    }
+
+
+def startup(corner_name, cells, folder, limits=LIMITS):
+    """Run benches/startup.sp at a corner on the cells given (spiral_pi and
+    vco_core netlists) and return startup_figures() of it."""
+    output = run(BENCHES / "startup.sp", corner(corner_name, limits), cells, folder)
+    return startup_figures(output)

@@ -1,0 +1,213 @@
+# -----------------------------------------------------------------------------
+# test_vco_netlist.py   vco_core rendered from sizes.json
+# -----------------------------------------------------------------------------
+
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from fouvo import FouvoError, benches, cli, netlist, ngspice, tank
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SIZES = CASES / "vco_sizes.json"
+CHOSEN = CASES / "chosen_spiral.json"
+
+PORTS = {
+    "vco_core":     "VDD VSS LA LB VTUNE B3 B2 B1 B0 EN IREF",
+    "vco_bank":     "LA LB B3 B2 B1 B0 VDD VSS",
+    "vco_varactor": "LA LB VTUNE VDD VSS",
+}
+
+
+def _subcircuits(text):
+    """Port lists and instance lines of each subcircuit of a netlist."""
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends\b", text, re.M | re.S):
+        lines = [line.split() for line in match.group(3).splitlines() if line.strip() and not line.startswith("*")]
+        found[match.group(1)] = {"ports": match.group(2).strip(), "lines": lines}
+    return found
+
+
+def _instances(lines, prefix):
+    return [line for line in lines if re.fullmatch(prefix, line[0])]
+
+
+def _value(line, key):
+    found = [part.split("=", 1)[1] for part in line if part.startswith(f"{key}=")]
+    assert len(found) == 1, line
+    return found[0]
+
+
+@pytest.fixture(scope="module")
+def rendered(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("render")
+    path = netlist.write_core(netlist.read_sizes(SIZES), folder, source="the test case")
+    return path, _subcircuits(path.read_text())
+
+
+# -----------------------------------------------------------------------------
+# Rendered netlist
+# -----------------------------------------------------------------------------
+
+def test_ports_of_each_subcircuit(rendered):
+    _, found = rendered
+    assert {name: cell["ports"] for name, cell in found.items()} == PORTS
+
+
+def test_binary_bank_and_device_counts(rendered):
+    _, found = rendered
+    sizes = json.loads(SIZES.read_text())
+    unit = sizes["bank"]["switch_unit"]
+    bank = found["vco_bank"]["lines"]
+    for k in range(4):
+        for side, node in (("A", "LA"), ("B", "LB")):
+            capacitors = _instances(bank, rf"XC{k}{side}\d+")
+            assert len(capacitors) == 2 ** k
+            assert {tuple(line[1:4]) for line in capacitors} == {(node, f"N{k}{side}", "cap_cmim")}
+            [switch] = _instances(bank, rf"XS{k}{side}")
+            assert switch[1:6] == [f"N{k}{side}", f"B{k}", "VSS", "VSS", "sg13_lv_nmos"]
+            assert float(_value(switch, "w").rstrip("u")) == pytest.approx(unit["w_um"] * 2 ** k)
+            assert int(_value(switch, "ng")) == unit["ng"] * 2 ** k
+            [pullup] = _instances(bank, rf"XU{k}{side}")
+            assert pullup[1:6] == [f"N{k}{side}", f"B{k}", "VDD", "VDD", "sg13_lv_pmos"]
+    assert len(_instances(bank, r"XF\d+")) == sizes["bank"]["fixed"]["count"]
+    assert len(bank) == 2 * (1 + 2 + 4 + 8) + 16 + sizes["bank"]["fixed"]["count"]
+
+    varactor = found["vco_varactor"]["lines"]
+    assert sorted(line[0] for line in varactor) == ["XCCA", "XCCB", "XRBA", "XRBB", "XVA", "XVB"]
+    assert _instances(varactor, "XVA")[0][1:6] == ["VTUNE", "GA", "VTUNE", "VDD", "sg13_lv_pmos"]
+    assert _instances(varactor, "XRBB")[0][1:5] == ["GB", "VSS", "VSS", "rppd"]
+
+    core = found["vco_core"]["lines"]
+    assert sorted(line[0] for line in core) == sorted(["XN1", "XN2", "XP1", "XP2", "XT", "XR", "XE", "XD", "XIP",
+                                                       "XIN", "XBANK", "XVAR"])
+    ratio = sizes["ratio"]
+    [tail], [reference] = _instances(core, "XT"), _instances(core, "XR")
+    assert float(_value(tail, "w").rstrip("u")) == pytest.approx(ratio * float(_value(reference, "w").rstrip("u")))
+    assert reference[1:3] == ["REF", "REF"] and tail[2] == "REF"
+
+
+def test_kit_devices_only_and_no_multiplier(rendered):
+    path, found = rendered
+    text = path.read_text()
+    assert not re.search(r"\bm\s*=", text, re.I)
+    kit = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
+    for name, cell in found.items():
+        for line in cell["lines"]:
+            assert line[0][0] == "X", f"{name}: {line[0]} is not a subcircuit instance"
+            model = [part for part in line[1:] if "=" not in part][-1]
+            assert model in kit | {"vco_bank", "vco_varactor"}, f"{name}: {line[0]} is a {model}"
+
+
+def test_netlist_loads_in_ngspice(rendered, tmp_path, stack):
+    """An operating point of the rendered core with spiral_pi at tt: the
+    outputs sit between the rails and the supply carries about the tail."""
+    path, _ = rendered
+    spiral = tank.write(json.loads(CHOSEN.read_text()), stack, tmp_path)[0]
+    sizes = json.loads(SIZES.read_text())
+    deck = "\n".join([
+        "operating point of vco_core", benches.header(benches.corner("tt")),
+        f'.include "{spiral}"', f'.include "{path}"',
+        "Vdd vdd 0 {vdd}", "Iref vdd iref 10u", "Ven en 0 {vdd}", "Vtune vtune 0 0.6",
+        "Vb3 b3 0 {vdd}", "Vb2 b2 0 0", "Vb1 b1 0 0", "Vb0 b0 0 0",
+        "Xdut vdd 0 la lb vtune b3 b2 b1 b0 en iref vco_core", "Xtank la lb 0 spiral_pi",
+        ".control", "op", "let supply_ua = -i(vdd) * 1e6", "let la_v = v(la)",
+        'echo "supply_ua = $&supply_ua"', 'echo "la_v = $&la_v"', ".endc", ".end", ""])
+    folder = tmp_path / "op"
+    output = ngspice.run(deck, folder, "op", env=ngspice.kit_folder(folder))
+    found = ngspice.figures(output, ["supply_ua", "la_v"])
+    assert 0.2 < found["la_v"] < 1.0
+    assert found["supply_ua"] == pytest.approx(sizes["tail_ua"] + sizes["iref_ua"], rel=0.2)
+
+
+# -----------------------------------------------------------------------------
+# Bad sizes.json
+# -----------------------------------------------------------------------------
+
+def _changed(change):
+    sizes = json.loads(SIZES.read_text())
+    change(sizes)
+    return json.dumps(sizes)
+
+
+BAD = {
+    "empty":       "",
+    "not-json":    SIZES.read_text()[:200],
+    "list":        "[1, 2]",
+    "no-devices":  _changed(lambda sizes: sizes.pop("devices")),
+    "no-pair":     _changed(lambda sizes: sizes["devices"].pop("pair_n")),
+    "wrong-model": _changed(lambda sizes: sizes["devices"]["pair_p"].update(model="sg13_lv_nmos")),
+    "nan-width":   _changed(lambda sizes: sizes["devices"]["tail"].update(w_um=float("nan"))),
+    "negative":    _changed(lambda sizes: sizes["bank"]["unit"].update(w_um=-8.9)),
+    "short":       _changed(lambda sizes: sizes["devices"]["pair_n"].update(l_um=0.1)),
+    "fingers":     _changed(lambda sizes: sizes["devices"]["pair_n"].update(ng=2.5)),
+    "thin-finger": _changed(lambda sizes: sizes["devices"]["inverter_n"].update(ng=8)),
+    "bits":        _changed(lambda sizes: sizes["bank"].update(bits=3)),
+    "ratio":       _changed(lambda sizes: sizes.update(ratio=25)),
+    "tail":        _changed(lambda sizes: sizes.update(tail_ua=250.0)),
+    "no-startup":  _changed(lambda sizes: sizes.pop("startup_ua")),
+    "bends":       _changed(lambda sizes: sizes["varactor"]["bias"].update(b=-1)),
+    "fixed":       _changed(lambda sizes: sizes["bank"]["fixed"].update(count="one")),
+}
+
+
+def _run(capsys, *argv):
+    try:
+        code = cli.main([str(arg) for arg in argv])
+    except SystemExit as stop:
+        code = stop.code
+    out, err = capsys.readouterr()
+    return code, out, err.strip().splitlines()
+
+
+@pytest.fixture()
+def tank_json(tmp_path, stack):
+    return tank.write(json.loads(CHOSEN.read_text()), stack, tmp_path / "spiral")[-1]
+
+
+@pytest.mark.parametrize("case", BAD)
+def test_bad_sizes_are_refused_with_one_line(capsys, tmp_path, tank_json, case):
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(BAD[case])
+    out = tmp_path / "out"
+    code, _, lines = _run(capsys, "netlists", "--tank", tank_json, "--sizes", sizes, "--out", out)
+    assert code == 2 and len(lines) == 1, lines
+    assert lines[0].startswith("fouvo netlists: ") and str(sizes) in lines[0]
+    assert not out.exists()
+
+
+def test_read_sizes_names_the_key(tmp_path):
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(BAD["wrong-model"])
+    with pytest.raises(FouvoError, match=r": devices\.pair_p\.model is 'sg13_lv_nmos', not sg13_lv_pmos$"):
+        netlist.read_sizes(sizes)
+    sizes.write_text(BAD["ratio"])
+    with pytest.raises(FouvoError, match="not ratio 25 times the reference"):
+        netlist.read_sizes(sizes)
+
+
+def test_missing_sizes_render_the_spiral_and_say_so(capsys, tmp_path, tank_json):
+    out = tmp_path / "out"
+    stale = out / "netlists" / "vco_core.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("* old\n")
+    missing = tmp_path / "vco" / "sizes.json"
+    code, printed, lines = _run(capsys, "netlists", "--tank", tank_json, "--sizes", missing, "--out", out)
+    assert code == 0 and not lines
+    assert (out / "netlists" / "spiral.spice").is_file() and (out / "extracted" / "spiral.spice").is_file()
+    assert not stale.exists()
+    assert f"vco_core not rendered: {missing} is missing; run 'fouvo size-vco' first" in printed
+    assert "was removed" in printed
+
+
+def test_sizes_render_the_core(capsys, tmp_path, tank_json):
+    out = tmp_path / "out"
+    code, printed, lines = _run(capsys, "netlists", "--tank", tank_json, "--sizes", SIZES, "--out", out)
+    assert code == 0 and not lines
+    core = out / "netlists" / "vco_core.spice"
+    assert f"wrote {core}" in printed
+    assert ".subckt vco_core VDD VSS LA LB VTUNE B3 B2 B1 B0 EN IREF" in core.read_text()

@@ -46,7 +46,7 @@ Each step is a make target that writes under `build/` and reads only what the st
 | `stack` | `fouvo stack` | build/kit/stack.json |
 | `search` | `fouvo search --shape octagon --generations 2000 --seed 1` | build/spiral/best.json, generations.csv |
 | `tank` | `fouvo tank` | build/spiral/spiral_pi.spice, inductor2.spice, tank.json, tank.png |
-| `netlists` | `fouvo netlists` | build/netlists/spiral.spice, build/extracted/spiral.spice |
+| `netlists` | `fouvo netlists` | build/netlists/spiral.spice, build/extracted/spiral.spice, and build/netlists/vco_core.spice when build/vco/sizes.json exists |
 | `layout` | `fouvo layout` | build/gds/spiral.gds |
 | `check` | `fouvo check-geometry build/gds/spiral.gds` | no file, but prints each measure and GEOMETRY PASS or FAIL |
 | `test` | `pytest -q` | nothing under build/ |
@@ -83,6 +83,25 @@ make signoff
 ```
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of signoff/pending. On Release 1 the run ends in `SIGNOFF OPEN`, because the rows of the VCO core are open items. The spiral's items (DRC, LVS, extraction and the SRF row at tt, ss and ff) pass. `signoff sim signoff/vco.toml tank --corner ss` prints every figure of the tank bench, `srf_single_mhz` included. The project's own cases that fail are listed in tests/misses.md.
+
+### 4.1 VCO core benches
+
+The core is rendered from templates/vco_core.spice.j2 and the sizes in build/vco/sizes.json. Without that file `fouvo netlists` writes the spiral's netlists alone and prints that vco_core was not rendered, and sign-off then fails the core's rows on the missing schematic. The bank (`vco_bank`) and the varactor (`vco_varactor`) are subcircuits of their own, so that the start-up bench can drive them alone. Until the core is laid out, signoff judges each of its rows on the schematic (the items ROW/schematic) at tt, ss and ff.
+
+Both benches load LA and LB with 50 fF each, use `spiral_pi` as the tank and feed IREF with 10 uA. Each first finds the codes used, those whose band over VTUNE 0.3 V to 0.9 V reaches 424 MHz to 442 MHz, from the resonance of the whole tank in an AC sweep of every code at both ends of VTUNE. The figures that they print are listed below.
+
+| Bench | Figure | Meaning |
+|---|---|---|
+| startup | `gm_ratio` | lowest over the codes used and both VTUNE ends of -G_active / G_tank at the tank's resonance, where G_tank is the real part of the balanced admittance of the spiral, the bank and the varactor, and G_active that of the core less the bank and varactor; 0 when no code reaches the window |
+| startup | `code_used`, `codes_used` | each code used, and their count |
+| startup | `ratio_v03_cK`, `ratio_v09_cK` | the ratio of code K at VTUNE 0.3 V and 0.9 V |
+| startup | `fr_v03_mhz_cK`, `fr_v09_mhz_cK` | resonance of every code, 0 below the 250 MHz to 750 MHz sweep and 1e6 above it |
+| startup | `vcm_v` | common mode of LA and LB, at which the spiral, bank and varactor are driven alone |
+| amplitude | `swing_mvpp` | differential peak-to-peak over about 20 whole cycles at the end of a 50-cycle transient from a kick, one value for each code measured |
+| amplitude | `core_ma` | mean VDD current over the same cycles, IREF included, one value for each code measured |
+| amplitude | `code_measured`, `fr_mhz_cK`, `fosc_mhz_cK` | the lowest, middle and highest code used, with the AC resonance at VTUNE 0.6 V that sets the run's length and the frequency of the oscillation |
+
+`fouvo.benches` runs either bench at a corner of the locked limits outside signoff, with the same model sections, and `fouvo.benches.startup` returns the ratios of each code used at each VTUNE end. tests/test_startup_check.py is the independent start-up check. At the typical corner, at the code and VTUNE end of the lowest ratio, a transient with the tail at the predicted start-up current must grow from a 1 mV kick over 40 cycles and one at half of it must decay, and a bisection of six steps finds the measured threshold.
 
 ## 5 One spiral
 
@@ -131,7 +150,7 @@ The tree follows the flow.
 
 | Path | Contents |
 |---|---|
-| fouvo/ | the package: kit stack reader, spiral geometry, model and search, tank views and plot, netlists, layout and own checks |
+| fouvo/ | the package: kit stack reader, spiral geometry, model and search, tank views and plot, device tables, netlists, bench runs and the start-up check, layout and own checks |
 | targets/ | targets and design space of the spiral search |
 | templates/ | Jinja2 SPICE templates |
 | benches/ | ngspice decks that signoff runs |
