@@ -80,6 +80,7 @@ def cmd_search(args):
     top = result["best"]
     print(f"best: d {top['d_um']:.2f} um, w {top['w_um']:.2f} um, n {top['n']:g}, L {top['l_nh']:.2f} nH, "
           f"Q {top['q']:.2f}, Rp {top['rp_ohm']:.0f} ohm, SRF {top['srf_mhz']:.0f} MHz")
+    print(f"  implied core current {top['implied_ma']:.3f} mA, area {top['area_mm2']:.3f} mm2")
     print(f"wrote {best} and {table}")
     return 0
 
@@ -173,12 +174,17 @@ def cmd_benchmark(args):
     targets = search.load_targets(args.targets)
     for shape in args.shape:
         found = benchmark.run(shape, stack, targets, generations=args.generations,
-                              loop_generations=args.loop_generations, seed=args.seed)
-        print(f"{shape}: vectorised {found['vector_per_s']:10.0f} children/s over {found['vector_children']} children")
+                              loop_generations=args.loop_generations, seed=args.seed,
+                              search_generations=args.search_generations)
+        how = {"compiled": "compiling the kernel", "cache": "loading the kernel from its cache",
+               "memory": "kernel already loaded"}[found["kernel_from"]]
+        print(f"{shape}: compiled   {found['compiled_per_s']:10.0f} children/s over {found['children']} children")
+        print(f"{shape}: numpy      {found['numpy_per_s']:10.0f} children/s over {found['children']} children")
         print(f"{shape}: per-child  {found['loop_per_s']:10.0f} children/s over {found['loop_children']} children")
-        print(f"{shape}: ratio      {found['ratio']:10.1f}")
-        print(f"{shape}: search     {found['search_ms_per_generation']:10.2f} ms a generation, "
-              f"{found['search_100k_s']:.0f} s for 100,000 generations")
+        print(f"{shape}: ratio      {found['ratio']:10.1f} compiled against per-child")
+        print(f"{shape}: first call {found['first_call_s']:10.2f} s, {how}")
+        print(f"{shape}: search     {found['search_s']:10.1f} s for {found['search_generations']} generations, "
+              f"{found['search_ms_per_generation']:.3f} ms a generation")
     return 0
 
 
@@ -222,9 +228,10 @@ def parser():
     _search_options(one, 2000)
     one.set_defaults(run=cmd_study)
 
-    one = commands.add_parser("benchmark", help="children a second, vectorised against a per-child loop")
+    one = commands.add_parser("benchmark", help="children a second, compiled against numpy and a per-child loop")
     one.add_argument("--shape", nargs="+", default=["octagon", "square"], choices=("octagon", "square"))
     one.add_argument("--loop-generations", type=int, default=2)
+    one.add_argument("--search-generations", type=int, default=100_000)
     _search_options(one, 20)
     one.set_defaults(run=cmd_benchmark)
 

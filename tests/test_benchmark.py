@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_benchmark.py   Scoring benchmark runs and its two scorers agree
+# test_benchmark.py   Scoring benchmark runs and its scorers agree
 # -----------------------------------------------------------------------------
 
 import pytest
@@ -11,10 +11,11 @@ from fouvo.spiral import benchmark
 @pytest.mark.parametrize("shape", ["octagon", "square"])
 def test_both_scorers_see_the_same_children(stack, targets, shape):
     """Counts only; the rates are printed by make benchmark and never held."""
-    found = benchmark.run(shape, stack, targets, generations=2, loop_generations=1, repeats=1)
-    assert found["vector_children"] == 2 * 1800
+    found = benchmark.run(shape, stack, targets, generations=2, loop_generations=1, repeats=1, search_generations=8)
+    assert found["children"] == 2 * 1800
     assert found["loop_children"] == 1800
-    assert found["ratio"] == found["vector_per_s"] / found["loop_per_s"]
+    assert found["ratio"] == found["compiled_per_s"] / found["loop_per_s"]
+    assert found["search_generations"] == 8 and found["search_s"] > 0
 
 
 def test_loop_cannot_outrun_the_draws(stack, targets):

@@ -43,7 +43,8 @@ def shape_figure(shape, part, generations, path):
                          edgecolor="black", zorder=3, label="max-Q pick")
             axis.annotate(cap, (row["max_rp"][x], row["max_rp"][y]), fontsize=7, xytext=(4, 4),
                           textcoords="offset points")
-        for name, marker, color, label in (("max_rp", "D", "tab:orange", "max-Rp, min-d winner"),
+        for name, marker, color, label in (("vco", "D", "tab:orange", "VCO goal winner"),
+                                           ("max_rp", "P", "tab:purple", "max-Rp, min-d winner"),
                                            ("equal", "*", "tab:green", "equal-weight winner")):
             winner = part["runs"][name]["best"]
             axis.scatter(winner[x], winner[y], marker=marker, s=70, color=color, edgecolor="black", zorder=3,

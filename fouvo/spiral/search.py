@@ -4,19 +4,21 @@
 
 import json
 import math
+import time
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from fouvo import FouvoError
-from fouvo.spiral import geometry, model
+from fouvo.spiral import geometry, kernel, model
 
-PARENTS  = 10
-CHILDREN = 180
-DRAWS    = 200
-SHRINK_EVERY = 10
+PARENTS  = kernel.PARENTS
+CHILDREN = kernel.CHILDREN
+DRAWS    = kernel.DRAWS
 RANKED   = 20
+RESTARTS = 4
+SNAP_SHARE = 0.1
 
 # -----------------------------------------------------------------------------
 # Goals
@@ -24,8 +26,12 @@ RANKED   = 20
 
 SCORED = ("rp_ohm", "q", "srf_mhz", "d_um")
 
-# At a fixed cap the d weight only pulls a pick below the cap, so the study's
-# picks at each cap score their own figure alone (rp_at_cap, q_at_cap).
+# The VCO's own goal takes its weights from the targets file. The paper's goals
+# below are kept for the study. At a fixed cap the d weight only pulls a pick
+# below the cap, so the study's picks at each cap score their own figure alone
+# (rp_at_cap, q_at_cap).
+VCO = "vco"
+
 GOALS = {
     #             rp_ohm  q     srf_mhz  d_um    capped
     "max_rp":    ((1.0,   0.0,  0.0,    -1.0),  False),
@@ -36,13 +42,17 @@ GOALS = {
     "q_at_cap":  ((0.0,   1.0,  0.0,     0.0),  True),
 }
 
-ROW = ("generation", "d_um", "w_um", "n", "l_nh", "rs_ohm", "q", "rp_ohm", "srf_mhz", "score", "redraws")
+ROW = ("generation", "restart", "d_um", "w_um", "n", "l_nh", "rs_ohm", "q", "rp_ohm", "srf_mhz", "score", "redraws")
 
 
-def goal_weights(goal):
+def goal_weights(goal, targets=None):
     """{figure: weight} of a named goal, and whether the goal caps d."""
+    if goal == VCO:
+        if targets is None:
+            raise FouvoError(f"goal {VCO} takes its weights from the targets file")
+        return {key: float(weight) for key, weight in targets[VCO].items() if weight}, False
     if goal not in GOALS:
-        raise FouvoError(f"unknown goal {goal!r}; goals are {', '.join(GOALS)}")
+        raise FouvoError(f"unknown goal {goal!r}; goals are {', '.join((VCO, *GOALS))}")
     weights, capped = GOALS[goal]
     return {key: weight for key, weight in zip(SCORED, weights) if weight}, capped
 
@@ -104,11 +114,9 @@ def check_targets(targets, where="targets"):
     hottest = _lookup(targets, ("srf_temperature_c",), where)
     if isinstance(hottest, bool) or not isinstance(hottest, (int, float)) or not math.isfinite(hottest):
         raise FouvoError(f"{where}: srf_temperature_c = {hottest!r} is not a temperature")
-    if not isinstance(_lookup(targets, ("goal",), where), str):
-        raise FouvoError(f"{where}: goal must be a goal name")
-    n_steps = _lookup(targets, ("steps", "n_steps"), where)
-    if isinstance(n_steps, bool) or not isinstance(n_steps, int) or n_steps < 0:
-        raise FouvoError(f"{where}: steps.n_steps = {n_steps!r} is not a whole number of turn steps")
+    goal = _lookup(targets, ("goal",), where)
+    if not isinstance(goal, str) or goal not in (VCO, *GOALS):
+        raise FouvoError(f"{where}: goal = {goal!r} is not a goal; goals are {', '.join((VCO, *GOALS))}")
     if targets["window"]["c_budget_ff"] <= targets["window"]["c_fixed_ff"]:
         raise FouvoError(f"{where}: window.c_budget_ff must exceed window.c_fixed_ff")
 
@@ -132,6 +140,33 @@ def check_targets(targets, where="targets"):
             if low >= high:
                 raise FouvoError(f"{where}: space.{shape}.{key} = {pair} is empty")
         _positive(_lookup(targets, ("space", shape, "n_step"), where), f"space.{shape}.n_step", where)
+
+    # steps that can move a search
+    n_steps = _lookup(targets, ("steps", "n_steps"), where)
+    if isinstance(n_steps, bool) or not isinstance(n_steps, int) or n_steps < 1:
+        raise FouvoError(f"{where}: steps.n_steps = {n_steps!r} must be a whole number of at least 1 "
+                         f"(0 never changes the turn count)")
+    steps = targets["steps"]
+    sigmas = [(steps[f"{key}_share"] * (space[f"{key}_um"][1] - space[f"{key}_um"][0]),
+               f"steps.{key}_share of space.{shape}.{key}_um") for shape, space in spaces.items() for key in "dw"]
+    smallest, label = min(sigmas)
+    if steps["snap_um"] > SNAP_SHARE * smallest:
+        raise FouvoError(f"{where}: steps.snap_um = {steps['snap_um']!r} exceeds a tenth of the smallest step, "
+                         f"{smallest:g} um ({label}), so most draws would snap back onto their parents")
+
+    # weights of goal vco
+    weights = _lookup(targets, (VCO,), where)
+    if not isinstance(weights, dict) or not weights:
+        raise FouvoError(f"{where}: {VCO} must be a table of weights")
+    for key, value in weights.items():
+        if key not in SCORED:
+            raise FouvoError(f"{where}: {VCO}.{key} is not a scored figure; figures are {', '.join(SCORED)}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FouvoError(f"{where}: {VCO}.{key} = {value!r} is not a weight")
+    if not weights.get("d_um", 0.0) < 0:
+        raise FouvoError(f"{where}: {VCO}.d_um = {weights.get('d_um')!r} must be a negative weight on the diameter")
+    if not any(value > 0 for value in weights.values()):
+        raise FouvoError(f"{where}: {VCO} holds no positive weight")
     return targets
 
 
@@ -170,7 +205,7 @@ def limits(shape, targets, goal, window=True, cap_um=None):
     """Bounds that every scored spiral meets; window=False drops the L window,
     as in the paper's own search."""
     space = _space(targets, shape)
-    _, capped = goal_weights(goal)
+    _, capped = goal_weights(goal, targets)
     omega = 2 * np.pi * targets["frequency_mhz"] * 1e6
     capacitance = targets["window"]
     return {
@@ -217,108 +252,14 @@ def judge(shape, d, w, n, stack, bounds):
 
 
 # -----------------------------------------------------------------------------
-# Draws
+# Picks
 # -----------------------------------------------------------------------------
 
-def _place(d, w, n, space, snap):
-    """Snap to the drawing grid and the turn step, then clip into the space."""
-    step = space["n_step"]
-    d = np.clip(np.round(np.rint(d / snap) * snap, 9), *space["d_um"])
-    w = np.clip(np.round(np.rint(w / snap) * snap, 9), *space["w_um"])
-    n = np.clip(np.rint(n / step) * step, *space["turns"])
-    return d, w, n
-
-
-def scatter(size, rng, space, steps):
-    """Spirals drawn evenly over the whole space."""
-    n_step = space["n_step"]
-    lowest = math.ceil(space["turns"][0] / n_step - 1e-9)
-    highest = math.floor(space["turns"][1] / n_step + 1e-9)
-    d = rng.uniform(*space["d_um"], size)
-    w = rng.uniform(*space["w_um"], size)
-    n = rng.integers(lowest, highest + 1, size) * n_step
-    return _place(d, w, n, space, steps["snap_um"])
-
-
-def shrink(rejected):
-    """Step scale of a child after so many rejected draws: halved every SHRINK_EVERY."""
-    return 0.5 ** (np.asarray(rejected) // SHRINK_EVERY)
-
-
-def perturb(parents, origin, rng, space, steps, rejected=0):
-    """Children of parents[origin], one small random step away.
-
-    A child whose draws keep being rejected sits at a corner of the limits,
-    so its step shrinks with every SHRINK_EVERY rejections and the turn step
-    is kept only with the same chance. Far enough down, the draw snaps back
-    onto its parent, which is always acceptable.
-    """
-    scale = np.broadcast_to(shrink(rejected), origin.shape)
-    sigma_d = steps["d_share"] * (space["d_um"][1] - space["d_um"][0]) * scale
-    sigma_w = steps["w_share"] * (space["w_um"][1] - space["w_um"][0]) * scale
-    reach = steps["n_steps"]
-    d = parents["d_um"][origin] + rng.normal(0.0, 1.0, origin.size) * sigma_d
-    w = parents["w_um"][origin] + rng.normal(0.0, 1.0, origin.size) * sigma_w
-    turn = rng.integers(-reach, reach + 1, origin.size) * (rng.random(origin.size) < scale)
-    n = parents["n"][origin] + turn * space["n_step"]
-    return _place(d, w, n, space, steps["snap_um"])
-
-
-def _accept(propose, count, shape, stack, bounds, what, copies=2):
-    """Draw count spirals, DRAWS draws each at most, and keep the first
-    acceptable draw of each.
-
-    Each round draws several candidates for every slot still open, as many
-    as the last round's acceptance asks for, so that a generation takes a
-    few vectorised calls. Candidates behind a slot's first acceptable one are
-    dropped and not counted as draws. Returns the figures of the
-    kept draws, the number of rejected draws and the candidates a slot that
-    the next call should start with.
-    """
-    pending = np.arange(count)
-    rejected_draws = np.zeros(count, dtype=np.int64)
-    drawn, names, tallies = None, None, None
-
-    while pending.size:
-        slots = np.repeat(pending, copies)
-        place = np.tile(np.arange(copies), pending.size)
-        number = rejected_draws[slots] + place
-        d, w, n = propose(slots, number)
-        figures, missed, rejected = judge(shape, d, w, n, stack, bounds)
-        if drawn is None:
-            names = list(missed)
-            tallies = np.zeros((count, len(names)), dtype=np.int64)
-            drawn = {key: np.empty(count) for key, value in figures.items() if isinstance(value, np.ndarray)}
-
-        # first acceptable candidate of each slot, within its draw bound
-        refused = (rejected | (number >= DRAWS)).reshape(pending.size, copies)
-        found = ~refused.all(axis=1)
-        first = np.where(found, np.argmax(~refused, axis=1), copies)
-        counted = (place.reshape(pending.size, copies) < first[:, None]) & (number.reshape(pending.size, copies) < DRAWS)
-        hits = np.stack([missed[name] for name in names], axis=1).reshape(pending.size, copies, len(names))
-        tallies[pending] += (hits & counted[..., None]).sum(axis=1)
-        rejected_draws[pending] += counted.sum(axis=1)
-
-        taken = (np.arange(pending.size) * copies + first)[found]
-        for key in drawn:
-            drawn[key][pending[found]] = figures[key][taken]
-
-        accepted = found.sum() / max(int(counted.sum() + found.sum()), 1)
-        pending = pending[~found]
-        if pending.size and np.all(rejected_draws[pending] >= DRAWS):
-            break
-        pending = pending[rejected_draws[pending] < DRAWS]
-        copies = int(np.clip(np.ceil(2.0 / max(accepted, 1e-3)), 2, 64))
-
-    stuck = np.flatnonzero(rejected_draws >= DRAWS)
-    if stuck.size:
-        hits = tallies[stuck].sum(axis=0)
-        worst = int(np.argmax(hits))
-        raise FouvoError(f"{what}: {stuck.size} of {count} spirals found nothing acceptable in {DRAWS} draws each; "
-                         f"{names[worst]} rejected {hits[worst]} of {stuck.size * DRAWS} draws")
-    share = count / (count + int(rejected_draws.sum()))
-    start = int(np.clip(np.ceil(1.5 / share), 1, 64))
-    return {key: drawn.get(key, value) for key, value in figures.items()}, int(rejected_draws.sum()), start
+def area_mm2(shape, d_um):
+    """Area inside the outer edge: a regular octagon across flats, or a square."""
+    geometry.check_shape(shape)
+    side = 2 * (math.sqrt(2) - 1) if shape == "octagon" else 1.0
+    return side * (float(d_um) * 1e-3) ** 2
 
 
 def _pick(figures, index):
@@ -330,16 +271,41 @@ def _marks(generations):
     return {(generations * tenth + 9) // 10: tenth * 10 for tenth in range(1, 11)}
 
 
+def _stuck(what, stuck, count, draws, total, tally, names):
+    worst = int(np.argmax(tally))
+    return FouvoError(f"{what}: {stuck} of {count} spirals found nothing acceptable in {draws}; "
+                      f"{names[worst]} rejected {tally[worst]} of {total} draws")
+
+
+def _ranked(shape, figures, weights, targets, size):
+    """The best list ranked over itself, repeats dropped, size entries at most."""
+    order, scores = rank({key: figures[key] for key in SCORED}, weights)
+    ranked, seen = [], set()
+    for index in order:
+        spiral = (figures["d_um"][index], figures["w_um"][index], figures["n"][index])
+        if spiral in seen:
+            continue
+        seen.add(spiral)
+        leader = _pick(figures, index)
+        ranked.append(dict(leader, score=float(scores[index]), implied_ma=implied_current_ma(leader["rp_ohm"], targets),
+                           area_mm2=area_mm2(shape, leader["d_um"])))
+        if len(ranked) == size:
+            break
+    return ranked
+
+
 # -----------------------------------------------------------------------------
 # Search
 # -----------------------------------------------------------------------------
 
 def search(shape, stack, targets, *, goal=None, generations=2000, seed=1, progress=None, window=True, cap_um=None,
            observe=None):
-    """Guided random search; observe(generation, children) sees every scored generation."""
+    """Guided random search of RESTARTS independent restarts that share the
+    generations and rank their best lists together; observe(generation,
+    children) sees every scored generation."""
     check_targets(targets)
     goal = targets["goal"] if goal is None else goal
-    weights, _ = goal_weights(goal)
+    weights, _ = goal_weights(goal, targets)
     if isinstance(generations, bool) or not isinstance(generations, int) or generations < 1:
         raise FouvoError(f"generations = {generations!r} is not a positive whole number")
     space = _space(targets, shape)
@@ -350,77 +316,83 @@ def search(shape, stack, targets, *, goal=None, generations=2000, seed=1, progre
         if bounds["cap_um"] <= low:
             raise FouvoError(f"the {bounds['cap_um']:g} um cap lies below the space's {low:g} um")
         space = dict(space, d_um=[low, min(high, bounds["cap_um"])])
-    steps = targets["steps"]
-    rng = np.random.default_rng(seed)
-
-    # generation 0
-    parents, parent_redraws, _ = _accept(lambda slots, number: scatter(slots.size, rng, space, steps), PARENTS,
-                                      shape, stack, bounds, "generation 0 parents")
-
-    # best list, cap picks and rows
-    leaders = []
+    code = kernel.SHAPE_CODES[shape]
+    parameters = kernel.parameters(shape, stack, bounds, space, targets["steps"], weights)
+    names = kernel.names(bounds)
     caps = np.array(targets["caps"]["diameters_um"], dtype=float)
     labels = [str(float(cap)) for cap in caps]
-    cap_rp = np.full(caps.size, -np.inf)
-    cap_q = np.full(caps.size, -np.inf)
-    picks = {label: {"max_rp": None, "max_q": None} for label in labels}
-    rows = []
-    redraws = 0
+
+    # restarts share the generations, each with its own stream of the seed
+    restarts = min(RESTARTS, generations)
+    lengths = [generations // restarts + (restart < generations % restarts) for restart in range(restarts)]
+    streams = np.random.SeedSequence(seed).spawn(restarts)
+
+    # best list, cap picks and counts
+    leaders = np.empty((kernel.FIGURES, generations))
+    scores = np.empty(generations)
+    redraws = np.zeros(generations, dtype=np.int64)
+    cap_best = np.full((2, caps.size), -np.inf)
+    cap_spirals = np.zeros((2, caps.size, 3))
+    tally = np.zeros(kernel.CONSTRAINTS, dtype=np.int64)
+    restart_of = np.repeat(np.arange(1, restarts + 1), lengths)
+    evaluated = []
+    parent_redraws = 0
     marks = _marks(generations)
-    family = np.arange(PARENTS * CHILDREN) // CHILDREN
-    copies = 2
+    started = time.perf_counter()
+    done = 0
 
-    for generation in range(1, generations + 1):
-        children, count, copies = _accept(lambda slots, number: perturb(parents, family[slots], rng, space, steps,
-                                                                        number),
-                                          PARENTS * CHILDREN, shape, stack, bounds,
-                                          f"generation {generation} children", copies)
-        redraws += count
-        if observe is not None:
-            observe(generation, children)
+    for restart, (length, stream) in enumerate(zip(lengths, streams)):
+        rng = np.random.default_rng(stream)
+        parents = np.empty((kernel.FIGURES, PARENTS))
+        children = np.empty((kernel.FIGURES, PARENTS * CHILDREN))
+        count, stuck = kernel.first(code, rng, parameters, parents, tally)
+        if stuck:
+            raise _stuck(f"restart {restart + 1}, generation 0 parents", stuck, PARENTS, f"{PARENTS * DRAWS} draws",
+                         count, tally, names)
+        parent_redraws += count
 
-        order, scores = rank(children, weights)
-        top = order[0]
-        parents = {key: children[key][order[:PARENTS]] for key in ("d_um", "w_um", "n")}
-        leaders.append(_pick(children, top))
+        begun, stop = done, done + length
+        while done < stop:
+            end = done + 1 if observe is not None else min([mark for mark in marks if mark > done] + [stop])
+            failed, stuck = kernel.generations(code, rng, parameters, caps, parents, children, done, end, leaders,
+                                               scores, redraws, cap_best, cap_spirals, tally)
+            if failed >= 0:
+                raise _stuck(f"restart {restart + 1}, generation {failed - begun + 1} children", stuck,
+                             PARENTS * CHILDREN, f"{DRAWS} draws each", stuck * DRAWS, tally, names)
+            evaluated.append(model.evaluate(shape, *leaders[:3, done:end], stack,
+                                            srf_temperature=bounds["srf_temperature_c"]))
+            done = end
+            if observe is not None:
+                observe(done, {key: children[row].copy() for key, row in (("d_um", kernel.D), ("w_um", kernel.W),
+                        ("n", kernel.N), ("l_nh", kernel.L), ("rs_ohm", kernel.RS), ("q", kernel.Q),
+                        ("rp_ohm", kernel.RP), ("srf_mhz", kernel.SRF))})
+            if progress is not None and done in marks:
+                figures = _joined(evaluated)
+                best = _ranked(shape, figures, weights, targets, 1)[0]
+                rate = done / max(time.perf_counter() - started, 1e-9)
+                progress(f"search: {marks[done]} % ({done} of {generations} generations), best so far "
+                         f"Rp {best['rp_ohm']:.0f} ohm (d {best['d_um']:.2f} um, w {best['w_um']:.2f} um, "
+                         f"n {best['n']:g}), {rate:.0f} generations/s")
 
-        # highest Rp and highest Q under each cap
-        inside = children["d_um"][None, :] <= caps[:, None]
-        for figure, record, name in ((children["rp_ohm"], cap_rp, "max_rp"), (children["q"], cap_q, "max_q")):
-            masked = np.where(inside, figure[None, :], -np.inf)
-            where = np.argmax(masked, axis=1)
-            values = masked[np.arange(caps.size), where]
-            for slot in np.flatnonzero(values > record):
-                record[slot] = values[slot]
-                picks[labels[slot]][name] = _pick(children, where[slot])
-
-        row = {"generation": generation}
-        row.update({key: float(children[key][top]) for key in ROW[1:-2]})
-        row.update({"score": float(scores[top]), "redraws": count})
+    # rank the best lists together
+    figures = _joined(evaluated)
+    ranked = _ranked(shape, figures, weights, targets, RANKED)
+    rows = []
+    for index in range(generations):
+        row = {"generation": index + 1, "restart": int(restart_of[index])}
+        row.update({key: float(figures[key][index]) for key in ROW[2:-2]})
+        row.update({"score": float(scores[index]), "redraws": int(redraws[index])})
         rows.append(row)
 
-        if progress is not None and generation in marks:
-            progress(f"search: {marks[generation]} % ({generation} of {generations} generations), "
-                     f"best Rp {row['rp_ohm']:.0f} ohm, redraws {redraws}")
-
-    # rank the best list over itself
-    listed = {key: np.array([leader[key] for leader in leaders]) for key in SCORED}
-    order, scores = rank(listed, weights)
-    ranked, seen = [], set()
-    for index in order:
-        leader = leaders[index]
-        spiral = (leader["d_um"], leader["w_um"], leader["n"])
-        if spiral in seen:
-            continue
-        seen.add(spiral)
-        ranked.append(dict(leader, score=float(scores[index]), implied_ma=implied_current_ma(leader["rp_ohm"], targets)))
-        if len(ranked) == RANKED:
-            break
-
-    for cap in picks.values():
-        for name, pick in cap.items():
-            if pick is not None:
+    # highest Rp and highest Q under each cap
+    picks = {label: {"max_rp": None, "max_q": None} for label in labels}
+    for slot, label in enumerate(labels):
+        for row, name in ((0, "max_rp"), (1, "max_q")):
+            if cap_best[row, slot] > -np.inf:
+                pick = _pick(model.evaluate(shape, *cap_spirals[row, slot], stack,
+                                            srf_temperature=bounds["srf_temperature_c"]), ())
                 pick["implied_ma"] = implied_current_ma(pick["rp_ohm"], targets)
+                picks[label][name] = pick
 
     settings = {
         "shape":           shape,
@@ -428,11 +400,13 @@ def search(shape, stack, targets, *, goal=None, generations=2000, seed=1, progre
         "weights":         dict(weights),
         "generations":     generations,
         "seed":            seed,
+        "restarts":        restarts,
+        "restart_generations": lengths,
         "parents":         PARENTS,
         "children":        CHILDREN,
         "draws":           DRAWS,
         "children_scored": PARENTS * CHILDREN * generations,
-        "redraws":         redraws,
+        "redraws":         int(redraws.sum()),
         "parent_redraws":  parent_redraws,
         "frequency_mhz":   float(targets["frequency_mhz"]),
         "srf_min_mhz":     bounds["srf_min_mhz"],
@@ -446,6 +420,10 @@ def search(shape, stack, targets, *, goal=None, generations=2000, seed=1, progre
     }
     return {"settings": settings, "best": ranked[0], "ranked": ranked, "caps": picks, "generations": rows}
 
+
+def _joined(parts):
+    return {key: np.concatenate([part[key] for part in parts]) if isinstance(value, np.ndarray) else value
+            for key, value in parts[0].items()}
 
 # -----------------------------------------------------------------------------
 # Output

@@ -17,6 +17,7 @@ CLOUD  = 6_000
 
 # Searches of each shape besides the capped picks: name, goal and whether the L window holds
 FREE_RUNS = (
+    ("vco",          "vco",    True),
     ("max_rp",       "max_rp", True),
     ("equal",        "equal",  True),
 )
