@@ -9,7 +9,7 @@ from pathlib import Path
 
 from fouvo import FouvoError, files, kit
 from fouvo.spiral.geometry import SHAPES
-from fouvo.spiral.search import GOALS
+from fouvo.spiral.search import GOALS, VCO
 
 SPIRAL = ("d_um", "w_um", "s_um", "n")
 
@@ -146,15 +146,16 @@ def cmd_spiral(args):
 
 def cmd_search(args):
     from fouvo.spiral import search
-    files.folder(args.out, "--out")
     stack = _stack(args)
     targets = search.load_targets(args.targets)
+    files.folder(args.out, "--out")
     result = search.search(args.shape, stack, targets, goal=args.goal, generations=args.generations,
                            seed=args.seed, progress=lambda line: print(line, flush=True))
     best, table = search.write(result, args.out)
     top = result["best"]
     print(f"best: d {top['d_um']:.2f} um, w {top['w_um']:.2f} um, n {top['n']:g}, L {top['l_nh']:.2f} nH, "
           f"Q {top['q']:.2f}, Rp {top['rp_ohm']:.0f} ohm, SRF {top['srf_mhz']:.0f} MHz")
+    print(f"  implied core current {top['implied_ma']:.3f} mA, area {top['area_mm2']:.3f} mm2")
     print(f"wrote {best} and {table}")
     return 0
 
@@ -279,12 +280,17 @@ def cmd_benchmark(args):
     targets = search.load_targets(args.targets)
     for shape in args.shape:
         found = benchmark.run(shape, stack, targets, generations=args.generations,
-                              loop_generations=args.loop_generations, seed=args.seed)
-        print(f"{shape}: vectorised {found['vector_per_s']:10.0f} children/s over {found['vector_children']} children")
+                              loop_generations=args.loop_generations, seed=args.seed,
+                              search_generations=args.search_generations)
+        how = {"compiled": "compiling the kernel", "cache": "loading the kernel from its cache",
+               "memory": "kernel already loaded"}[found["kernel_from"]]
+        print(f"{shape}: compiled   {found['compiled_per_s']:10.0f} children/s over {found['children']} children")
+        print(f"{shape}: numpy      {found['numpy_per_s']:10.0f} children/s over {found['children']} children")
         print(f"{shape}: per-child  {found['loop_per_s']:10.0f} children/s over {found['loop_children']} children")
-        print(f"{shape}: ratio      {found['ratio']:10.1f}")
-        print(f"{shape}: search     {found['search_ms_per_generation']:10.2f} ms a generation, "
-              f"{found['search_100k_s']:.0f} s for 100,000 generations")
+        print(f"{shape}: ratio      {found['ratio']:10.1f} compiled against per-child")
+        print(f"{shape}: first call {found['first_call_s']:10.2f} s, {how}")
+        print(f"{shape}: search     {found['search_s']:10.1f} s for {found['search_generations']} generations, "
+              f"{found['search_ms_per_generation']:.3f} ms a generation")
     return 0
 
 
@@ -349,8 +355,8 @@ def parser():
 
     one = command("search", "guided random search over spirals", cmd_search)
     one.add_argument("--shape", required=True, choices=SHAPES, help="spiral outline")
-    one.add_argument("--goal", choices=tuple(GOALS), metavar="GOAL",
-                     help=f"named goal, one of {', '.join(GOALS)} (default: the goal of the targets file)")
+    one.add_argument("--goal", choices=(VCO, *GOALS), metavar="GOAL",
+                     help=f"named goal, one of {', '.join((VCO, *GOALS))} (default: the goal of the targets file)")
     one.add_argument("--out", default="build/spiral", help="folder of best.json and generations.csv")
     _search_options(one, 2000)
 
@@ -360,9 +366,11 @@ def parser():
     one.add_argument("--figures", help="folder of the figures (default: beside study.json)")
     _search_options(one, 2000)
 
-    one = command("benchmark", "children a second, vectorised against a per-child loop", cmd_benchmark)
+    one = command("benchmark", "children a second, compiled against numpy and a per-child loop", cmd_benchmark)
     one.add_argument("--shape", nargs="+", default=["octagon", "square"], choices=SHAPES, help="spiral outlines")
     one.add_argument("--loop-generations", type=COUNT, default=2, help="generations timed in the per-child loop")
+    one.add_argument("--search-generations", type=COUNT, default=100_000,
+                     help="generations of the whole search that is timed")
     _search_options(one, 20)
 
     one = command("tank", "write spiral_pi, inductor2 and tank.json of the chosen spiral", cmd_tank)

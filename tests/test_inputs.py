@@ -372,5 +372,5 @@ def test_every_option_has_help_with_its_default():
 def test_goal_help_names_every_goal():
     _, commands = _commands()
     text = " ".join(commands["search"].format_help().split())
-    for goal in search.GOALS:
+    for goal in (search.VCO, *search.GOALS):
         assert goal in text
