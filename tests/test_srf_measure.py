@@ -15,8 +15,10 @@ from fouvo.spiral import model, search
 BENCH = Path(__file__).parents[1] / "benches" / "tank.sp"
 HOT = 85.0
 
-# seed 1 pick at 2,000 generations, and the octagon that other seeds reach
+# the pick of the vco goal at 2,000 generations, the seed 1 pick of one
+# search before restarts, and the octagon that the paper's max-Rp goal reaches
 PICKS = [
+    pytest.param({"shape": "octagon", "d_um": 592.89, "w_um": 9.74, "n": 14}, id="d593"),
     pytest.param({"shape": "octagon", "d_um": 555.28, "w_um": 7.78, "n": 15}, id="d555"),
     pytest.param({"shape": "octagon", "d_um": 345.96, "w_um": 3.86, "n": 19}, id="d346"),
 ]
