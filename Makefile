@@ -9,22 +9,24 @@ SEED        ?= 1
 STUDY_GENERATIONS ?= 100000
 BUILD       ?= build
 GMID_WORKERS ?= 2
+VCO_WORKERS ?= 2
 
 STACK  = $(BUILD)/kit/stack.json
 BEST   = $(BUILD)/spiral/best.json
 TANK   = $(BUILD)/spiral/tank.json
 PLOT   = $(BUILD)/spiral/tank.png
 GMID   = $(BUILD)/gmid/index.json
+VCO    = $(BUILD)/vco/sizes.json $(BUILD)/vco/verdict.json
 GDS    = $(BUILD)/gds/spiral.gds
 NETS   = $(BUILD)/netlists/spiral.spice $(BUILD)/extracted/spiral.spice
 SOURCE = $(wildcard fouvo/*.py fouvo/*/*.py)
 
-.PHONY: all venv stack search tank gmid netlists layout check test signoff study benchmark clean
+.PHONY: all venv stack search tank gmid size-vco netlists layout check test signoff study benchmark clean
 
 # A recipe that fails leaves no target behind with a new time stamp.
 .DELETE_ON_ERROR:
 
-all: stack search tank netlists layout check
+all: stack search tank gmid size-vco netlists layout check
 
 # -----------------------------------------------------------------------------
 # Environment
@@ -59,6 +61,12 @@ gmid: $(GMID)
 $(GMID): .venv/.installed fouvo/gmid.py fouvo/ngspice.py signoff/vco.limits.toml targets/vco.toml
 	$(PYTHON) -m fouvo gmid --limits signoff/vco.limits.toml --targets targets/vco.toml \
 	    --workers $(GMID_WORKERS) --out $(dir $@)
+
+# one run writes sizes.json and verdict.json, so they are one grouped target
+size-vco: $(VCO)
+$(VCO) &: $(TANK) $(GMID) targets/vco.toml signoff/vco.limits.toml $(wildcard fouvo/vco/*.py)
+	$(PYTHON) -m fouvo size-vco --tank $(TANK) --gmid $(dir $(GMID)) --targets targets/vco.toml \
+	    --limits signoff/vco.limits.toml --workers $(VCO_WORKERS) --out $(dir $(firstword $(VCO)))
 
 # one run writes both netlists, so they are one grouped target
 netlists: $(NETS)

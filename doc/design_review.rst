@@ -64,7 +64,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At ss, 0 C and 1.14 V, Vgs,n + Vsg,p at gm/Id 15 is 1.148 V, above the supply.
      - medium
      - Headroom is checked at every corner and crossing, with the pairs moved into weak inversion and a longer tail where needed.
-     - Release 2 (sizing test at 1.14 V and 0 C, crossing run), not built yet
+     - tests/test_vco.py (the sizing's headroom row at ss, 0 C and 1.14 V, and the supply 2 mV past the limit failing it), and the ss_cold crossing of every run of fouvo size-vco
    * - 11
      - The 4.8 um oxide above TopMetal1 holds TopMetal1, so taking 4.8 um as the crossover gap halves the crossover capacitance.
      - medium
@@ -108,7 +108,7 @@ A second reading of the plan and the specification gave the five cases below, an
 3 Release 2 review
 ------------------
 
-Before the VCO core is sized, the Release 2 plan was read against the Release 1 figures of the chosen octagon (d 555.28 um, w 7.78 um, 15 turns, lumped L 86.8 nH and Rp 1418 ohm, balanced L 102.8 nH at 433 MHz). Five findings came back, numbered on from the plan review, and each is now fixed in the plan. The failing cases give the figures of that reading. The table below gives each finding with its failing case, its severity, the fix in the plan and the test, run or issue that covers it. Findings 12, 13 and 16 concern the VCO sizing of Release 2, which is not built yet, so each names the test that is planned with it.
+Before the VCO core is sized, the Release 2 plan was read against the Release 1 figures of the chosen octagon (d 555.28 um, w 7.78 um, 15 turns, lumped L 86.8 nH and Rp 1418 ohm, balanced L 102.8 nH at 433 MHz). Five findings came back, numbered on from the plan review, and each is now fixed in the plan. The failing cases give the figures of that reading. The table below gives each finding with its failing case, its severity, the fix in the plan and the test, run or issue that covers it. Findings 12, 13 and 16 concern the VCO sizing of Release 2. The sizing's own tests are named, and the comparisons with the start-up and tuning benches come with those benches.
 
 .. list-table::
    :header-rows: 1
@@ -123,12 +123,12 @@ Before the VCO core is sized, the Release 2 plan was read against the Release 1 
      - The balanced effective L of 102.8 nH already holds 0.243 pF of the spiral's own capacitance. Adding that capacitance again puts a 433 MHz tank at 397.7 MHz, and a bank sized to it runs at 471 MHz, 8.8 % high. A fixed L also overstates the tuning gain by 12 %.
      - high
      - Resonance is solved on the admittance of spiral_pi itself at each corner's temperature, and only the core's capacitance is added to it.
-     - Release 2 VCO sizing, not built yet: the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %, and each code's predicted frequency against the tuning bench at tt within 1 %
+     - tests/test_resonance.py (the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %), tests/test_vco.py (the middle code at 433 MHz on that resonance); each code's predicted frequency against the tuning bench at tt within 1 % comes with the tuning bench
    * - 13
      - At ss and 85 C the hot spiral has Rp 1192 ohm at 433 MHz but 1058 ohm at 407 MHz, the low end of the lowest code, so a ratio sized to 2.2 at 433 MHz falls to 1.95 there.
      - medium
      - The tank loss is the real part of the spiral's admittance at each code's own frequency and at both VTUNE ends.
-     - Release 2 VCO sizing, not built yet: the tool's ratio at each code end against the start-up bench's gm_ratio at ss within 3 %, and a sizing case whose lowest code spans 407 MHz to 424 MHz
+     - tests/test_vco.py (a code resonating at 407 MHz at ss and 85 C is charged the spiral's loss there, Rp 1058 ohm); the tool's ratio at each code end against the start-up bench's gm_ratio at ss within 3 % comes with the start-up bench
    * - 14
      - The chosen spiral resonates at 866 MHz differentially on the sign-off view, at about 1,076 MHz differentially on the pi model and at 709.6 MHz single-ended with LB grounded, so the SRF row could pass or fail on a convention.
      - high, held in part
@@ -143,7 +143,7 @@ Before the VCO core is sized, the Release 2 plan was read against the Release 1 
      - The MIM corners move the frequency by about 3.7 % each way, so a bank sized only for overlap can leave six or seven codes inside 424 MHz to 442 MHz at a corner, which is 147 tuning runs in place of 84.
      - medium
      - The bank is sized so that at most four codes reach 424 MHz to 442 MHz at any corner, and the sizing reports the codes used, from which the budget is counted.
-     - Release 2 VCO sizing, not built yet: a sizing test that fails above four codes at any corner
+     - tests/test_vco.py (five codes reaching the window fail the sizing's row and four pass); the codes used at each corner are in build/vco/sizes.json
 
 The run of tests/test_srf_measure.py with ngspice-45 gave the figures below at 85 C. The single-ended SRF of the sign-off view lies below that of the pi model because, with LB grounded, the whole plate capacitance at LA stands across the spiral, where the pi model spreads it over its middle node.
 

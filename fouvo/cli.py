@@ -291,6 +291,7 @@ def cmd_gmid(args):
     print(f"grid: L {', '.join(f'{value:g}' for value in grid['l_um'])} um; "
           f"Vds {', '.join(f'{value:g}' for value in grid['vds_v'])} V; "
           f"Vgs {grid['vgs_v'][0]:g} V to {grid['vgs_v'][-1]:g} V in {len(grid['vgs_v'])} points; "
+          f"NMOS Vsb {', '.join(f'{value:g}' for value in grid['vsb_v']['nmos'])} V; "
           f"W {grid['width_um']:g} um in {grid['fingers']} fingers")
     started = time.monotonic()
     written = gmid.build(chosen, grid, args.out, workers=args.workers, kit=args.kit,
@@ -301,7 +302,38 @@ def cmd_gmid(args):
         peaks = "   ".join(f"{device} gm/Id peak {table.data[(device, 'gm_id')].max():5.1f} /V" for device in gmid.DEVICES)
         print(f"wrote {str(path):<28} {corner['kind']:<8} {corner['process']} {corner['temp']:5g} C "
               f"{corner['vdd']:.2f} V   {peaks}")
-    print(f"{2 * len(chosen)} ngspice runs on {args.workers} workers in {elapsed:.1f} s")
+    runs = len(chosen) * sum(len(points) for points in grid["vsb_v"].values())
+    print(f"{runs} ngspice runs on {args.workers} workers in {elapsed:.1f} s")
+    return 0
+
+
+def cmd_size_vco(args):
+    import time
+    from fouvo.vco import sizing
+    files.folder(args.out, "--out")
+    started = time.process_time(), time.monotonic()
+    sizes, verdict = sizing.size(args.tank, args.gmid, args.targets, args.limits, args.out, workers=args.workers,
+                                 kit=args.kit, progress=lambda line: print(line, flush=True))
+    paths = sizing.write(sizes, verdict, args.out)
+    devices = sizes["devices"]
+    print(f"pairs   n {devices['pair_n']['w_um']:g}/{devices['pair_n']['l_um']:g} um in {devices['pair_n']['ng']}, "
+          f"p {devices['pair_p']['w_um']:g}/{devices['pair_p']['l_um']:g} um in {devices['pair_p']['ng']}; "
+          f"tail {devices['tail']['w_um']:g}/{devices['tail']['l_um']:g} um, mirror ratio {sizes['ratio']}")
+    print(f"{'corner':<8} {'tail uA':>8} {'core mA':>8} {'ratio':>7} {'CM V':>7} {'headroom mV':>12}  codes used")
+    for name, found in sizes["corners"].items():
+        print(f"{name:<8} {found['tail_ua']:8.1f} {found['core_ua'] / 1e3:8.4f} {found['ratio']:7.3f} "
+              f"{found['common_mode_v']:7.3f} {found['headroom_mv']:12.1f}  {found['codes_used']}")
+    print(f"start-up tail current at tt {sizes['startup_ua']:.1f} uA")
+    for label, rows in (("missed", verdict["rows"]), ("aim missed", verdict["aims"])):
+        for row in rows:
+            if not row["pass"]:
+                print(f"  {label}: {row['name']} at {row['corner']}: {row['value']} {row['unit']} against "
+                      f"{row['kind']} {row['limit']}")
+    for path in paths:
+        print(f"wrote {path}")
+    print(f"size-vco took {time.process_time() - started[0]:.1f} s of CPU in this process and "
+          f"{time.monotonic() - started[1]:.1f} s of wall time")
+    print("SIZING PASS" if verdict["pass"] else "SIZING FAIL")
     return 0
 
 
@@ -390,6 +422,15 @@ def parser():
                      help="build only these corners or crossings (default: every one)")
     one.add_argument("--workers", type=COUNT, default=2, help="ngspice runs at once, one thread each")
     one.add_argument("--out", default="build/gmid", help="folder of CORNER.npz and index.json")
+    one.add_argument("--kit", default="ihp-sg13g2", help="kit under $PDK_ROOT")
+
+    one = command("size-vco", "size the VCO core on the chosen spiral's own admittance", cmd_size_vco)
+    one.add_argument("--tank", default="build/spiral/tank.json", help="tank.json written by 'fouvo tank'")
+    one.add_argument("--gmid", default="build/gmid", help="folder of the device tables written by 'fouvo gmid'")
+    one.add_argument("--targets", default="targets/vco.toml", help="sizing settings and crossings")
+    one.add_argument("--limits", default="signoff/vco.limits.toml", help="locked limits with the corners")
+    one.add_argument("--workers", type=COUNT, default=2, help="ngspice runs at once, one thread each")
+    one.add_argument("--out", default="build/vco", help="folder of sizes.json and verdict.json")
     one.add_argument("--kit", default="ihp-sg13g2", help="kit under $PDK_ROOT")
     return top
 

@@ -27,12 +27,14 @@ UNITS = {
     "cgg":   "F/um",
     "cgs":   "F/um",
     "cgd":   "F/um",
+    "cdg":   "F/um",
     "cdd":   "F/um",
     "vth":   "V",
     "vdsat": "V",
 }
 QUANTITIES = tuple(UNITS) + ("gm_id",)
 AXES = ("l_um", "vds_v", "vgs_v")
+BODY = "vsb_v"
 
 # interpolated as logarithms, because they span decades over Vgs
 _LOGARITHMIC = ("id", "gds")
@@ -118,6 +120,12 @@ def load_grid(targets):
         raise FouvoError(f"{targets}: [gmid] width_um over fingers must lie within the models' 0.15 um to 10 um")
     if grid["frequency_mhz"] <= 0:
         raise FouvoError(f"{targets}: [gmid] frequency_mhz must be above zero")
+
+    # source-bulk points, NMOS only
+    body = _numbers(section.get("nmos_vsb_v", [0.0]), "nmos_vsb_v", targets)
+    if body[0] != 0 or np.any(np.diff(body) <= 0) or body[-1] > 1.0:
+        raise FouvoError(f"{targets}: [gmid] nmos_vsb_v must start at 0, rise strictly and stay within 1 V")
+    grid["vsb_v"] = {"nmos": body, "pmos": [0.0]}
     return grid
 
 
@@ -130,12 +138,13 @@ def _cell(i, j):
     return f"{i}_{j}"
 
 
-def deck(device, corner, grid):
-    """ngspice deck of one device at one corner. Each length and Vds gets three
-    copies of the device: one driven at the gate (Id, gm, Cgg), one at the
-    drain (gds, Cdd, Cgd) and one at the source (Cgs), each terminal read
-    through its own 0 V source. A DC sweep of Vgs gives Id, Vth and Vdsat, and
-    an AC point at every Vgs the small-signal figures."""
+def deck(device, corner, grid, vsb=0.0):
+    """ngspice deck of one device at one corner and source-bulk bias. Each
+    length and Vds gets three copies of the device: one driven at the gate
+    (Id, gm, Cgg, Cdg), one at the drain (gds, Cdd, Cgd) and one at the source
+    (Cgs), each terminal read through its own 0 V source. A DC sweep of Vgs
+    gives Id, Vth and Vdsat, and an AC point at every Vgs the small-signal
+    figures."""
     model = DEVICES[device]
     sign = 1 if device == "nmos" else -1
     width, fingers = grid["width_um"], grid["fingers"]
@@ -152,6 +161,7 @@ def deck(device, corner, grid):
              "Vgd    gd   gdc  dc 0",
              "Vgs    gs   gdc  dc 0",
              "Vsrc   ss   0    dc 0  ac 1",
+             f"Vbulk  bb   0    dc {-sign * vsb:g}",
              "",
              "* drain bias and drive, one pair a Vds point"]
     for j, vds in enumerate(grid["vds_v"]):
@@ -165,12 +175,12 @@ def deck(device, corner, grid):
             size = f"w={width:g}u l={length:g}u ng={fingers}"
             lines += [f"Vigg{k}  gg    ggg{k}  0",
                       f"Vidg{k}  dg{j}  dgg{k}  0",
-                      f"Xg{k}  dgg{k} ggg{k} 0 0  {model} {size}",
+                      f"Xg{k}  dgg{k} ggg{k} 0 bb  {model} {size}",
                       f"Vigd{k}  gd    ggd{k}  0",
                       f"Vidd{k}  dd{j}  ddd{k}  0",
-                      f"Xd{k}  ddd{k} ggd{k} 0 0  {model} {size}",
+                      f"Xd{k}  ddd{k} ggd{k} 0 bb  {model} {size}",
                       f"Vigs{k}  gs    ggs{k}  0",
-                      f"Xs{k}  dg{j} ggs{k} ss 0  {model} {size}"]
+                      f"Xs{k}  dg{j} ggs{k} ss bb  {model} {size}"]
             saved += [f"i(vigg{k})", f"i(vidg{k})", f"i(vigd{k})", f"i(vidd{k})", f"i(vigs{k})",
                       f"@n.xg{k}.n{model}[vth]", f"@n.xg{k}.n{model}[vdss]"]
     vgs = grid["vgs_v"]
@@ -233,11 +243,12 @@ def _read_sweep(path, device, grid):
             small = {name: _column(points, f"i({name}{k})", path) for name in ("vigg", "vidg", "vigd", "vidd", "vigs")}
             found["gm"][i, j] = small["vidg"].real
             found["cgg"][i, j] = small["vigg"].imag / omega
+            found["cdg"][i, j] = -small["vidg"].imag / omega
             found["gds"][i, j] = small["vidd"].real
             found["cdd"][i, j] = small["vidd"].imag / omega
             found["cgd"][i, j] = -small["vigd"].imag / omega
             found["cgs"][i, j] = -small["vigs"].imag / omega
-    for name in ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd"):
+    for name in ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdg", "cdd"):
         found[name] /= grid["width_um"]
     bad = [name for name, values in found.items() if not np.all(np.isfinite(values))]
     if bad:
@@ -245,13 +256,13 @@ def _read_sweep(path, device, grid):
     return found
 
 
-def sweep(device, corner, grid, folder, kit="ihp-sg13g2"):
-    """Run the sweep of one device at one corner and return its arrays."""
+def sweep(device, corner, grid, folder, kit="ihp-sg13g2", vsb=0.0):
+    """Run the sweep of one device at one corner and source-bulk bias and return its arrays."""
     folder = Path(folder)
     env = ngspice.kit_folder(folder, kit)
     raw = folder / "sweep.raw"
     raw.unlink(missing_ok=True)
-    ngspice.run(deck(device, corner, grid), folder, "sweep", env=env)
+    ngspice.run(deck(device, corner, grid, vsb), folder, "sweep", env=env)
     found = _read_sweep(raw, device, grid)
     raw.unlink()
     return found
@@ -270,24 +281,34 @@ def _save(path, arrays):
 
 def build(corners_to_build, grid, folder, workers=2, kit="ihp-sg13g2", progress=None):
     """One table a corner, folder/NAME.npz, with the runs spread over workers,
-    and index.json listing them last."""
+    and index.json listing them last. Each source-bulk point is a run of its own,
+    because one deck holding them all runs several times longer than the runs
+    apart."""
     if workers < 1:
         raise FouvoError(f"workers must be 1 or more, not {workers}")
     folder = Path(folder)
     version = ngspice.version()
-    jobs = [(corner, device) for corner in corners_to_build for device in DEVICES]
+    body = grid.get("vsb_v", {device: [0.0] for device in DEVICES})
+    jobs = [(corner, device, k) for corner in corners_to_build for device in DEVICES
+            for k in range(len(body[device]))]
 
     def one(job):
-        corner, device = job
-        found = sweep(device, corner, grid, folder / "runs" / f"{corner['name']}_{device}", kit)
+        corner, device, k = job
+        vsb = body[device][k]
+        name = f"{corner['name']}_{device}" + (f"_vsb{k}" if len(body[device]) > 1 else "")
+        found = sweep(device, corner, grid, folder / "runs" / name, kit, vsb)
         if progress:
-            progress(f"swept {DEVICES[device]} at {corner['name']}")
+            progress(f"swept {DEVICES[device]} at {corner['name']}, Vsb {vsb:g} V")
         return found
 
     # threads are enough, because each waits on its own ngspice process
     with ThreadPoolExecutor(max_workers=workers) as pool:
         found = list(pool.map(one, jobs))
-    results = {(corner["name"], device): arrays for (corner, device), arrays in zip(jobs, found)}
+    results = {}
+    for (corner, device, k), arrays in zip(jobs, found):
+        results.setdefault((corner["name"], device), []).append(arrays)
+    results = {key: {name: np.stack([arrays[name] for arrays in runs], axis=-1) for name in UNITS}
+               for key, runs in results.items()}
 
     written = []
     for corner in corners_to_build:
@@ -303,14 +324,16 @@ def build(corners_to_build, grid, folder, workers=2, kit="ihp-sg13g2", progress=
             "fingers":       grid["fingers"],
             "frequency_mhz": grid["frequency_mhz"],
             "grid":          {"l_um": grid["l_um"], "vds_v": grid["vds_v"],
-                              "vgs_v": [grid["vgs_v"][0], grid["vgs_v"][-1], len(grid["vgs_v"])]},
-            "bias":          "source and bulk at 0 V; Vgs, Vds and currents as magnitudes",
+                              "vgs_v": [grid["vgs_v"][0], grid["vgs_v"][-1], len(grid["vgs_v"])],
+                              "vsb_v": body},
+            "bias":          "source at 0 V, bulk at -Vsb (NMOS); Vgs, Vds, Vsb and currents as magnitudes",
             "units":         UNITS,
             "ngspice":       version,
         }
         arrays = {"meta": np.array(json.dumps(meta))}
         arrays.update({axis: np.array(grid[axis]) for axis in AXES})
         for device in DEVICES:
+            arrays[f"{device}_{BODY}"] = np.array(body[device])
             for name, values in results[(corner["name"], device)].items():
                 arrays[f"{device}_{name}"] = values
         written.append(_save(folder / f"{corner['name']}.npz", arrays))
@@ -321,6 +344,81 @@ def build(corners_to_build, grid, folder, workers=2, kit="ihp-sg13g2", progress=
                                 "ngspice": version}, indent=2) + "\n")
     os.replace(part, index)
     return written
+
+
+# -----------------------------------------------------------------------------
+# Interpolation
+# -----------------------------------------------------------------------------
+
+def _pchip_slopes(x, y):
+    """Slopes of scipy's PchipInterpolator at four nodes, along the last axis
+    of y, with x of shape (points, 4)."""
+    x = x.reshape(x.shape[:1] + (1,) * (y.ndim - 2) + (4,))
+    h = np.diff(x, axis=-1)
+    m = np.diff(y, axis=-1) / h
+    sign = np.sign(m)
+    flat = (sign[..., 1:] != sign[..., :-1]) | (m[..., 1:] == 0) | (m[..., :-1] == 0)
+    w1 = 2 * h[..., 1:] + h[..., :-1]
+    w2 = h[..., 1:] + 2 * h[..., :-1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        inner = (w1 + w2) / (w1 / m[..., :-1] + w2 / m[..., 1:])
+    inner = np.where(flat, 0.0, inner)
+
+    def edge(h0, h1, m0, m1):
+        d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+        d = np.where(np.sign(d) != np.sign(m0), 0.0, d)
+        steep = (np.sign(m0) != np.sign(m1)) & (np.abs(d) > 3 * np.abs(m0))
+        return np.where(steep, 3 * m0, d)
+
+    first = edge(h[..., 0], h[..., 1], m[..., 0], m[..., 1])
+    last = edge(h[..., 2], h[..., 1], m[..., 2], m[..., 1])
+    return np.concatenate([first[..., None], inner, last[..., None]], axis=-1)
+
+
+class _Pchip:
+    """Tensor-product PCHIP on a regular grid, reduced from the last axis to
+    the first as scipy's RegularGridInterpolator does, but from the four nodes
+    around each point only. A slope of PCHIP depends on its two neighbours
+    alone, so the result is scipy's, at a small part of its cost."""
+
+    def __init__(self, axes, values):
+        self.axes = [np.asarray(axis, dtype=float) for axis in axes]
+        self.values = np.asarray(values, dtype=float)
+
+    def __call__(self, points):
+        points = np.atleast_2d(points)
+        count = len(points)
+        starts, intervals = [], []
+        for axis, column in zip(self.axes, points.T):
+            k = np.clip(np.searchsorted(axis, column, side="right") - 1, 0, len(axis) - 2)
+            start = np.clip(k - 1, 0, len(axis) - 4)
+            starts.append(start)
+            intervals.append(k - start)
+
+        # the 4 x 4 x ... block of nodes around each point
+        offsets = np.arange(4)
+        index = []
+        for a, start in enumerate(starts):
+            shape = [count] + [1] * len(self.axes)
+            shape[a + 1] = 4
+            index.append((start[:, None] + offsets).reshape(shape))
+        block = self.values[tuple(index)]
+
+        # one axis at a time, last first
+        for a in range(len(self.axes) - 1, -1, -1):
+            nodes = self.axes[a][starts[a][:, None] + offsets]
+            slopes = _pchip_slopes(nodes, block)
+            j = intervals[a]
+            rows = np.arange(count)
+            x0, x1 = nodes[rows, j], nodes[rows, j + 1]
+            width = (x1 - x0).reshape((count,) + (1,) * (block.ndim - 2))
+            t = ((points[:, a] - x0) / (x1 - x0)).reshape(width.shape)
+            pick = lambda array, shift: np.take_along_axis(
+                array, (j + shift).reshape((count,) + (1,) * (array.ndim - 1)), axis=-1)[..., 0]
+            y0, y1, d0, d1 = pick(block, 0), pick(block, 1), pick(slopes, 0), pick(slopes, 1)
+            block = ((2 * t**3 - 3 * t**2 + 1) * y0 + (t**3 - 2 * t**2 + t) * width * d0
+                     + (-2 * t**3 + 3 * t**2) * y1 + (t**3 - t**2) * width * d1)
+        return block
 
 
 # -----------------------------------------------------------------------------
@@ -340,10 +438,11 @@ class Table:
                 arrays = {key: stored[key] for key in stored.files}
         except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise FouvoError(f"device table {self.path} cannot be read: {type(error).__name__}: {error}") from None
-        needed = ["meta", *AXES] + [f"{device}_{name}" for device in DEVICES for name in UNITS]
+        needed = ["meta", *AXES] + [f"{device}_{name}" for device in DEVICES for name in (BODY, *UNITS)]
         missing = [key for key in needed if key not in arrays]
         if missing:
-            raise FouvoError(f"device table {self.path} has no {', '.join(missing)}")
+            raise FouvoError(f"device table {self.path} has no {', '.join(missing)}; "
+                             f"rebuild it with 'fouvo gmid' (make gmid)")
         try:
             self.meta = json.loads(str(arrays["meta"]))
         except json.JSONDecodeError as error:
@@ -356,9 +455,15 @@ class Table:
             if values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0):
                 raise FouvoError(f"device table {self.path}: axis {axis} does not rise strictly")
             self.axes.append(values)
-        shape = tuple(len(values) for values in self.axes)
+        self.body = {}
+        for device in DEVICES:
+            values = np.asarray(arrays[f"{device}_{BODY}"], dtype=float)
+            if values.ndim != 1 or len(values) < 1 or values[0] != 0 or not np.all(np.diff(values) > 0):
+                raise FouvoError(f"device table {self.path}: axis {device}_{BODY} does not rise strictly from 0")
+            self.body[device] = values
         self.data = {}
         for device in DEVICES:
+            shape = tuple(len(values) for values in self.axes) + (len(self.body[device]),)
             for name in UNITS:
                 values = np.asarray(arrays[f"{device}_{name}"], dtype=float)
                 if values.shape != shape:
@@ -387,13 +492,23 @@ class Table:
             values = self.data[key]
             logarithmic = quantity in _LOGARITHMIC and np.all(values > 0)
             points = (np.log(self.axes[0]), self.axes[1], self.axes[2])
-            method = "pchip" if min(len(axis) for axis in self.axes) >= 4 else "linear"
-            table = RegularGridInterpolator(points, np.log(values) if logarithmic else values, method=method)
+            axes = list(self.axes)
+            if len(self.body[device]) > 1:
+                points += (self.body[device],)
+                axes.append(self.body[device])
+            else:
+                values = values[..., 0]
+            values = np.log(values) if logarithmic else values
+            if min(len(axis) for axis in axes) >= 4:
+                table = _Pchip(points, values)
+            else:
+                table = RegularGridInterpolator(points, values, method="linear")
             self._interpolators[key] = (table, logarithmic)
         return self._interpolators[key]
 
-    def _check(self, l, vds, vgs):
-        for value, axis, label in zip((l, vds, vgs), self.axes, ("L", "Vds", "Vgs")):
+    def _check(self, l, vds, vgs, vsb=0.0, device="nmos"):
+        axes = (*self.axes, self.body[device])
+        for value, axis, label in zip((l, vds, vgs, vsb), axes, ("L", "Vds", "Vgs", "Vsb")):
             value = np.asarray(value, dtype=float)
             unit = "um" if label == "L" else "V"
             slack = 1e-9 * max(1.0, abs(axis[-1]))
@@ -402,30 +517,33 @@ class Table:
                 raise FouvoError(f"{label} {np.round(shown, 6)} {unit} lies outside the table's {axis[0]:g} {unit} "
                                  f"to {axis[-1]:g} {unit} (corner {self.corner})")
 
-    def lookup(self, device, quantity, l, vds, vgs):
-        """One quantity at L (um), |Vds| and |Vgs| (V), interpolated in log L,
-        Vds and Vgs, monotone cubic where every axis has four points or more;
-        Id and gds as logarithms. Arrays broadcast."""
+    def lookup(self, device, quantity, l, vds, vgs, vsb=0.0):
+        """One quantity at L (um), |Vds|, |Vgs| and |Vsb| (V), interpolated in
+        log L, Vds, Vgs and Vsb, monotone cubic where every axis has four
+        points or more; Id and gds as logarithms. Arrays broadcast. Only the
+        NMOS tables hold a source-bulk axis."""
         device = self._device(device)
         if quantity not in QUANTITIES:
             raise FouvoError(f"no quantity {quantity!r} in the tables; known: {', '.join(QUANTITIES)}")
-        self._check(l, vds, vgs)
+        self._check(l, vds, vgs, vsb, device)
         if quantity == "gm":
-            return self.lookup(device, "gm_id", l, vds, vgs) * self.lookup(device, "id", l, vds, vgs)
-        l, vds, vgs = np.broadcast_arrays(*(np.clip(np.asarray(value, dtype=float), axis[0], axis[-1])
-                                            for value, axis in zip((l, vds, vgs), self.axes)))
+            return self.lookup(device, "gm_id", l, vds, vgs, vsb) * self.lookup(device, "id", l, vds, vgs, vsb)
+        axes = (*self.axes, self.body[device])
+        l, vds, vgs, vsb = np.broadcast_arrays(*(np.clip(np.asarray(value, dtype=float), axis[0], axis[-1])
+                                                 for value, axis in zip((l, vds, vgs, vsb), axes)))
+        columns = [np.log(l), vds, vgs] + ([vsb] if len(self.body[device]) > 1 else [])
         table, logarithmic = self._interpolator(device, quantity)
-        found = table(np.stack([np.log(l), vds, vgs], axis=-1).reshape(-1, 3)).reshape(l.shape)
+        found = table(np.stack(columns, axis=-1).reshape(-1, len(columns))).reshape(l.shape)
         found = np.exp(found) if logarithmic else found
         return float(found) if found.ndim == 0 else found
 
-    def vgs_at(self, device, gm_id, l, vds):
+    def vgs_at(self, device, gm_id, l, vds, vsb=0.0):
         """|Vgs| at which gm/Id equals gm_id (1/V), on the side of the peak
         towards strong inversion, where gm/Id falls with Vgs."""
         device = self._device(device)
-        self._check(l, vds, self.axes[2][0])
+        self._check(l, vds, self.axes[2][0], vsb, device)
         vgs = self.axes[2]
-        curve = np.asarray(self.lookup(device, "gm_id", np.full_like(vgs, l), np.full_like(vgs, vds), vgs))
+        curve = np.asarray(self.lookup(device, "gm_id", np.full_like(vgs, l), np.full_like(vgs, vds), vgs, vsb))
         peak = int(np.argmax(curve))
         if not gm_id <= curve[peak]:
             raise FouvoError(f"gm/Id {gm_id:g} /V lies above the highest {curve[peak]:.4g} /V of {device} at "
@@ -436,13 +554,13 @@ class Table:
         k = peak + int(np.nonzero(curve[peak:] <= gm_id)[0][0])
         if k == peak:
             return float(vgs[peak])
-        return float(brentq(lambda value: self.lookup(device, "gm_id", l, vds, value) - gm_id, vgs[k - 1], vgs[k],
-                            xtol=1e-9))
+        return float(brentq(lambda value: self.lookup(device, "gm_id", l, vds, value, vsb) - gm_id,
+                            vgs[k - 1], vgs[k], xtol=1e-9))
 
-    def at_gm_id(self, device, gm_id, l, vds):
+    def at_gm_id(self, device, gm_id, l, vds, vsb=0.0):
         """Every quantity at the |Vgs| that gives gm_id, with that Vgs."""
-        vgs = self.vgs_at(device, gm_id, l, vds)
-        found = {name: self.lookup(device, name, l, vds, vgs) for name in QUANTITIES}
+        vgs = self.vgs_at(device, gm_id, l, vds, vsb)
+        found = {name: self.lookup(device, name, l, vds, vgs, vsb) for name in QUANTITIES}
         found["vgs"] = vgs
         return found
 
@@ -451,12 +569,12 @@ def load(path):
     return Table(path)
 
 
-def lookup(table, device, quantity, l, vds, vgs):
+def lookup(table, device, quantity, l, vds, vgs, vsb=0.0):
     """table.lookup, with table a Table or the path of CORNER.npz."""
     table = table if isinstance(table, Table) else Table(table)
-    return table.lookup(device, quantity, l, vds, vgs)
+    return table.lookup(device, quantity, l, vds, vgs, vsb)
 
 
-def vgs_at(table, device, gm_id, l, vds):
+def vgs_at(table, device, gm_id, l, vds, vsb=0.0):
     table = table if isinstance(table, Table) else Table(table)
-    return table.vgs_at(device, gm_id, l, vds)
+    return table.vgs_at(device, gm_id, l, vds, vsb)

@@ -296,17 +296,18 @@ def capacitance_for(values, frequency, temperature=27.0):
     return float(capacitance)
 
 
-def resonance(values, temperature, core, low=1e6, high=1e11):
+def resonance(values, temperature, core, low=1e6, high=1e11, points=4001):
     """Resonance of spiral_pi with the core's differential capacitance across
     LA-LB, a value in F or a callable C(f). The spiral's own capacitance is in
     its admittance already. Returns the frequency where Im(Y_diff) + omega C
-    rises through zero, and the spiral's loss conductance Re(Y_diff) there."""
+    rises through zero, and the spiral's loss conductance Re(Y_diff) there.
+    The first rise is sought on points frequencies from low to high."""
     def susceptance(frequency):
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         total = differential_admittance(values, frequency, temperature).imag
         return total + 2 * np.pi * frequency * _core_capacitance(core, frequency)
 
-    grid = np.geomspace(low, high, 4001)
+    grid = np.geomspace(low, high, points)
     found = susceptance(grid)
     rising = np.nonzero((found[:-1] < 0) & (found[1:] >= 0))[0]
     if not rising.size:

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.interpolate import RegularGridInterpolator
 
 from fouvo import FouvoError, cli, gmid, ngspice
 
@@ -24,7 +25,8 @@ DIRECT = """direct operating point of {model}
 .temp {temp}
 Vg   g  0  dc {vg}
 Vd   d  0  dc {vd}
-Xm   d g 0 0  {model} w={width}u l={length}u ng={fingers}
+Vb   b  0  dc {vb}
+Xm   d g 0 b  {model} w={width}u l={length}u ng={fingers}
 
 .control
 op
@@ -47,10 +49,14 @@ echo "cdd_total = $&cdd_total"
 """
 
 
-def _direct(device, corner, length, vds, vgs, folder, width=10.0, fingers=2):
+def _direct(device, corner, length, vds, vgs, folder, width=None, fingers=None, vsb=0.0):
+    """Operating point of the tables' own reference device, per um of width."""
+    grid = gmid.load_grid(TARGETS)
+    width = grid["width_um"] if width is None else width
+    fingers = grid["fingers"] if fingers is None else fingers
     sign = 1 if device == "nmos" else -1
     deck = DIRECT.format(model=gmid.DEVICES[device], process=corner["process"], temp=f"{corner['temp']:g}",
-                         vg=sign * vgs, vd=sign * vds, width=width, length=length, fingers=fingers)
+                         vg=sign * vgs, vd=sign * vds, vb=-sign * vsb, width=width, length=length, fingers=fingers)
     env = ngspice.kit_folder(folder)
     output = ngspice.run(deck, folder, f"direct_{device}", env=env)
     found = ngspice.figures(output, ["id", "gm", "gds", "cgg_op", "cgg_total", "cdd_op", "cdd_total"])
@@ -102,12 +108,51 @@ def test_between_grid_points_against_direct_op(tt_table, tt_corner, tmp_path, de
     assert look("gds") == pytest.approx(direct["gds"], rel=0.03)
 
 
+@pytest.mark.parametrize("vsb, vgs", [(0.3, 0.45), (0.7, 0.5)])
+def test_source_bulk_bias_against_direct_op(tt_table, tt_corner, tmp_path, vsb, vgs):
+    """The NMOS table between its source-bulk points against a device with its
+    bulk below its source: gm/Id within 1 %, Id within 2 %, and the body
+    effect itself (Id against Vsb = 0) far larger than that."""
+    direct = _direct("nmos", tt_corner, 0.15, 0.4, vgs, tmp_path, vsb=vsb)
+    look = lambda name, body: tt_table.lookup("nmos", name, 0.15, 0.4, vgs, body)
+    assert look("gm_id", vsb) == pytest.approx(direct["gm"] / direct["id"], rel=0.01)
+    assert look("id", vsb) == pytest.approx(direct["id"], rel=0.02)
+    assert look("id", 0.0) > 1.3 * direct["id"]
+
+
+def test_pmos_has_no_source_bulk_axis(tt_table):
+    assert tt_table.lookup("pmos", "id", 0.15, 0.4, 0.4, 0.0) > 0
+    with pytest.raises(FouvoError, match="Vsb .* outside"):
+        tt_table.lookup("pmos", "id", 0.15, 0.4, 0.4, 0.1)
+
+
+def test_local_pchip_is_scipys(tt_table):
+    """The four-node interpolation gives scipy's tensor-product PCHIP at random
+    points, on the three axes of the PMOS and the four of the NMOS."""
+    rng = np.random.default_rng(7)
+    count = 300
+    points = [np.exp(rng.uniform(np.log(0.13), np.log(1.0), count)), rng.uniform(0.05, 0.8, count),
+              rng.uniform(0.0, 1.26, count)]
+    for device, body in (("pmos", None), ("nmos", rng.uniform(0.0, 0.8, count))):
+        values = tt_table.data[(device, "cgg")]
+        axes = [np.log(tt_table.axes[0]), tt_table.axes[1], tt_table.axes[2]]
+        columns = [np.log(points[0]), points[1], points[2]]
+        if body is None:
+            values = values[..., 0]
+        else:
+            axes.append(tt_table.body[device])
+            columns.append(body)
+        scipy = RegularGridInterpolator(axes, values, method="pchip")(np.stack(columns, axis=-1))
+        ours = tt_table.lookup(device, "cgg", *points, 0.0 if body is None else body)
+        assert np.max(np.abs(ours / scipy - 1)) < 1e-9
+
+
 def test_op_capacitances_leave_out_overlap_and_junction(tt_table, tt_corner, tmp_path):
-    """NMOS 10/0.15 um, Vds 0.6 V, Vgs 0.6 V at tt: the op's cgg holds about a
-    third of the AC gate capacitance and its cdd almost none of the AC drain
-    capacitance. With cgsol and cgdol added the gate agrees within 0.1 %; with
-    cgdol and cjd added the drain still lies 1.7 % under AC, so the table
-    takes every capacitance from AC."""
+    """NMOS 100/0.15 um in 20 fingers, Vds 0.6 V, Vgs 0.6 V at tt: the op's
+    cgg holds about a third of the AC gate capacitance and its cdd almost none
+    of the AC drain capacitance. With cgsol and cgdol added the gate agrees
+    within 0.1 %; with cgdol and cjd added the drain still lies 1.6 % under
+    AC, so the table takes every capacitance from AC."""
     direct = _direct("nmos", tt_corner, 0.15, 0.6, 0.6, tmp_path)
     cgg = tt_table.lookup("nmos", "cgg", 0.15, 0.6, 0.6)
     cdd = tt_table.lookup("nmos", "cdd", 0.15, 0.6, 0.6)
@@ -154,7 +199,9 @@ def test_gm_id_inverse_round_trip(tt_table):
 def test_table_records_its_corner(tt_table, tt_corner):
     meta = tt_table.meta
     assert (meta["corner"], meta["temp_c"], meta["vdd_v"]) == ("tt", tt_corner["temp"], tt_corner["vdd"])
-    assert meta["width_um"] == 10.0 and meta["fingers"] == 2 and meta["ngspice"].startswith("ngspice-")
+    grid = gmid.load_grid(TARGETS)
+    assert (meta["width_um"], meta["fingers"]) == (grid["width_um"], grid["fingers"])
+    assert meta["ngspice"].startswith("ngspice-")
 
 
 def test_crossing_temperature_reaches_ngspice(tmp_path):

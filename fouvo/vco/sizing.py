@@ -1,0 +1,843 @@
+# -----------------------------------------------------------------------------
+# sizing.py   Core sizing of the VCO on the spiral's own admittance
+# -----------------------------------------------------------------------------
+
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from fouvo import FouvoError, files, gmid, tank
+from fouvo.vco import cells, core, settings as vco_settings
+
+NMOS, PMOS = gmid.DEVICES["nmos"], gmid.DEVICES["pmos"]
+ELEMENTS = ("l_h", "rs_ohm", "cox_f", "cacross_f", "tc1", "tnom_c")
+GRID_UM = 0.005
+
+
+def _grid(value, step=GRID_UM):
+    return round(round(value / step) * step, 6)
+
+
+def _device(model, w_um, l_um, ng):
+    return {"model": model, "w_um": _grid(w_um), "l_um": _grid(l_um), "ng": int(ng)}
+
+
+# -----------------------------------------------------------------------------
+# Inputs
+# -----------------------------------------------------------------------------
+
+def read_tank(path):
+    """Element values of spiral_pi from tank.json, checked."""
+    found = files.read_json(path, "'fouvo tank' (make tank)")
+    values = found.get("elements")
+    if not isinstance(values, dict):
+        raise FouvoError(f"{path}: key elements is missing or not an object")
+    for key in ELEMENTS:
+        value = values.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FouvoError(f"{path}: elements.{key} is missing or not a number")
+    for key in ("l_h", "rs_ohm", "cox_f", "cacross_f"):
+        if not values[key] > 0:
+            raise FouvoError(f"{path}: elements.{key} is {values[key]!r}, not above zero")
+    effective = found.get("effective", {})
+    return {key: float(values[key]) for key in ELEMENTS}, effective
+
+
+def read_tables(folder, corners):
+    """The device table of each corner and crossing, held to its corner."""
+    tables = {}
+    for corner in corners:
+        table = gmid.load(Path(folder) / f"{corner['name']}.npz")
+        meta = table.meta
+        expected = {"process": corner["process"], "temp_c": corner["temp"], "vdd_v": corner["vdd"]}
+        wrong = [key for key, value in expected.items() if meta.get(key) != value]
+        if wrong:
+            raise FouvoError(f"device table {table.path} was built for another {', '.join(wrong)} than corner "
+                             f"{corner['name']}; rebuild it with 'fouvo gmid' (make gmid)")
+        if len(table.body["nmos"]) < 2:
+            raise FouvoError(f"device table {table.path} holds no NMOS source-bulk axis, which the pair needs; "
+                             f"rebuild it with 'fouvo gmid' (make gmid)")
+        tables[corner["name"]] = table
+    return tables
+
+
+# -----------------------------------------------------------------------------
+# Bank and varactor
+# -----------------------------------------------------------------------------
+
+def _vtunes(corner, step):
+    count = int(math.floor(corner["vdd"] / step + 1e-9))
+    points = [round(k * step, 6) for k in range(count + 1)]
+    if points[-1] < corner["vdd"] - 1e-9:
+        points.append(round(corner["vdd"], 6))
+    return points
+
+
+def _band(config):
+    low, high = config["band_mhz"]
+    return (low * 1e6, high * 1e6, config["band_points"])
+
+
+def _square_side(capacitance, area, edge):
+    """Side of a square cap_cmim of the given capacitance."""
+    return (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * capacitance)) / (2 * area)
+
+
+def _bias_geometry(length, width, segment):
+    bends = max(0, math.ceil(length / segment) - 1)
+    return {"w_um": _grid(width), "l_um": _grid(length / (bends + 1)), "b": bends}
+
+
+def size_passives(config, spiral, tt, tables, rules, folder, kit, progress=None):
+    """Unit capacitor and switch of the bank and the varactor, from a few AC
+    runs at tt that scale a first guess onto the targets: one code step of
+    step_pct at the carrier, an on unit of Q switch_q, and a varactor band
+    over VTUNE of overlap code steps."""
+    bank_config, varactor_config = config["bank"], config["varactor"]
+    carrier = config["carrier_mhz"] * 1e6
+    step = bank_config["step_pct"] / 100
+    temperature = tt["temp"]
+    unit_step = (tank.capacitance_for(spiral, carrier * (1 - step / 2), temperature)
+                 - tank.capacitance_for(spiral, carrier * (1 + step / 2), temperature))
+    varactor_step = varactor_config["overlap"] * unit_step
+    low, high = config["vtune_v"]
+    least = rules["Mim_a"]
+
+    # largest C a um of a strongly inverted varactor, from the PMOS table
+    table = tables["tt"]
+    strong = table.lookup("pmos", "cgg", varactor_config["l_um"], table.axes[1][0], min(tt["vdd"], table.axes[2][-1]))
+
+    # first guess, scaled on each pass
+    unit_side, switch_width, varactor_width, bias_length = 10.0, 10.0, 10.0, 40.0
+    coupling_side = 10.0
+    omega = 2 * math.pi * carrier
+    history = []
+    for index in range(bank_config["passes"]):
+        fingers = max(1, math.ceil(switch_width / bank_config["switch_finger_um"]))
+        varactor_fingers = max(1, math.ceil(varactor_width / varactor_config["finger_um"]))
+        bank = {
+            "unit":        {"w_um": _grid(unit_side), "l_um": _grid(unit_side)},
+            "switch_unit": _device(NMOS, switch_width, bank_config["switch_l_um"], fingers),
+            "pullup":      _device(PMOS, **bank_config["pullup"]),
+            "bits":        bank_config["bits"],
+            "fixed":       {"w_um": _grid(least), "l_um": _grid(least), "count": 0},
+        }
+        varactor = {
+            "device":   _device(PMOS, varactor_width, varactor_config["l_um"], varactor_fingers),
+            "coupling": {"w_um": _grid(coupling_side), "l_um": _grid(coupling_side)},
+            "bias":     _bias_geometry(bias_length, max(varactor_config["bias_w_um"], rules["Rppd_a"]),
+                                       varactor_config["bias_segment_um"]),
+        }
+        found = cells.characterise(bank, varactor, tt, [0, 1], [low, high], _band(config),
+                                   Path(folder) / f"pass{index}", kit)
+        at = lambda admittance: cells.Admittance(found["frequency_hz"], admittance, "tt pass")
+        off, on = at(found["bank_y"][0]), at(found["bank_y"][1])
+        measured_step = float(on.c(carrier) - off.c(carrier))
+        measured_q = float(omega * measured_step / max(on.g(carrier) - off.g(carrier), 1e-15))
+        tuning = float(at(found["varactor_y"][1]).c(carrier) - at(found["varactor_y"][0]).c(carrier))
+        bias = found["bias_ohm"]
+        history.append({"pass": index, "unit_step_ff": measured_step * 1e15, "unit_q": measured_q,
+                        "varactor_step_ff": tuning * 1e15, "bias_kohm": bias / 1e3})
+        if progress:
+            progress(f"bank and varactor pass {index}: code step {measured_step * 1e15:.2f} fF "
+                     f"(aim {unit_step * 1e15:.2f}), unit Q {measured_q:.1f}, varactor step {tuning * 1e15:.2f} fF "
+                     f"(aim {varactor_step * 1e15:.2f}), bias {bias / 1e3:.1f} kohm")
+        if index == bank_config["passes"] - 1:
+            break
+
+        # scale onto the targets
+        scale = unit_step / measured_step
+        unit_area = unit_side ** 2 * scale
+        switch_width *= scale * bank_config["switch_q"] / measured_q
+        unit_side = max(least, math.sqrt(unit_area))
+        if tuning <= 0:
+            raise FouvoError("the varactor's capacitance does not rise from VTUNE "
+                             f"{low:g} V to {high:g} V at tt")
+        varactor_width *= varactor_step / tuning
+        coupling = varactor_config["coupling"] * strong * varactor_width
+        coupling_side = max(least, _square_side(coupling, found["cmim_area"], found["cmim_edge"]))
+        bias_length *= varactor_config["bias_kohm"] * 1e3 / bias
+    if unit_side ** 2 > rules["Mim_g"] or coupling_side ** 2 > rules["Mim_g"]:
+        raise FouvoError(f"a bank unit of {unit_side:.2f} um or coupling capacitor of {coupling_side:.2f} um a side "
+                         f"exceeds the kit's largest cap_cmim of {rules['Mim_g']:g} um^2")
+    targets = {"unit_step_ff": unit_step * 1e15, "unit_q": bank_config["switch_q"],
+               "varactor_step_ff": varactor_step * 1e15, "bias_kohm": varactor_config["bias_kohm"]}
+    return bank, varactor, {"aim": targets, "passes": history}
+
+
+# -----------------------------------------------------------------------------
+# Evaluation at a corner
+# -----------------------------------------------------------------------------
+
+class Passives:
+    """Characterised bank and varactor at one corner, with the fixed part."""
+
+    def __init__(self, found, config):
+        self.found = found
+        self.frequency = found["frequency_hz"]
+        self.bank = [cells.Admittance(self.frequency, y, f"bank code {code} at {found['corner']}")
+                     for code, y in zip(found["codes"], found["bank_y"])]
+        self.varactor = {vtune: cells.Admittance(self.frequency, y, f"varactor at {vtune:g} V at {found['corner']}")
+                         for vtune, y in zip(found["vtunes"], found["varactor_y"])}
+        self.load = config["load_ff"] * 1e-15 / 2
+        self.fixed_c = 0.0
+        self.fixed_count = 0
+        self.fixed_r = found["cmim_series"]
+
+    def cmim(self, width, length):
+        return self.found["cmim_area"] * width * length + self.found["cmim_edge"] * 2 * (width + length)
+
+    def set_fixed(self, fixed):
+        self.fixed_count = fixed["count"]
+        self.fixed_c = fixed["count"] * self.cmim(fixed["w_um"], fixed["l_um"])
+
+    def fixed_g(self, frequency):
+        # count equal capacitors, each through the model's series resistance
+        if not self.fixed_count:
+            return 0.0
+        omega = 2 * math.pi * frequency
+        return omega ** 2 * self.fixed_c ** 2 * self.fixed_r / self.fixed_count
+
+
+def _vtune_key(passives, vtune):
+    for key in passives.varactor:
+        if abs(key - vtune) < 1e-6:
+            return key
+    raise FouvoError(f"VTUNE {vtune:g} V is not a characterised point of the varactor")
+
+
+def resonate(spiral, corner, passives, pairs_c, code, vtune, band):
+    """Resonance of spiral_pi with the core at one code and VTUNE point, and
+    the tank loss there: spiral, bank (with the fixed part) and varactor."""
+    bank, varactor = passives.bank[code], passives.varactor[_vtune_key(passives, vtune)]
+
+    def capacitance(frequency):
+        return pairs_c + passives.load + passives.fixed_c + bank.c(frequency) + varactor.c(frequency)
+
+    found = tank.resonance(spiral, corner["temp"], capacitance, low=band[0], high=band[1], points=81)
+    frequency = found["frequency_mhz"] * 1e6
+    losses = {"spiral": found["g_loss_s"], "bank": float(bank.g(frequency)) + passives.fixed_g(frequency),
+              "varactor": float(varactor.g(frequency))}
+    return {"frequency_mhz": found["frequency_mhz"], "losses": losses, "g_tank": sum(losses.values())}
+
+
+def bands(spiral, corner, passives, pairs_c, config, full=True):
+    """Frequency of every code at every characterised VTUNE point, or at the
+    ends and middle of the VTUNE range alone."""
+    band = _band(config)
+    low, high = config["vtune_v"]
+    points = list(passives.varactor) if full else \
+        [_vtune_key(passives, vtune) for vtune in (low, config["vtune_middle_v"], high)]
+    table = {}
+    for code in range(len(passives.bank)):
+        for vtune in points:
+            table[(code, vtune)] = resonate(spiral, corner, passives, pairs_c, code, vtune, band)["frequency_mhz"]
+    return table
+
+
+def codes_used(frequencies, config, codes):
+    """Codes whose band over the VTUNE range reaches into the window."""
+    low, high = config["vtune_v"]
+    window_low, window_high = config["window_mhz"]
+    used = []
+    for code in range(codes):
+        inside = [value for (found, vtune), value in frequencies.items()
+                  if found == code and low - 1e-9 <= vtune <= high + 1e-9]
+        if max(inside) >= window_low and min(inside) <= window_high:
+            used.append(code)
+    return used
+
+
+def _trim_fixed(spiral, tt, passives, pairs_c, config, rules):
+    """Fixed cap_cmim across LA-LB that puts the middle code at the carrier at
+    tt, as count equal squares no larger than fixed_side_max_um."""
+    carrier = config["carrier_mhz"] * 1e6
+    vtune = _vtune_key(passives, config["vtune_middle_v"])
+    needed = (tank.capacitance_for(spiral, carrier, tt["temp"]) - pairs_c - passives.load
+              - float(passives.bank[config["middle_code"]].c(carrier)) - float(passives.varactor[vtune].c(carrier)))
+    least = rules["Mim_a"]
+    area, edge = passives.found["cmim_area"], passives.found["cmim_edge"]
+    smallest = area * least ** 2 + edge * 4 * least
+    if needed < smallest / 2:
+        return {"w_um": _grid(least), "l_um": _grid(least), "count": 0}, needed
+    side_max = min(config["bank"]["fixed_side_max_um"], math.sqrt(rules["Mim_g"]))
+    largest = area * side_max ** 2 + edge * 4 * side_max
+    count = max(1, math.ceil(needed / largest))
+    side = max(least, _square_side(needed / count, area, edge))
+    return {"w_um": _grid(side), "l_um": _grid(side), "count": count}, needed
+
+
+# -----------------------------------------------------------------------------
+# Design evaluation
+# -----------------------------------------------------------------------------
+
+def ratio(active, losses):
+    """Negative conductance of the pairs over the whole tank loss. Loss in the
+    bank or varactor is added to the spiral's, never taken off the pairs'
+    conductance, which would overstate the ratio."""
+    tank_loss = sum(losses.values())
+    if not tank_loss > 0:
+        raise FouvoError(f"the tank loss {tank_loss:g} S is not above zero")
+    return active / tank_loss
+
+
+def worst(rows):
+    """The row of least ratio."""
+    if not rows:
+        raise FouvoError("no code reaches the window, so there is no ratio to hold")
+    return min(rows, key=lambda row: row["ratio"])
+
+
+def ratio_rows(spiral, corner, passives, point, config, rows):
+    """Resonance, tank loss and ratio at each (code, VTUNE) of rows."""
+    band = _band(config)
+    conductance, capacitance = core.pair_admittance(point)
+    found = []
+    for code, vtune in rows:
+        state = resonate(spiral, corner, passives, capacitance, code, vtune, band)
+        losses = state["losses"]
+        found.append({"code": code, "vtune_v": vtune, "frequency_mhz": state["frequency_mhz"],
+                      "g_spiral_us": losses["spiral"] * 1e6, "g_bank_us": losses["bank"] * 1e6,
+                      "g_varactor_us": losses["varactor"] * 1e6, "g_tank_us": state["g_tank"] * 1e6,
+                      "g_active_us": -conductance * 1e6, "ratio": ratio(-conductance, losses)})
+    return found
+
+
+def current_for(spiral, corner, devices, passives, design, config, factor, rows, hint):
+    """Ideal tail current at which the pairs' negative conductance is factor
+    times the tank loss at the worst of rows, with the sizes held."""
+    iref = config["iref_ua"] * 1e-6
+
+    def short(current):
+        point = core.operating_point(devices, design, iref, tail_current=current)
+        return worst(ratio_rows(spiral, corner, passives, point, config, rows))["ratio"] - factor
+
+    low, high = hint / 2, hint * 2
+    for _ in range(4):
+        if short(low) < 0:
+            break
+        low /= 2
+    for _ in range(3):
+        if short(high) > 0:
+            break
+        high *= 2
+    if short(low) > 0 or short(high) < 0:
+        return None
+    return float(brentq(short, low, high, xtol=1e-9, rtol=1e-5))
+
+
+def evaluate(spiral, corners, devices, passives, design, config, rules, full=True):
+    """Every figure of one design at every corner: operating point, headroom,
+    the frequency of each code, the codes used and the ratio at each of them
+    at both ends of the VTUNE range. The fixed part is trimmed at tt first.
+    Without full, codes are placed from the ends and middle of the VTUNE
+    range alone."""
+    iref = config["iref_ua"] * 1e-6
+    tt = next(corner for corner in corners if corner["name"] == "tt")
+    points = {}
+    for corner in corners:
+        points[corner["name"]] = core.operating_point(devices[corner["name"]], design, iref)
+    _, tt_c = core.pair_admittance(points["tt"])
+    fixed, needed = _trim_fixed(spiral, tt, passives["tt"], tt_c, config, rules)
+    for found in passives.values():
+        found.set_fixed(fixed)
+
+    results = {}
+    for corner in corners:
+        name = corner["name"]
+        point = points[name]
+        _, capacitance = core.pair_admittance(point)
+        table = bands(spiral, corner, passives[name], capacitance, config, full)
+        used = codes_used(table, config, len(passives[name].bank))
+        rows = [(code, vtune) for code in used for vtune in config["vtune_v"]]
+        ratios = ratio_rows(spiral, corner, passives[name], point, config, rows)
+        results[name] = {"point": point, "frequencies": table, "used": used, "ratios": ratios,
+                         "ratio": worst(ratios)["ratio"] if ratios else 0.0}
+    return {"fixed": fixed, "fixed_needed_f": needed, "corners": results}
+
+
+# -----------------------------------------------------------------------------
+# Pairs, tail and current
+# -----------------------------------------------------------------------------
+
+def _steps(span, step):
+    low, high = span
+    return np.round(np.arange(low, high + step / 2, step), 6)
+
+
+def search(spiral, corners, devices, config, losses, budget):
+    """Pair and tail densities of least tail current. For each pair of gm/Id
+    values at tt the widths scale with the current, so each corner's ratio
+    scales with it too, and the current that meets the margin at the worst
+    corner follows from one operating point a corner. A choice is kept when
+    the pairs' capacitance at tt fits the budget left by the bank, varactor,
+    loads and spiral, and the headroom holds at every corner and crossing."""
+    pair, tail = config["pair"], config["tail"]
+    length_n, length_p = pair["l_n_um"], pair["l_p_um"]
+    pair_steps = _steps(pair["gm_id"], pair["gm_id_step"])
+    tails = [(length, gm_id) for length in tail["l_um"] for gm_id in _steps(tail["gm_id"], tail["gm_id_step"])]
+    tt = devices["tt"]
+    density_n = tt.diode_density("nmos", length_n, pair_steps)
+    density_p = tt.diode_density("pmos", length_p, pair_steps)
+    density_t = np.array([tt.diode_density("nmos", length, gm_id)[0] for length, gm_id in tails])
+    body = np.round(np.arange(0.0, devices["tt"].table.body["nmos"][-1] + 1e-9, 0.05), 6)
+    nodes = np.round(np.arange(devices["tt"].grid[0], body[-1] + 1e-9, 0.01), 6)
+
+    per_corner = {}
+    for corner in corners:
+        found = devices[corner["name"]]
+        vdd = corner["vdd"]
+
+        # NMOS pair at each source-bulk row, PMOS pair at its bulk
+        rows = np.array([found.diode_v("nmos", length_n, density_n, vsb) for vsb in body])
+        vsb = np.broadcast_to(body[:, None], rows.shape)
+        quantities = {}
+        for name in ("gm_id", "gds", "cgg", "cdd", "cgd", "cdg", "id"):
+            quantities[name] = found.lookup("nmos", name, length_n, rows, rows, vsb)
+        n_net = quantities["gm_id"] - quantities["gds"] / quantities["id"]
+        n_cap = (quantities["cgg"] + quantities["cdd"] + quantities["cgd"] + quantities["cdg"]) / quantities["id"]
+        drive_p = found.diode_v("pmos", length_p, density_p)
+        quantities = {name: found.lookup("pmos", name, length_p, drive_p, drive_p)
+                      for name in ("gm_id", "gds", "cgg", "cdd", "cgd", "cdg", "id")}
+        p_net = quantities["gm_id"] - quantities["gds"] / quantities["id"]
+        p_cap = (quantities["cgg"] + quantities["cdd"] + quantities["cgd"] + quantities["cdg"]) / quantities["id"]
+
+        # tail node of each pair choice, the NMOS source-bulk bias found by iteration
+        node = np.full((len(pair_steps), len(pair_steps)), 0.3)
+        for _ in range(4):
+            drive_n = np.array([[np.interp(node[i, j], body, rows[:, i]) for j in range(len(pair_steps))]
+                                for i in range(len(pair_steps))])
+            node = np.clip(vdd - drive_p[None, :] - drive_n, body[0], body[-1])
+        net = np.array([[np.interp(node[i, j], body, n_net[:, i]) for j in range(len(pair_steps))]
+                        for i in range(len(pair_steps))]) + p_net[None, :]
+        capacitance = np.array([[np.interp(node[i, j], body, n_cap[:, i]) for j in range(len(pair_steps))]
+                                for i in range(len(pair_steps))]) + p_cap[None, :]
+
+        # tail unit at each tail choice: mirror gain and Vdsat against the tail node
+        lengths = np.array([length for length, _ in tails])
+        gate = np.array([found.diode_v("nmos", length, density) for length, density in zip(lengths, density_t)])
+        grid_gate, grid_node = np.meshgrid(gate, nodes, indexing="ij")
+        grid_length = np.broadcast_to(lengths[:, None], grid_gate.shape)
+        mirror = found.lookup("nmos", "id", grid_length, grid_node, grid_gate) / density_t[:, None]
+        saturation = found.lookup("nmos", "vdsat", grid_length, grid_node, grid_gate)
+        per_corner[corner["name"]] = {"node": node, "net": net, "capacitance": capacitance, "mirror": mirror,
+                                      "saturation": saturation}
+
+    # choices: current, capacitance and headroom
+    choices = []
+    for t, (length_t, gm_id_t) in enumerate(tails):
+        needed = np.zeros_like(per_corner["tt"]["net"])
+        headroom = np.full_like(needed, np.inf)
+        gains = []
+        for corner in corners:
+            name = corner["name"]
+            found = per_corner[name]
+            mirror = np.interp(found["node"], nodes, found["mirror"][t])
+            gains.append(mirror)
+            saturation = np.interp(found["node"], nodes, found["saturation"][t])
+            headroom = np.minimum(headroom, found["node"] - saturation)
+            if name in config["ratio_corners"]:
+                # G_neg = I (net_n + net_p) / 4 for a tail current I
+                needed = np.maximum(needed, config["margin"] * losses[name] * 4 / (mirror * found["net"]))
+        largest = needed * np.max(gains, axis=0)
+        tt_found = per_corner["tt"]
+        mirror_tt = np.interp(tt_found["node"], nodes, tt_found["mirror"][t])
+        capacitance = needed * mirror_tt * tt_found["capacitance"] / 4
+        for i, gm_n in enumerate(pair_steps):
+            for j, gm_p in enumerate(pair_steps):
+                choices.append({"gm_id_n": float(gm_n), "gm_id_p": float(gm_p), "gm_id_t": float(gm_id_t),
+                                "l_t": float(length_t), "density_n": float(density_n[i]),
+                                "density_p": float(density_p[j]), "density_t": float(density_t[t]),
+                                "current": float(needed[i, j]), "largest": float(largest[i, j]),
+                                "capacitance": float(capacitance[i, j]), "headroom": float(headroom[i, j])})
+    headroom_min = config["headroom_min_mv"] / 1e3
+    room = budget * config["pair"]["budget_share"]
+    fits = [choice for choice in choices if choice["capacitance"] <= room and choice["headroom"] >= headroom_min]
+    # least current at the corner that draws most, then the smallest tail
+    fits.sort(key=lambda choice: (round(choice["largest"] * 1e9), choice["l_t"], choice["gm_id_t"]))
+    if not fits:
+        choices.sort(key=lambda choice: -choice["headroom"])
+    return fits, choices
+
+
+def build(choice, ratio, config):
+    """Device sizes of one choice at one mirror ratio: the pair widths carry
+    half of ratio x IREF at their density, in an even number of fingers."""
+    pair, tail = config["pair"], config["tail"]
+    current = ratio * config["iref_ua"] * 1e-6
+
+    def paired(model, density, length):
+        width = current / 2 / density
+        fingers = 2 * max(1, math.ceil(width / (2 * pair["finger_um"])))
+        return _device(model, width, length, fingers)
+
+    unit = config["iref_ua"] * 1e-6 / choice["density_t"]
+    unit_fingers = max(1, math.ceil(unit / tail["finger_um"]))
+    return {
+        "pair_n":    paired(NMOS, choice["density_n"], pair["l_n_um"]),
+        "pair_p":    paired(PMOS, choice["density_p"], pair["l_p_um"]),
+        "reference": _device(NMOS, unit, choice["l_t"], unit_fingers),
+        "ratio":     int(ratio),
+    }
+
+
+def least_ratio(result, names):
+    """Least ratio over the named corners."""
+    return min(result["corners"][name]["ratio"] for name in names)
+
+
+def settle(spiral, corners, devices, passives, choice, config, rules, progress=None):
+    """The least whole mirror ratio whose design meets the margin at every
+    ratio corner on the full evaluation, searched up from the choice's
+    estimate and down again. The ratio is never held below what the margin
+    needs; past max_ratio the last design is returned as it is."""
+    iref = config["iref_ua"] * 1e-6
+    ratio = max(1, math.ceil(choice["current"] / iref))
+    tried = {}
+
+    def run(ratio):
+        if ratio not in tried:
+            design = build(choice, ratio, config)
+            tried[ratio] = (design, evaluate(spiral, corners, devices, passives, design, config, rules, full=False))
+            if progress:
+                least = least_ratio(tried[ratio][1], config["ratio_corners"])
+                progress(f"mirror ratio {ratio}: least ratio {least:.3f}")
+        return tried[ratio]
+
+    while least_ratio(run(ratio)[1], config["ratio_corners"]) < config["margin"] and ratio < config["max_ratio"]:
+        ratio += 1
+    while ratio > 1 and least_ratio(run(ratio)[1], config["ratio_corners"]) >= config["margin"]:
+        below = run(ratio - 1)
+        if least_ratio(below[1], config["ratio_corners"]) < config["margin"]:
+            break
+        ratio -= 1
+    return run(ratio)
+
+
+# -----------------------------------------------------------------------------
+# Whole sizing
+# -----------------------------------------------------------------------------
+
+def _provisional_losses(spiral, corners, passives, config, rules, pairs_c):
+    """Worst tank loss of each corner over its codes used and VTUNE ends, with
+    the pairs taken as one capacitance at every corner."""
+    tt = next(corner for corner in corners if corner["name"] == "tt")
+    fixed, _ = _trim_fixed(spiral, tt, passives["tt"], pairs_c, config, rules)
+    losses = {}
+    for corner in corners:
+        found = passives[corner["name"]]
+        found.set_fixed(fixed)
+        table = bands(spiral, corner, found, pairs_c, config, full=False)
+        used = codes_used(table, config, len(found.bank))
+        band = _band(config)
+        losses[corner["name"]] = max(
+            (resonate(spiral, corner, found, pairs_c, code, vtune, band)["g_tank"]
+             for code in used for vtune in config["vtune_v"]), default=0.0)
+    return losses
+
+
+def _losses(result):
+    return {name: max((row["g_tank_us"] * 1e-6 for row in found["ratios"]), default=0.0)
+            for name, found in result["corners"].items()}
+
+
+def size(tank_path, gmid_folder, targets, limits, out, workers=2, kit="ihp-sg13g2", progress=None):
+    """Size the core and return sizes.json and verdict.json as records."""
+    started = time.process_time(), time.monotonic()
+    say = progress or (lambda line: None)
+    config, corners = vco_settings.load(targets, limits)
+    spiral, effective = read_tank(tank_path)
+    tables = read_tables(gmid_folder, corners)
+    rules = vco_settings.kit_rules(kit)
+    devices = {corner["name"]: core.Devices(tables[corner["name"]], corner) for corner in corners}
+    tt = next(corner for corner in corners if corner["name"] == "tt")
+    out = Path(out)
+
+    vtunes = {corner["name"]: _vtunes(corner, config["vtune_step_v"]) for corner in corners}
+    for name, points in vtunes.items():
+        missing = [vtune for vtune in (*config["vtune_v"], config["vtune_middle_v"])
+                   if not any(abs(vtune - point) < 1e-6 for point in points)]
+        if missing:
+            raise FouvoError(f"{targets}: VTUNE {missing[0]:g} V is not a multiple of vtune_step_v")
+
+    # bank and varactor, then every state at every corner
+    bank, varactor, passes = size_passives(config, spiral, tt, tables, rules, out / "cells", kit, say)
+    found = cells.characterise_all(bank, varactor, corners, list(range(2 ** bank["bits"])), vtunes, _band(config),
+                                   out / "cells", workers, kit)
+    passives = {name: Passives(result, config) for name, result in found.items()}
+    say(f"bank and varactor characterised at {', '.join(found)}")
+
+    # capacitance left for the pairs at tt, with no fixed part
+    carrier = config["carrier_mhz"] * 1e6
+    middle = _vtune_key(passives["tt"], config["vtune_middle_v"])
+    budget = (tank.capacitance_for(spiral, carrier, tt["temp"]) - passives["tt"].load
+              - float(passives["tt"].bank[config["middle_code"]].c(carrier))
+              - float(passives["tt"].varactor[middle].c(carrier)))
+    if budget <= 0:
+        raise FouvoError(f"the bank at code {config['middle_code']}, the varactor and the loads alone hold more "
+                         f"than the {tank.capacitance_for(spiral, carrier, tt['temp']) * 1e15:.0f} fF that spiral_pi "
+                         f"needs at {config['carrier_mhz']:g} MHz")
+
+    # pairs, tail and current; the losses of the chosen design steer the next round
+    losses = _provisional_losses(spiral, corners, passives, config, rules, budget / 2)
+    chosen, seen = None, set()
+    for _ in range(3):
+        fits, choices = search(spiral, corners, devices, config, losses, budget)
+        candidates = fits[:6] if fits else choices[:1]
+        for choice in candidates:
+            design, result = settle(spiral, corners, devices, passives, choice, config, rules, say)
+            if result["fixed_needed_f"] >= 0:
+                break
+        key = (choice["gm_id_n"], choice["gm_id_p"], choice["l_t"], choice["gm_id_t"], design["ratio"])
+        chosen = (choice, design, result, len(fits), len(choices))
+        say(f"choice: pairs at gm/Id {choice['gm_id_n']:g} and {choice['gm_id_p']:g} /V, tail L {choice['l_t']:g} um "
+            f"at {choice['gm_id_t']:g} /V, mirror ratio {design['ratio']}; estimate {choice['largest'] * 1e6:.1f} uA "
+            f"at most, pairs {choice['capacitance'] * 1e15:.0f} fF of {budget * 1e15:.0f} fF")
+        if key in seen:
+            break
+        seen.add(key)
+        losses = _losses(result)
+    choice, design, result, fitting, total = chosen
+    result = evaluate(spiral, corners, devices, passives, design, config, rules)
+
+    # start-up current at tt, and the current each ratio corner needs
+    middle_row = [(config["middle_code"], config["vtune_middle_v"])]
+    operating = result["corners"]["tt"]["point"]["tail_a"]
+    startup = current_for(spiral, tt, devices["tt"], passives["tt"], design, config, config["startup_margin"],
+                          middle_row, operating)
+    if startup is None:
+        raise FouvoError("no tail current between a thirty-second and sixteen times the operating current "
+                         "gives the start-up ratio at tt")
+    point = core.operating_point(devices["tt"], design, config["iref_ua"] * 1e-6, tail_current=startup)
+    startup_row = ratio_rows(spiral, tt, passives["tt"], point, config, middle_row)[0]
+    needed = {}
+    for corner in corners:
+        name = corner["name"]
+        rows = [(row["code"], row["vtune_v"]) for row in result["corners"][name]["ratios"]]
+        needed[name] = current_for(spiral, corner, devices[name], passives[name], design, config,
+                                   config["margin"], rows, result["corners"][name]["point"]["tail_a"]) if rows else None
+
+    sizes = _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design, result, passives, passes,
+                   choice, budget, (startup, startup_row), needed, (fitting, total))
+    judged = verdict(config, corners, limits, sizes)
+    sizes["run"] = {"cpu_s": round(time.process_time() - started[0], 1),
+                    "wall_s": round(time.monotonic() - started[1], 1)}
+    return sizes, judged
+
+
+# -----------------------------------------------------------------------------
+# Records
+# -----------------------------------------------------------------------------
+
+def _round(value, digits=6):
+    return float(f"{value:.{digits}g}")
+
+
+def _pair_record(device):
+    return {"vgs_v": _round(device["vgs"]), "vds_v": _round(device["vds"]), "vsb_v": _round(device["vsb"]),
+            "id_ua": _round(device["id"] * device["w_um"] * 1e6), "gm_us": _round(device["gm"] * device["w_um"] * 1e6),
+            "gds_us": _round(device["gds"] * device["w_um"] * 1e6), "gm_id": _round(device["gm_id"]),
+            "vth_v": _round(device["vth"]),
+            "c_diff_ff": _round(device["w_um"] * (device["cgg"] + device["cdd"] + device["cgd"] + device["cdg"]) / 2
+                                * 1e15)}
+
+
+def _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design, result, passives, passes, choice,
+           budget, startup, needed, counts):
+    iref = config["iref_ua"]
+    enable = config["enable"]
+    reference = design["reference"]
+    devices = {
+        "pair_n":          design["pair_n"],
+        "pair_p":          design["pair_p"],
+        "tail":            {**reference, "w_um": _grid(reference["w_um"] * design["ratio"]),
+                            "ng": reference["ng"] * design["ratio"]},
+        "reference":       reference,
+        "enable":          _device(NMOS, **enable["switch"]),
+        "enable_pulldown": _device(NMOS, **enable["pulldown"]),
+        "inverter_n":      _device(NMOS, **enable["inverter_n"]),
+        "inverter_p":      _device(PMOS, **enable["inverter_p"]),
+    }
+    fixed = result["fixed"]
+    bank = {**bank, "fixed": fixed}
+    low, high = config["vtune_v"]
+    ends = [low, config["vtune_middle_v"], high]
+
+    figures = {}
+    for corner in corners:
+        name = corner["name"]
+        found = result["corners"][name]
+        point = found["point"]
+        conductance, capacitance = core.pair_admittance(point)
+        table = found["frequencies"]
+        grid = sorted(passives[name].varactor)
+        least = worst(found["ratios"]) if found["ratios"] else None
+        figures[name] = {
+            "kind":            corner["kind"],
+            "process":         corner["process"],
+            "vdd_v":           corner["vdd"],
+            "temp_c":          corner["temp"],
+            "cap":             corner["cap"],
+            "res":             corner["res"],
+            "tail_ua":         _round(point["tail_a"] * 1e6),
+            "core_ua":         _round(point["tail_a"] * 1e6 + iref),
+            "needed_tail_ua":  None if needed.get(name) is None else _round(needed[name] * 1e6),
+            "reference_v":     _round(point["reference_v"]),
+            "tail_v":          _round(point["tail_v"]),
+            "tail_vdsat_v":    _round(point["tail"]["vdsat"]),
+            "common_mode_v":   _round(point["common_v"]),
+            "headroom_mv":     _round(point["headroom_v"] * 1e3),
+            "pair_n":          _pair_record(point["pair_n"]),
+            "pair_p":          _pair_record(point["pair_p"]),
+            "g_active_us":     _round(-conductance * 1e6),
+            "c_pairs_ff":      _round(capacitance * 1e15),
+            "c_loads_ff":      _round(passives[name].load * 1e15),
+            "c_fixed_ff":      _round(passives[name].fixed_c * 1e15),
+            "codes_used":      found["used"],
+            "frequencies_mhz": {"vtune_v": ends,
+                                "codes": [[_round(table[(code, _vtune_key(passives[name], vtune))], 7)
+                                           for vtune in ends] for code in range(2 ** bank["bits"])]},
+            "tuning_mhz":      {"vtune_v": grid,
+                                "codes": [[_round(table[(code, vtune)], 7) for vtune in grid]
+                                          for code in range(2 ** bank["bits"])]},
+            "ratios":          [{key: (_round(value) if isinstance(value, float) else value)
+                                 for key, value in row.items()} for row in found["ratios"]],
+            "tuning_fall_full_mhz": _round(min(row[k] - row[k + 1] for row in
+                                               [[table[(code, vtune)] for vtune in grid]
+                                                for code in range(2 ** bank["bits"])]
+                                               for k in range(len(grid) - 1))),
+            "ratio":           _round(found["ratio"]),
+            "worst":           None if least is None else {"code": least["code"], "vtune_v": least["vtune_v"]},
+        }
+
+    tt_point = result["corners"]["tt"]["point"]
+    startup, startup_row = startup
+    return {
+        "generator":  "fouvo size-vco",
+        "tank":       {"source": str(tank_path), "l_diff_nh": effective.get("l_diff_nh"),
+                       "rp_diff_ohm": effective.get("rp_diff_ohm")},
+        "iref_ua":    iref,
+        "ratio":      design["ratio"],
+        "tail_ua":    _round(design["ratio"] * iref),
+        "startup_ua": _round(startup * 1e6),
+        "startup":    {"corner": "tt", "code": config["middle_code"], "vtune_v": config["vtune_middle_v"],
+                       "factor": config["startup_margin"], "tail_ua": _round(startup * 1e6),
+                       "iref_ua": _round(startup / tt_point["tail_a"] * iref),
+                       **{key: (_round(value) if isinstance(value, float) else value)
+                          for key, value in startup_row.items() if key not in ("code", "vtune_v")}},
+        "devices":    devices,
+        "bank":       bank,
+        "varactor":   varactor,
+        "corners":    figures,
+        "sizing":     {"gm_id_tt": {"pair_n": choice["gm_id_n"], "pair_p": choice["gm_id_p"],
+                                    "reference": choice["gm_id_t"]},
+                       "tail_l_um": choice["l_t"],
+                       "pair_budget_ff": _round(budget * 1e15),
+                       "fixed_needed_ff": _round(result["fixed_needed_f"] * 1e15),
+                       "choices": {"fitting": counts[0], "searched": counts[1]},
+                       "passives": passes},
+    }
+
+
+# -----------------------------------------------------------------------------
+# Verdict
+# -----------------------------------------------------------------------------
+
+def _row(name, corner, value, limit, kind, unit=""):
+    if value is None or limit is None:
+        passed = False
+    elif kind == "min":
+        passed = value >= limit
+    elif kind == "max":
+        passed = value <= limit
+    elif kind == "above":
+        passed = value > limit
+    else:
+        passed = limit[0] <= value <= limit[1]
+    return {"name": name, "corner": corner, "value": value, "limit": limit, "kind": kind, "unit": unit,
+            "pass": bool(passed)}
+
+
+def _uncovered(bands_mhz, window):
+    """Widest stretch of the window that no band reaches, in MHz."""
+    low, high = window
+    edges = sorted((max(low, a), min(high, b)) for a, b in bands_mhz if b >= low and a <= high)
+    widest, reached = 0.0, low
+    for a, b in edges:
+        widest = max(widest, a - reached)
+        reached = max(reached, b)
+    return max(widest, high - reached)
+
+
+def headroom_row(devices, design, config, corner=None):
+    """Headroom row of one corner: the tail's Vds over its Vdsat at the
+    operating point, which is VDD less Vsg,p, Vgs,n and Vdsat of the tail.
+    A corner without an operating point fails the row."""
+    corner = corner or devices.corner
+    try:
+        point = core.operating_point(devices, design, config["iref_ua"] * 1e-6)
+    except FouvoError:
+        return _row("headroom", corner["name"], None, config["headroom_min_mv"], "min", "mV")
+    return _row("headroom", corner["name"], _round(point["headroom_v"] * 1e3), config["headroom_min_mv"], "min", "mV")
+
+
+def codes_row(name, used, config):
+    return _row("codes_used", name, len(used), config["max_codes"], "max")
+
+
+def verdict(config, corners, limits, sizes):
+    """Rows that the design must meet, and the aims it is measured against."""
+    spec_ratio = vco_settings.spec_limit(limits, "startup_margin", "min")
+    spec_current = vco_settings.spec_limit(limits, "core_current", "max")
+    low, high = config["vtune_v"]
+    rows, aims = [], []
+    for corner in corners:
+        name = corner["name"]
+        found = sizes["corners"][name]
+        held = name in config["ratio_corners"]
+        rows.append(_row("ratio", name, found["ratio"], config["margin"] if held else spec_ratio, "min"))
+        if held:
+            rows.append(_row("tail_current", name, found["tail_ua"], found["needed_tail_ua"], "min", "uA"))
+        rows.append(_row("core_current", name, _round(found["core_ua"] / 1e3), spec_current, "max", "mA"))
+        aims.append(_row("core_current_aim", name, _round(found["core_ua"] / 1e3), config["core_current_aim_ma"],
+                         "max", "mA"))
+        rows.append(_row("headroom", name, found["headroom_mv"], config["headroom_min_mv"], "min", "mV"))
+        rows.append(codes_row(name, found["codes_used"], config))
+
+        # bands over the VTUNE range, code by code
+        grid = found["tuning_mhz"]["vtune_v"]
+        inside = [k for k, vtune in enumerate(grid) if low - 1e-9 <= vtune <= high + 1e-9]
+        codes = found["tuning_mhz"]["codes"]
+        spans = [(min(row[k] for k in inside), max(row[k] for k in inside)) for row in codes]
+        overlap = min(spans[code + 1][1] - spans[code][0] for code in range(len(spans) - 1))
+        rows.append(_row("band_overlap", name, _round(overlap), 0.0, "min", "MHz"))
+        rows.append(_row("window_gap", name, _round(_uncovered(spans, config["window_mhz"])), 0.0, "max", "MHz"))
+        fall = min(row[k] - row[k + 1] for row in codes for k in inside[:-1])
+        rows.append(_row("tuning_fall", name, _round(fall), 0.0, "above", "MHz"))
+
+    tolerance = config["carrier_tolerance_pct"] / 100 * config["carrier_mhz"]
+    middle = sizes["corners"]["tt"]["frequencies_mhz"]
+    where = middle["vtune_v"].index(config["vtune_middle_v"])
+    rows.append(_row("middle_frequency", "tt", middle["codes"][config["middle_code"]][where],
+                     [config["carrier_mhz"] - tolerance, config["carrier_mhz"] + tolerance], "within", "MHz"))
+    return {"pass": all(row["pass"] for row in rows), "rows": rows, "aims": aims}
+
+
+def design_of(sizes):
+    """The pairs, reference unit and mirror ratio of a sizes record, as the
+    operating point takes them."""
+    devices = sizes["devices"]
+    return {"pair_n": devices["pair_n"], "pair_p": devices["pair_p"], "reference": devices["reference"],
+            "ratio": int(sizes["ratio"])}
+
+
+def write(sizes, verdict, folder):
+    """sizes.json then verdict.json, each written whole."""
+    folder = files.folder(folder)
+    paths = [folder / "sizes.json", folder / "verdict.json"]
+    files.write_json(paths[0], sizes)
+    files.write_json(paths[1], verdict)
+    return paths

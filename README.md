@@ -1,6 +1,6 @@
 # Fouvo
 
-Fouvo is a Python sizing tool for the 433 MHz LC VCO of an implant telemetry chip on IHP SG13G2 with 1.2 V devices. Release 1, the spiral inductor, is built. The tool searches spiral inductors by the guided random search of "Power Minimization of a 433-MHz LC VCO for an Implantable Neural Recording System" (Section III), writes the chosen spiral as a two-section pi model (`spiral_pi`) and as the kit's `inductor2` sign-off view, and draws it as a symmetric octagon on the top metals. The metal stack and rule values are read from the kit under `$PDK_ROOT/ihp-sg13g2`. The VCO core and the PLL charge pump beside it are planned, and neither is sized by the tool yet (Section 7).
+Fouvo is a Python sizing tool for the 433 MHz LC VCO of an implant telemetry chip on IHP SG13G2 with 1.2 V devices. Release 1, the spiral inductor, is built. The tool searches spiral inductors by the guided random search of "Power Minimization of a 433-MHz LC VCO for an Implantable Neural Recording System" (Section III), writes the chosen spiral as a two-section pi model (`spiral_pi`) and as the kit's `inductor2` sign-off view, and draws it as a symmetric octagon on the top metals. The metal stack and rule values are read from the kit under `$PDK_ROOT/ihp-sg13g2`. The tool also sizes the VCO core around that spiral (`fouvo size-vco`). The core's netlist, benches and sign-off and the PLL charge pump beside it are planned (Section 7).
 
 ## 1 Set-up
 
@@ -46,6 +46,8 @@ Each step is a make target that writes under `build/` and reads only what the st
 | `stack` | `fouvo stack` | build/kit/stack.json |
 | `search` | `fouvo search --shape octagon --generations 2000 --seed 1` | build/spiral/best.json, generations.csv |
 | `tank` | `fouvo tank` | build/spiral/spiral_pi.spice, inductor2.spice, tank.json, tank.png |
+| `gmid` | `fouvo gmid` | build/gmid/CORNER.npz at each corner and crossing, index.json |
+| `size-vco` | `fouvo size-vco` | build/vco/sizes.json, verdict.json |
 | `netlists` | `fouvo netlists` | build/netlists/spiral.spice, build/extracted/spiral.spice |
 | `layout` | `fouvo layout` | build/gds/spiral.gds |
 | `check` | `fouvo check-geometry build/gds/spiral.gds` | no file, but prints each measure and GEOMETRY PASS or FAIL |
@@ -58,6 +60,8 @@ Each step is a make target that writes under `build/` and reads only what the st
 The search can be changed from the command line with `SHAPE`, `GENERATIONS` and `SEED` (for example `make SEED=2`), the study with `STUDY_GENERATIONS`, and the build folder with `BUILD`.
 
 tank.png plots L and Q of `spiral_pi` against frequency at 27 C, driven balanced and with LB grounded, with 433 MHz and both self-resonances marked.
+
+`fouvo size-vco` reads tank.json, the device tables and the settings of targets/vco.toml, each of which carries its reason there. It characterises the bank and varactor cells by ngspice AC runs at every corner, solves each code's resonance on the balanced admittance of `spiral_pi` at the corner's temperature, and picks the pairs' gm/Id, the tail and the mirror ratio for the least current that holds the start-up margin. verdict.json lists the rows the design must meet (`pass`) and, apart from them, the aims it is measured against (`aims`). The command exits 0 with a failing verdict, and exits 2 with one line on a missing or garbled input.
 
 ## 3 Design figures
 
@@ -114,12 +118,12 @@ The commands below run outside the main job. The study's figures go to doc/figur
 
 ## 7 Built and planned
 
-The releases below follow the specification. Only Release 1 is built.
+The releases below follow the specification. Release 1 is built and Release 2 is under way.
 
 | Release | Contents | State |
 |---|---|---|
 | 1 | spiral search, pi model and sign-off view, Y11 and ngspice cross-checks, max-Rp against max-Q study, spiral layout and its sign-off | built |
-| 2 | sizing of the complementary cross-coupled VCO core around `spiral_pi`, its netlists and benches, sign-off of its schematic | planned |
+| 2 | sizing of the complementary cross-coupled VCO core around `spiral_pi` (built), its netlists and benches, sign-off of its schematic | in progress |
 | 3 | layout of the core and of the whole VCO, extracted sign-off, LEF, Verilog-A model and datasheet | planned |
 | 4 | the PLL charge pump, sized from Pelgrom coefficients fitted to the kit's Monte Carlo | planned |
 
