@@ -9,6 +9,7 @@ SEED        ?= 1
 STUDY_GENERATIONS ?= 100000
 BUILD       ?= build
 GMID_WORKERS ?= 2
+VCO_WORKERS ?= 2
 
 STACK  = $(BUILD)/kit/stack.json
 BEST   = $(BUILD)/spiral/best.json
@@ -16,16 +17,17 @@ TANK   = $(BUILD)/spiral/tank.json
 SIZES  = $(BUILD)/vco/sizes.json
 PLOT   = $(BUILD)/spiral/tank.png
 GMID   = $(BUILD)/gmid/index.json
+VCO    = $(SIZES) $(BUILD)/vco/verdict.json
 GDS    = $(BUILD)/gds/spiral.gds
 NETS   = $(BUILD)/netlists/spiral.spice $(BUILD)/extracted/spiral.spice $(BUILD)/netlists/vco_core.spice
 SOURCE = $(wildcard fouvo/*.py fouvo/*/*.py)
 
-.PHONY: all venv stack search tank gmid netlists layout check test signoff study benchmark clean
+.PHONY: all venv stack search tank gmid size-vco netlists layout check test signoff study benchmark clean
 
 # A recipe that fails leaves no target behind with a new time stamp.
 .DELETE_ON_ERROR:
 
-all: stack search tank netlists layout check
+all: stack search tank gmid size-vco netlists layout check
 
 # -----------------------------------------------------------------------------
 # Environment
@@ -61,14 +63,16 @@ $(GMID): .venv/.installed fouvo/gmid.py fouvo/ngspice.py signoff/vco.limits.toml
 	$(PYTHON) -m fouvo gmid --limits signoff/vco.limits.toml --targets targets/vco.toml \
 	    --workers $(GMID_WORKERS) --out $(dir $@)
 
-# One run writes every netlist, so they are one grouped target. Without
-# sizes.json it writes the spiral's alone and says that vco_core was not
-# rendered; the empty rule then makes it run again on every make.
-netlists: $(NETS)
-$(NETS) &: $(TANK) $(wildcard templates/*.j2) $(SIZES)
-	$(PYTHON) -m fouvo netlists --tank $(TANK) --sizes $(SIZES) --out $(BUILD)
+# one run writes sizes.json and verdict.json, so they are one grouped target
+size-vco: $(VCO)
+$(VCO) &: $(TANK) $(GMID) targets/vco.toml signoff/vco.limits.toml $(wildcard fouvo/vco/*.py)
+	$(PYTHON) -m fouvo size-vco --tank $(TANK) --gmid $(dir $(GMID)) --targets targets/vco.toml \
+	    --limits signoff/vco.limits.toml --workers $(VCO_WORKERS) --out $(dir $(firstword $(VCO)))
 
-$(SIZES):
+# one run writes every netlist, so they are one grouped target
+netlists: $(NETS)
+$(NETS) &: $(TANK) $(SIZES) $(wildcard templates/*.j2)
+	$(PYTHON) -m fouvo netlists --tank $(TANK) --sizes $(SIZES) --out $(BUILD)
 
 layout: $(GDS)
 $(GDS): $(TANK)
