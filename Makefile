@@ -98,7 +98,8 @@ benchmark: $(STACK)
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: .venv/.installed
+# the start-up check and the bench comparisons read the sized core that make builds
+test: .venv/.installed $(NETS)
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -74,7 +74,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 2 Second review
 ---------------
 
-A second reading of the plan and the specification gave the five cases below, and the fix of each is now in the plan. Cases 1 and 2 concern the spiral, and the tests named in the table hold their spiral part. The figures of case 1 come from the ngspice deck of tests/test_review_cases.py. Cases 3 to 5 concern the VCO core, which is not built yet, so their figures are those of the reading and have not been run in this project. Until the bench that checks each of them exists, the rule stands in an open item of signoff/pending.
+A second reading of the plan and the specification gave the five cases below, and the fix of each is now in the plan. Cases 1 and 2 concern the spiral, and the tests named in the table hold their spiral part. The figures of case 1 come from the ngspice deck of tests/test_review_cases.py. Cases 3 to 5 concern the VCO core. Their figures are those of the reading and have not been run in this project. Cases 4 and 5 are held by the start-up and amplitude benches, and case 3 stands in the open item of tuning_cover until the tuning bench exists.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ A second reading of the plan and the specification gave the five cases below, an
      - tests/test_model.py (hand sum, 342.6 fF for this spiral), tests/test_review_cases.py (ngspice AC of spiral_pi)
    * - 2
      - A fixed resistor in spiral_pi keeps its 27 C value at 85 C, so Rp is overstated by about a fifth at the ss corner.
-     - Every resistor of spiral_pi and inductor2 carries the TC1 of the kit's aluminium wiring model, and the model gives Rs at any temperature. Sizing the core with Rs at each corner's temperature comes with the VCO sizing.
+     - Every resistor of spiral_pi and inductor2 carries the TC1 of the kit's aluminium wiring model, and the model gives Rs at any temperature. The VCO sizing takes the spiral's admittance at each corner's temperature.
      - tests/test_model.py (Rs at 85 C), tests/test_tank.py (tc1 on every resistor), and the tank bench at ss in the sign-off run
    * - 3
      - The charge pump holds its match only from 0.3 V to 0.9 V, but tuning cover and band overlap were to count frequencies reached up to VDD.
@@ -99,16 +99,16 @@ A second reading of the plan and the specification gave the five cases below, an
    * - 4
      - The start-up bench subtracted bank and varactor loss from the negative conductance and ran at one code, giving 2.0 where the true ratio is 1.83.
      - Spiral, bank and varactor loss count as tank loss in the sizing and the bench, and the lowest ratio over the codes used and both VTUNE ends is reported.
-     - Release 2 (startup bench), not built yet; the rule stands in the open item of startup_margin
+     - benches/startup.sp (lowest ratio over the codes used and both VTUNE ends, spiral, bank and varactor loss as tank loss), the startup_margin/schematic item of the sign-off run, and tests/test_vco_benches.py
    * - 5
      - The benches left out the 50 fF loads that the sizing assumes, which moves the top band edge by 1.4 %.
      - Every vco_core bench places 50 fF from LA to VSS and from LB to VSS, on the schematic and on the extracted runs.
-     - Release 2 (every core bench), not built yet; the rule stands in the open items of the core's rows
+     - benches/startup.sp and benches/amplitude.sp place both loads; the tuning, Monte Carlo, enable and noise benches of Release 2 are not built yet
 
 3 Release 2 review
 ------------------
 
-Before the VCO core is sized, the Release 2 plan was read against the Release 1 figures of the chosen octagon (d 555.28 um, w 7.78 um, 15 turns, lumped L 86.8 nH and Rp 1418 ohm, balanced L 102.8 nH at 433 MHz). Five findings came back, numbered on from the plan review, and each is now fixed in the plan. The failing cases give the figures of that reading. The table below gives each finding with its failing case, its severity, the fix in the plan and the test, run or issue that covers it. Findings 12, 13 and 16 concern the VCO sizing of Release 2. The sizing's own tests are named, and the comparisons with the start-up and tuning benches come with those benches.
+Before the VCO core is sized, the Release 2 plan was read against the Release 1 figures of the chosen octagon (d 555.28 um, w 7.78 um, 15 turns, lumped L 86.8 nH and Rp 1418 ohm, balanced L 102.8 nH at 433 MHz). Five findings came back, numbered on from the plan review, and each is now fixed in the plan. The failing cases give the figures of that reading. The table below gives each finding with its failing case, its severity, the fix in the plan and the test, run or issue that covers it. Findings 12, 13 and 16 concern the VCO sizing of Release 2. The sizing's own tests and the comparison with the start-up bench are named, and the comparison with the tuning bench comes with that bench.
 
 .. list-table::
    :header-rows: 1
@@ -123,12 +123,12 @@ Before the VCO core is sized, the Release 2 plan was read against the Release 1 
      - The balanced effective L of 102.8 nH already holds 0.243 pF of the spiral's own capacitance. Adding that capacitance again puts a 433 MHz tank at 397.7 MHz, and a bank sized to it runs at 471 MHz, 8.8 % high. A fixed L also overstates the tuning gain by 12 %.
      - high
      - Resonance is solved on the admittance of spiral_pi itself at each corner's temperature, and only the core's capacitance is added to it.
-     - tests/test_resonance.py (the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %), tests/test_vco.py (the middle code at 433 MHz on that resonance); each code's predicted frequency against the tuning bench at tt within 1 % comes with the tuning bench
+     - tests/test_resonance.py (the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %), tests/test_vco.py (the middle code at 433 MHz on that resonance); tests/test_vco_agreement.py (the tool's resonance of every code at VTUNE 0.3 V and 0.9 V against the start-up bench's AC resonance at ss within 1 %, worst -0.30 % at code 0 in the run of this landing); each code's frequency against the tuning bench's transient at tt comes with the tuning bench
    * - 13
      - At ss and 85 C the hot spiral has Rp 1192 ohm at 433 MHz but 1058 ohm at 407 MHz, the low end of the lowest code, so a ratio sized to 2.2 at 433 MHz falls to 1.95 there.
      - medium
      - The tank loss is the real part of the spiral's admittance at each code's own frequency and at both VTUNE ends.
-     - tests/test_vco.py (a code resonating at 407 MHz at ss and 85 C is charged the spiral's loss there, Rp 1058 ohm); the tool's ratio at each code end against the start-up bench's gm_ratio at ss within 3 % comes with the start-up bench
+     - tests/test_vco.py (a code resonating at 407 MHz at ss and 85 C is charged the spiral's loss there, Rp 1058 ohm); tests/test_vco_agreement.py (the tool's ratio at each code used and VTUNE end against the start-up bench at ss within 3 %, worst +0.17 % at code 8 and 0.9 V in the run of this landing)
    * - 14
      - The chosen spiral resonates at 866 MHz differentially on the sign-off view, at about 1,076 MHz differentially on the pi model and at 709.6 MHz single-ended with LB grounded, so the SRF row could pass or fail on a convention.
      - high, held in part

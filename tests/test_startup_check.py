@@ -2,33 +2,33 @@
 # test_startup_check.py   Kick transients at the predicted start-up current
 # -----------------------------------------------------------------------------
 
-import json
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fouvo import FouvoError, benches, netlist, ngspice, startup_check, tank
+from fouvo import FouvoError, benches, netlist, ngspice, startup_check
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SIZES = CASES / "vco_sizes.json"
-CHOSEN = CASES / "chosen_spiral.json"
+BUILD = ROOT / "build"
 
 
 @pytest.fixture(scope="module")
-def core(tmp_path_factory, stack):
-    """Cells, sizes and the worst code and VTUNE end at tt, with the tail at
-    the predicted start-up current."""
-    folder = tmp_path_factory.mktemp("check")
-    sizes = netlist.read_sizes(SIZES)
-    spiral = tank.write(json.loads(CHOSEN.read_text()), stack, folder / "spiral")[0]
-    cells = [spiral, netlist.write_core(sizes, folder, source="the test case")]
-    corner = benches.corner("tt")
-    figures = startup_check.startup_at(corner, cells, sizes, sizes["startup_ua"], folder / "startup")
-    return {"cells": cells, "sizes": sizes, "corner": corner, "worst": startup_check.worst_point(figures),
-            "folder": folder}
+def core(tmp_path_factory):
+    """The core that make sized and rendered, with its spiral, at the code and
+    VTUNE point where the tool predicts its start-up current at tt."""
+    built = [BUILD / "vco" / "sizes.json", BUILD / "spiral" / "spiral_pi.spice", BUILD / "netlists" / "vco_core.spice"]
+    missing = [str(path.relative_to(ROOT)) for path in built if not path.is_file()]
+    if missing:
+        pytest.fail(f"run make first; missing {', '.join(missing)}")
+    sizes = netlist.read_sizes(built[0])
+    point = sizes["startup"]
+    return {"cells": built[1:], "sizes": sizes, "corner": benches.corner(point["corner"]),
+            "worst": {"code": point["code"], "vtune": point["vtune_v"]},
+            "folder": tmp_path_factory.mktemp("check")}
 
 
 def _kick(core, tail_ua, name):
@@ -42,8 +42,8 @@ def _kick(core, tail_ua, name):
 # -----------------------------------------------------------------------------
 
 def test_predicted_current_grows_and_half_decays(core):
-    """From a 1 mV kick over 40 cycles, at the code and VTUNE end of the
-    lowest ratio: the envelope at least doubles at the predicted start-up
+    """From a 1 mV kick over 40 cycles, at the code and VTUNE point of the
+    prediction: the envelope at least doubles at the predicted start-up
     current and at least halves at half of it."""
     predicted = core["sizes"]["startup_ua"]
     grown = _kick(core, predicted, "predicted")
