@@ -22,7 +22,7 @@ GDS    = $(BUILD)/gds/spiral.gds
 NETS   = $(BUILD)/netlists/spiral.spice $(BUILD)/extracted/spiral.spice $(BUILD)/netlists/vco_core.spice
 SOURCE = $(wildcard fouvo/*.py fouvo/*/*.py)
 
-.PHONY: all venv stack search tank gmid size-vco netlists layout check test signoff study benchmark clean
+.PHONY: all venv stack search tank gmid size-vco netlists layout check test signoff study benchmark crossings clean
 
 # A recipe that fails leaves no target behind with a new time stamp.
 .DELETE_ON_ERROR:
@@ -90,6 +90,10 @@ study: $(BUILD)/study/square/study.json $(BUILD)/study/octagon/study.json
 $(BUILD)/study/%/study.json: $(STACK) targets/spiral.toml
 	$(PYTHON) -m fouvo study --shape $* --generations $(STUDY_GENERATIONS) --seed $(SEED) \
 	    --stack $(STACK) --out $(BUILD)/study --figures doc/figures
+
+# crossing runs of the benches, one ngspice thread a run
+crossings: $(NETS)
+	$(PYTHON) -m fouvo crossings --workers $(GMID_WORKERS) --out $(BUILD)/crossings
 
 benchmark: $(STACK)
 	$(PYTHON) -m fouvo benchmark --stack $(STACK)

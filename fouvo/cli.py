@@ -294,6 +294,23 @@ def cmd_benchmark(args):
     return 0
 
 
+def cmd_crossings(args):
+    from fouvo import crossings
+    runs = crossings.load(args.targets)
+    paths = crossings.cells(args.build)
+    results = crossings.run(runs, paths, args.out, workers=args.workers, limits=args.limits)
+    lines = crossings.report(results, runs)
+    for line in lines:
+        print(line)
+    path = files.write_json(Path(args.out) / "crossings.json",
+                            {"crossings": runs, "results": [{key: value for key, value in result.items()}
+                                                            for result in results]})
+    print(f"wrote {path}")
+    missed = [row for result in results for row in result["judged"] if not row["pass"] and not row["stretch"]]
+    print("CROSSINGS PASS" if not missed else f"CROSSINGS FAIL: {len(missed)} binding rows missed")
+    return 0 if not missed else 1
+
+
 def cmd_gmid(args):
     import time
     from fouvo import gmid
@@ -437,6 +454,13 @@ def parser():
     one.add_argument("--at", default="433MHz", help="frequency of Leff and Q, with Hz, kHz, MHz or GHz")
     one.add_argument("--points", type=COUNT, default=200, help="points a decade of the ngspice sweep")
     one.add_argument("--json", action="store_true", help="print the figures as JSON")
+
+    one = command("crossings", "shortest benches of each block at the crossings, outside CI", cmd_crossings)
+    one.add_argument("--targets", default="targets/vco.toml", help="crossing runs and the benches they take")
+    one.add_argument("--limits", default="signoff/vco.limits.toml", help="locked limits whose rows are judged")
+    one.add_argument("--build", default="build", help="build folder that make filled")
+    one.add_argument("--workers", type=COUNT, default=2, help="ngspice runs at once, one thread each")
+    one.add_argument("--out", default="build/crossings", help="folder of the runs and crossings.json")
 
     one = command("gmid", "device tables of sg13_lv_nmos and sg13_lv_pmos at each corner and crossing", cmd_gmid)
     one.add_argument("--limits", default="signoff/vco.limits.toml", help="locked limits whose corners are swept")
