@@ -39,7 +39,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A varactor with drain, source and bulk at VTUNE tunes in a U, 435 MHz to 461 MHz and back to 432 MHz over 0 V to 1.2 V.
      - high
      - N-well at VDD, drain and source at VTUNE, and the gate coupled and biased where the step falls outside 0 V to VDD. Five VTUNE points per code.
-     - Release 2 (tuning bench, monotonic for every code), not built yet
+     - tests/test_vco_transient_benches.py runs benches/tuning.sp on the built core at tt, ss and ff and fails unless the frequency of every code used falls from each of the seven VTUNE points, 0 V to VDD, to the next. In the run of this landing every code fell, and the smallest fall was 0.033 MHz at ff, code 10, from 0.9 V to 1.26 V. The sign-off run prints the same flags.
    * - 6
      - Narrowing the turns at fixed d and n moves Rp from 1305 ohm to 1174 ohm and the current from 0.27 mA to 0.30 mA, far from 1.5 mA.
      - medium
@@ -74,7 +74,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 2 Second review
 ---------------
 
-A second reading of the plan and the specification gave the five cases below, and the fix of each is now in the plan. Cases 1 and 2 concern the spiral, and the tests named in the table hold their spiral part. The figures of case 1 come from the ngspice deck of tests/test_review_cases.py. Cases 3 to 5 concern the VCO core. Their figures are those of the reading and have not been run in this project. Cases 4 and 5 are held by the start-up and amplitude benches, and case 3 stands in the open item of tuning_cover until the tuning bench exists.
+A second reading of the plan and the specification gave the five cases below, and the fix of each is now in the plan. Cases 1 and 2 concern the spiral, and the tests named in the table hold their spiral part. The figures of case 1 come from the ngspice deck of tests/test_review_cases.py. Cases 3 to 5 concern the VCO core. Their figures are those of the reading and have not been run in this project. Cases 4 and 5 are held by the start-up and amplitude benches, and case 3 by the tuning bench.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ A second reading of the plan and the specification gave the five cases below, an
    * - 3
      - The charge pump holds its match only from 0.3 V to 0.9 V, but tuning cover and band overlap were to count frequencies reached up to VDD.
      - Band overlap and cover_pct are to be computed over VTUNE from 0.3 V to 0.9 V, with the monotonic check kept over 0 V to VDD.
-     - Release 2 (tuning bench), not built yet; the rule stands in the open item of tuning_cover
+     - benches/tuning.sp (cover_pct over VTUNE 0.3 V to 0.9 V, monotonic flags over 0 V to VDD), the tuning_cover/schematic item of the sign-off run, and tests/test_vco_transient_benches.py (a stand-in whose bands overlap, one with gaps between its bands, and one that rises at VDD)
    * - 4
      - The start-up bench subtracted bank and varactor loss from the negative conductance and ran at one code, giving 2.0 where the true ratio is 1.83.
      - Spiral, bank and varactor loss count as tank loss in the sizing and the bench, and the lowest ratio over the codes used and both VTUNE ends is reported.
@@ -103,12 +103,12 @@ A second reading of the plan and the specification gave the five cases below, an
    * - 5
      - The benches left out the 50 fF loads that the sizing assumes, which moves the top band edge by 1.4 %.
      - Every vco_core bench places 50 fF from LA to VSS and from LB to VSS, on the schematic and on the extracted runs.
-     - benches/startup.sp and benches/amplitude.sp place both loads; the tuning, Monte Carlo, enable and noise benches of Release 2 are not built yet
+     - benches/startup.sp, amplitude.sp, tuning.sp, montecarlo.sp and enable.sp place both loads; the noise bench of Release 2 is not built yet
 
 3 Release 2 review
 ------------------
 
-Before the VCO core is sized, the Release 2 plan was read against the Release 1 figures of the chosen octagon (d 555.28 um, w 7.78 um, 15 turns, lumped L 86.8 nH and Rp 1418 ohm, balanced L 102.8 nH at 433 MHz). Five findings came back, numbered on from the plan review, and each is now fixed in the plan. The failing cases give the figures of that reading. The table below gives each finding with its failing case, its severity, the fix in the plan and the test, run or issue that covers it. Findings 12, 13 and 16 concern the VCO sizing of Release 2. The sizing's own tests and the comparison with the start-up bench are named, and the comparison with the tuning bench comes with that bench.
+Before the VCO core is sized, the Release 2 plan was read against the Release 1 figures of the chosen octagon (d 555.28 um, w 7.78 um, 15 turns, lumped L 86.8 nH and Rp 1418 ohm, balanced L 102.8 nH at 433 MHz). Five findings came back, numbered on from the plan review, and each is now fixed in the plan. The failing cases give the figures of that reading. The table below gives each finding with its failing case, its severity, the fix in the plan and the test, run or issue that covers it. Findings 12, 13 and 16 concern the VCO sizing of Release 2. The sizing's own tests and the comparisons with the start-up and tuning benches are named.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +123,7 @@ Before the VCO core is sized, the Release 2 plan was read against the Release 1 
      - The balanced effective L of 102.8 nH already holds 0.243 pF of the spiral's own capacitance. Adding that capacitance again puts a 433 MHz tank at 397.7 MHz, and a bank sized to it runs at 471 MHz, 8.8 % high. A fixed L also overstates the tuning gain by 12 %.
      - high
      - Resonance is solved on the admittance of spiral_pi itself at each corner's temperature, and only the core's capacitance is added to it.
-     - tests/test_resonance.py (the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %), tests/test_vco.py (the middle code at 433 MHz on that resonance); tests/test_vco_agreement.py (the tool's resonance of every code at VTUNE 0.3 V and 0.9 V against the start-up bench's AC resonance at ss within 1 %, worst -0.30 % at code 0 in the run of this landing); each code's frequency against the tuning bench's transient at tt comes with the tuning bench
+     - tests/test_resonance.py (the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %), tests/test_vco.py (the middle code at 433 MHz on that resonance); tests/test_vco_agreement.py (the tool's resonance of every code at VTUNE 0.3 V and 0.9 V against the start-up bench's AC resonance at ss within 1 %, worst -0.30 % at code 0 in the run of this landing); tests/test_vco_transient_benches.py (the tool's frequency of every code used at the seven VTUNE points against the tuning bench's transient at tt within 1 %), a listed miss in tests/misses.md, because the oscillation runs 1.5 % to 2.1 % above the tool's small-signal resonance
    * - 13
      - At ss and 85 C the hot spiral has Rp 1192 ohm at 433 MHz but 1058 ohm at 407 MHz, the low end of the lowest code, so a ratio sized to 2.2 at 433 MHz falls to 1.95 there.
      - medium

@@ -179,3 +179,138 @@ def startup(corner_name, cells, folder, limits=LIMITS):
     vco_core netlists) and return startup_figures() of it."""
     output = run(BENCHES / "startup.sp", corner(corner_name, limits), cells, folder)
     return startup_figures(output)
+
+
+# -----------------------------------------------------------------------------
+# Tuning bench
+# -----------------------------------------------------------------------------
+
+CENTRE_MHZ = 433.0
+POINTS_MV = (0, 300, 450, 600, 750, 900)
+BAND_MV = (300, 900)
+COVER_TOLERANCE_PCT = 1e-3
+
+_FREQUENCY = re.compile(r"^fosc_mhz_c(\d+)_v(\d+)$")
+_FLAG = re.compile(r"^monotonic_c(\d+)$")
+
+
+def cover(bands, centre=CENTRE_MHZ):
+    """Band around centre reached without a gap, in percent of centre on the
+    nearer side, with the lowest and highest frequency of that reach. bands
+    holds (low, top) pairs in MHz; bands that overlap or touch join. A centre
+    outside every band gives 0 and no reach."""
+    bands = [(float(low), float(top)) for low, top in bands]
+    if any(not (low <= top) for low, top in bands):
+        raise FouvoError(f"a band's low end lies above its top: {bands}")
+    if not any(low <= centre <= top for low, top in bands):
+        return 0.0, None, None
+    low = top = centre
+    grown = True
+    while grown:
+        grown = False
+        for band_low, band_top in bands:
+            if band_low <= top and band_top >= low and (band_low < low or band_top > top):
+                low, top = min(low, band_low), max(top, band_top)
+                grown = True
+    return 100.0 * min(centre - low, top - centre) / centre, low, top
+
+
+def falls(points):
+    """Whether the frequency falls strictly from each VTUNE point to the next;
+    points holds (VTUNE, frequency) pairs."""
+    ordered = [frequency for _, frequency in sorted(points)]
+    return all(later < earlier for earlier, later in zip(ordered, ordered[1:]))
+
+
+def tuning_figures(output):
+    """Frequencies of every code measured at every VTUNE point, and cover_pct
+    and monotonic recomputed from them. The bench's own cover_pct, monotonic
+    and per-code flags must agree with the recomputed ones."""
+    found = printed(output)
+    frequencies = {}
+    flags = {}
+    for name, values in found.items():
+        match = _FREQUENCY.match(name) or _FLAG.match(name)
+        if not match:
+            continue
+        if len(values) != 1:
+            raise FouvoError(f"the bench printed {name} {len(values)} times")
+        if match.re is _FLAG:
+            flags[int(match.group(1))] = values[0]
+        else:
+            frequencies.setdefault(int(match.group(1)), {})[int(match.group(2))] = values[0]
+
+    count = single(found, "codes_used")
+    if count != len(frequencies):
+        raise FouvoError(f"the bench printed codes_used = {count:g} but the frequencies of {len(frequencies)} codes")
+    for code, points in sorted(frequencies.items()):
+        top = [volts for volts in points if volts > BAND_MV[1]]
+        if sorted(points) != [*POINTS_MV, *top] or len(top) != 1:
+            raise FouvoError(f"code {code} was measured at VTUNE {sorted(points)} mV, not at "
+                             f"{', '.join(map(str, POINTS_MV))} mV and VDD")
+        if not all(value > 0 for value in points.values()):
+            raise FouvoError(f"code {code} has a frequency that is not positive: {points}")
+    if sorted(flags) != sorted(frequencies):
+        raise FouvoError(f"the bench printed monotonic flags of codes {sorted(flags)}, but measured {sorted(frequencies)}")
+
+    bands = {}
+    monotonic = {}
+    for code, points in frequencies.items():
+        inside = [value for volts, value in points.items() if BAND_MV[0] <= volts <= BAND_MV[1]]
+        bands[code] = (min(inside), max(inside))
+        monotonic[code] = falls(points.items())
+        if flags[code] != float(monotonic[code]):
+            raise FouvoError(f"the bench printed monotonic_c{code} = {flags[code]:g}, but its frequencies "
+                             f"give {int(monotonic[code])}")
+    percent, low, top = cover(bands.values())
+    every = bool(frequencies) and all(monotonic.values())
+
+    printed_cover = single(found, "cover_pct")
+    if abs(printed_cover - percent) > COVER_TOLERANCE_PCT:
+        raise FouvoError(f"the bench printed cover_pct = {printed_cover:g}, but its frequencies give {percent:.6g}")
+    if single(found, "monotonic") != float(every):
+        raise FouvoError(f"the bench printed monotonic = {single(found, 'monotonic'):g}, but its frequencies "
+                         f"give {int(every)}")
+    return {
+        "cover_pct":    percent,
+        "reach_mhz":    (low, top),
+        "monotonic":    every,
+        "codes":        sorted(frequencies),
+        "frequencies":  {code: {volts / 1000: value for volts, value in sorted(points.items())}
+                         for code, points in frequencies.items()},
+        "bands":        bands,
+        "falls":        monotonic,
+    }
+
+
+# -----------------------------------------------------------------------------
+# Monte Carlo and enable benches
+# -----------------------------------------------------------------------------
+
+ASYMMETRY_TOLERANCE_PCT = 1e-3
+
+
+def asymmetry(swing_p, swing_n):
+    """200 (A_P - A_N) / (A_P + A_N) in percent, of the single-ended swings."""
+    if not (swing_p > 0 and swing_n > 0):
+        raise FouvoError(f"swings of {swing_p:g} and {swing_n:g} leave no asymmetry to take")
+    return 200.0 * (swing_p - swing_n) / (swing_p + swing_n)
+
+
+def montecarlo_figures(output):
+    """asym_pct of a montecarlo run, held to the swings printed beside it."""
+    found = printed(output)
+    swings = [single(found, name) for name in ("swing_la_mvpp", "swing_lb_mvpp")]
+    percent = single(found, "asym_pct")
+    expected = asymmetry(*swings)
+    if abs(percent - expected) > ASYMMETRY_TOLERANCE_PCT:
+        raise FouvoError(f"the bench printed asym_pct = {percent:g}, but its swings give {expected:.6g}")
+    return {"asym_pct": percent, "swing_la_mvpp": swings[0], "swing_lb_mvpp": swings[1],
+            "code": int(single(found, "code_measured"))}
+
+
+def enable_figures(output):
+    """settle_ns of an enable run, with the final amplitude and the code."""
+    found = printed(output)
+    return {"settle_ns": single(found, "settle_ns"), "code": int(single(found, "code_measured")),
+            "amplitude_final_mv": single(found, "amplitude_final_mv")}

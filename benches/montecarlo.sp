@@ -1,0 +1,158 @@
+montecarlo bench of the VCO core
+* -----------------------------------------------------------------------------
+* montecarlo.sp   Amplitude asymmetry of LA and LB under mismatch
+* -----------------------------------------------------------------------------
+
+* supplies and controls
+Vdd     vdd    0     {vdd}
+Iref    vdd    iref  10u
+Ven     en     0     {vdd}
+Vtune   vtune  0     0.6
+Vb3     b3     0     0
+Vb2     b2     0     0
+Vb1     b1     0     0
+Vb0     b0     0     0
+
+* core with its tank and loads
+Xdut    vdd 0 la lb vtune b3 b2 b1 b0 en iref   vco_core
+Xtank   la lb 0                                 spiral_pi
+Cla     la     0     50f
+Clb     lb     0     50f
+
+* A balanced AC drive finds the resonance, and in the transient the same
+* source gives the kick, scaled to the tank.
+Idrive  lb     la    dc 0  ac 1  pulse(0 1m 50p 10p 10p 200p 1)
+
+.control
+save la lb vdd
+option noinit
+
+* results
+setplot new
+set results = $curplot
+let fr3 = vector(16) * 0
+let fr9 = vector(16) * 0
+let kick = 0.4
+let cycles = 50
+let measured = 20
+
+op
+set opplot = $curplot
+let vsup = v(vdd)
+setplot $results
+let vsup = {$opplot}.vsup
+destroy $opplot
+
+* resonance of every code at both ends of VTUNE
+* A resonance below the sweep is kept as 0 and one above it as 1e12.
+let code = 0
+while code < 16
+  let level = floor(code / 8) * vsup
+  alter @vb3[dc] = $&level
+  let level = (floor(code / 4) - 2 * floor(code / 8)) * vsup
+  alter @vb2[dc] = $&level
+  let level = (floor(code / 2) - 2 * floor(code / 4)) * vsup
+  alter @vb1[dc] = $&level
+  let level = (code - 2 * floor(code / 2)) * vsup
+  alter @vb0[dc] = $&level
+  foreach end 3 9
+    alter @vtune[dc] = 0.$end
+    ac lin 501 250meg 750meg
+    set acplot = $curplot
+    let b = imag(1 / (v(la) - v(lb)))
+    let f = real(frequency)
+    let n = floor(mean(b lt 0) * length(b) + 0.5)
+    let fr = 0
+    if n eq length(b)
+      let fr = 1e12
+    end
+    if (n > 0) & (n < length(b))
+      let lo = n - 1
+      let fr = f[lo] - b[lo] * (f[n] - f[lo]) / (b[n] - b[lo])
+    end
+    setplot $results
+    let fr{$end}[$&code] = {$acplot}.fr
+    destroy $acplot
+  end
+  let code = code + 1
+end
+
+* codes whose band over VTUNE 0.3 V to 0.9 V reaches 424 MHz to 442 MHz
+let used = vector(16) * 0
+let count = 0
+let code = 0
+while code < 16
+  let fa = fr3[code]
+  let fb = fr9[code]
+  let low = fa
+  let top = fb
+  if fb < fa
+    let low = fb
+    let top = fa
+  end
+  if (low <= 442e6) & (top >= 424e6)
+    let used[$&count] = code
+    let count = count + 1
+  end
+  let code = code + 1
+end
+echo "codes_used = $&count"
+
+* no code in the window leaves a failing asymmetry
+if count eq 0
+  echo "no code reaches 424 MHz to 442 MHz over VTUNE 0.3 V to 0.9 V"
+  echo "asym_pct = 100"
+end
+
+* middle code used at VTUNE 0.6 V
+if count > 0
+  let code = used[floor((count - 1) / 2)]
+  echo "code_measured = $&code"
+  let level = floor(code / 8) * vsup
+  alter @vb3[dc] = $&level
+  let level = (floor(code / 4) - 2 * floor(code / 8)) * vsup
+  alter @vb2[dc] = $&level
+  let level = (floor(code / 2) - 2 * floor(code / 4)) * vsup
+  alter @vb1[dc] = $&level
+  let level = (code - 2 * floor(code / 2)) * vsup
+  alter @vb0[dc] = $&level
+  alter @vtune[dc] = 0.6
+
+  * resonance and tank capacitance
+  * dB/domega is twice the tank capacitance at resonance.
+  ac lin 501 250meg 750meg
+  set acplot = $curplot
+  let b = imag(1 / (v(la) - v(lb)))
+  let f = real(frequency)
+  let n = floor(mean(b lt 0) * length(b) + 0.5)
+  let lo = n - 1
+  let fr = f[lo] - b[lo] * (f[n] - f[lo]) / (b[n] - b[lo])
+  let ceff = (b[n] - b[lo]) / (2 * pi * (f[n] - f[lo])) / 2
+  setplot $results
+  let period = 1 / {$acplot}.fr
+  let peak = kick * {$acplot}.ceff / 210p
+  destroy $acplot
+  alter @idrive[pulse] = [ 0 $&peak 50p 10p 10p 200p 1 ]
+  let tstep = period / 100
+  let tstop = cycles * period
+
+  * single-ended swings over the last whole cycles
+  tran $&tstep $&tstop
+  set tranplot = $curplot
+  let vd = v(la) - v(lb)
+  meas tran tlast when vd=0 rise=last
+  let tfrom = tlast - ({$results}.measured + 0.5) * {$results}.period
+  meas tran tfirst when vd=0 rise=1 td=$&tfrom
+  meas tran swingp pp v(la) from=$&tfirst to=$&tlast
+  meas tran swingn pp v(lb) from=$&tfirst to=$&tlast
+  let asym = 200 * (swingp - swingn) / (swingp + swingn)
+  let millivolts = swingp * 1000
+  echo "swing_la_mvpp = $&millivolts"
+  let millivolts = swingn * 1000
+  echo "swing_lb_mvpp = $&millivolts"
+  echo "asym_pct = $&asym"
+  setplot $results
+  destroy $tranplot
+end
+.endc
+.end

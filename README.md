@@ -92,7 +92,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 The core is rendered from templates/vco_core.spice.j2 and the sizes in build/vco/sizes.json. Without that file `fouvo netlists` writes the spiral's netlists alone and prints that vco_core was not rendered, and sign-off then fails the core's rows on the missing schematic. The bank (`vco_bank`) and the varactor (`vco_varactor`) are subcircuits of their own, so that the start-up bench can drive them alone. Until the core is laid out, signoff judges each of its rows on the schematic (the items ROW/schematic) at tt, ss and ff.
 
-Both benches load LA and LB with 50 fF each, use `spiral_pi` as the tank and feed IREF with 10 uA. Each first finds the codes used, those whose band over VTUNE 0.3 V to 0.9 V reaches 424 MHz to 442 MHz, from the resonance of the whole tank in an AC sweep of every code at both ends of VTUNE. The figures that they print are listed below.
+Every core bench loads LA and LB with 50 fF each, uses `spiral_pi` as the tank and feeds IREF with 10 uA. Each first finds the codes used, those whose band over VTUNE 0.3 V to 0.9 V reaches 424 MHz to 442 MHz, from the resonance of the whole tank in an AC sweep of every code at both ends of VTUNE. The transients of the tuning and Monte Carlo benches start from a differential kick of 0.4 V, near the steady amplitude, whose charge is scaled to the tank capacitance from the slope of the AC susceptance, and they run 50 cycles of the AC resonance with 100 steps a cycle. The figures that the benches print are listed below.
 
 | Bench | Figure | Meaning |
 |---|---|---|
@@ -104,8 +104,20 @@ Both benches load LA and LB with 50 fF each, use `spiral_pi` as the tank and fee
 | amplitude | `swing_mvpp` | differential peak-to-peak over about 20 whole cycles at the end of a 50-cycle transient from a kick, one value for each code measured |
 | amplitude | `core_ma` | mean VDD current over the same cycles, IREF included, one value for each code measured |
 | amplitude | `code_measured`, `fr_mhz_cK`, `fosc_mhz_cK` | the lowest, middle and highest code used, with the AC resonance at VTUNE 0.6 V that sets the run's length and the frequency of the oscillation |
+| tuning | `fosc_mhz_cK_vM` | frequency of code K at VTUNE M mV (0, 300, 450, 600, 750 and 900 mV and VDD), from the rising zero crossings of the last 20 whole cycles |
+| tuning | `cover_pct` | 100 min(433 - f_low, f_high - 433) / 433, where f_low to f_high is the reach around 433 MHz of the code bands (the lowest to the highest frequency of each code over VTUNE 0.3 V to 0.9 V) joined where neighbouring bands overlap or touch; 0 when 433 MHz lies in no band |
+| tuning | `cover_low_mhz`, `cover_top_mhz` | f_low and f_high of that reach |
+| tuning | `monotonic_cK`, `monotonic` | 1 when the frequency of code K (of every code) falls from each of the seven VTUNE points to the next, else 0 |
+| montecarlo | `asym_pct` | 200 (A_P - A_N) / (A_P + A_N) at the middle code used and VTUNE 0.6 V, where A_P and A_N are the peak-to-peak swings at LA and LB over the last 20 whole cycles; 100 when no code reaches the window |
+| montecarlo | `swing_la_mvpp`, `swing_lb_mvpp`, `code_measured` | A_P, A_N and the code |
+| enable | `settle_ns` | time from EN rising through half of VDD to the start of the first one-cycle window after which every window's differential amplitude lies within 10 % of the final amplitude; 1e6 when that is not decided within the run |
+| enable | `amplitude_final_mv`, `amplitude_spread`, `windows_settled` | the final amplitude (mean of the last 20 windows), their spread relative to it, and the windows before the settled ones |
 
-`fouvo.benches` runs either bench at a corner of the locked limits outside signoff, with the same model sections, and `fouvo.benches.startup` returns the ratios of each code used at each VTUNE end. tests/test_startup_check.py is the independent start-up check. At the typical corner, at the code and VTUNE end of the lowest ratio, a transient with the tail at the predicted start-up current must grow from a 1 mV kick over 40 cycles and one at half of it must decay, and a bisection of six steps finds the measured threshold.
+The enable bench holds the core at the middle code used and VTUNE 0.6 V with no kick, and EN rises at 1 ns with IREF from a source that gives way as IREF nears VDD, as the reference mirror on the chip does. The core starts from EN alone in ngspice. A run lasts 600 cycles, and it is decided only if at least 100 settled windows follow the settling point, the last 20 windows spread by at most 2 % and the final amplitude exceeds 1 mV. In any other case the bench prints 1e6 ns, which fails the row.
+
+The Monte Carlo bench runs once for each mismatch sample that signoff draws (40 at each of tt, ss and ff). signoff judges asym_pct by its mean plus and minus three standard deviations.
+
+`fouvo.benches` runs any bench at a corner of the locked limits outside signoff, with the same model sections, and `fouvo.benches.startup` returns the ratios of each code used at each VTUNE end. `fouvo.benches.tuning_figures` reads a tuning run, recomputes cover_pct and the monotonic flags from the printed frequencies and refuses a run whose own figures disagree with them. The monotonic flag has no row in the specification, and signoff's goals see only the figures of its rows, so tests/test_vco_transient_benches.py runs the tuning bench on the built core at tt, ss and ff and fails if any code used does not fall monotonically. tests/test_startup_check.py is the independent start-up check. At the typical corner, at the code and VTUNE end of the lowest ratio, a transient with the tail at the predicted start-up current must grow from a 1 mV kick over 40 cycles and one at half of it must decay, and a bisection of six steps finds the measured threshold.
 
 ## 5 One spiral
 
