@@ -8,6 +8,7 @@ from pathlib import Path
 import jinja2
 
 from fouvo import FouvoError, files
+from fouvo.vco import cells
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
@@ -173,7 +174,25 @@ def _checked(sizes):
         "device":   _mos(varactor, "device", "varactor", PMOS),
         "coupling": _plate(varactor, "coupling", "varactor"),
         "bias":     bias,
+        "divider":  None,
     }
+
+    # a gate bias divider is optional; without one the gates are held at VSS
+    if "divider" in varactor:
+        table = _table(varactor, "divider", "varactor")
+        upper = _whole(table, "upper", "varactor.divider", 0)
+        lower = _whole(table, "lower", "varactor.divider", 0)
+        if bool(upper) != bool(lower):
+            raise FouvoError(f"varactor.divider has {upper} upper and {lower} lower units; both or neither must be "
+                             f"above zero")
+        if upper:
+            unit = _plate(varactor, "divider", "varactor")
+            unit["b"] = _whole(table, "b", "varactor.divider", 0)
+            found["varactor"]["divider"] = {**unit, "upper": upper, "lower": lower}
+            held = _table(varactor, "decoupling", "varactor")
+            count = _whole(held, "count", "varactor.decoupling", 0)
+            found["varactor"]["decoupling"] = {"count": count,
+                                               **(_plate(varactor, "decoupling", "varactor") if count else {})}
     return found
 
 
@@ -181,6 +200,7 @@ def core_values(sizes, source="sizes.json"):
     """Template values of vco_core from the checked sizes of read_sizes()."""
     found = sizes["checked"]
     bank = found["bank"]
+    divider = found["varactor"]["divider"]
     unit = bank["switch_unit"]
     bits = [{"k": k, "units": 2 ** k,
              "switch": _shown({"w_um": unit["w_um"] * 2 ** k, "l_um": unit["l_um"], "ng": unit["ng"] * 2 ** k})}
@@ -193,8 +213,15 @@ def core_values(sizes, source="sizes.json"):
         source=source, ratio=sizes["ratio"], bits=bits,
         bank={"unit": _shown(bank["unit"]), "pullup": _shown(bank["pullup"]), "fixed": fixed},
         varactor={"device": _shown(found["varactor"]["device"]), "coupling": _shown(found["varactor"]["coupling"]),
-                  "bias": {**_shown(found["varactor"]["bias"]), "b": str(found["varactor"]["bias"]["b"])}},
+                  "bias": {**_shown(found["varactor"]["bias"]), "b": str(found["varactor"]["bias"]["b"])},
+                  "held": "VB" if divider else "VSS", "divider": None},
     )
+    if divider:
+        upper, lower = divider["upper"], divider["lower"]
+        values["varactor"]["divider"] = {**_shown(divider), "b": str(divider["b"]), "lower": lower,
+                                         "nodes": cells.divider_nodes(upper, lower)}
+        held = found["varactor"]["decoupling"]
+        values["varactor"]["decoupling"] = {"count": held["count"], **(_shown(held) if held["count"] else {})}
     return values
 
 

@@ -14,6 +14,10 @@ SKIP = 2
 WINDOW = 5
 STEPS = 6
 
+# oscillation runs: cycles run and whole cycles read at their end
+OSCILLATION_CYCLES = 50
+OSCILLATION_READ = 20
+
 # lines of benches/startup.sp that a run at another tail current replaces
 IREF_LINE = "Iref    vdd    iref  10u"
 
@@ -103,6 +107,25 @@ def growth(amplitudes, cycles=CYCLES, skip=SKIP, window=WINDOW):
     return float(amplitudes[-window:].mean() / first)
 
 
+def cycle_frequency(time, difference, cycles=OSCILLATION_READ):
+    """Frequency in Hz over the last whole cycles of V(LA) - V(LB), from its
+    rising zero crossings, each placed by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if time.shape != difference.shape or time.ndim != 1 or time.size < 3:
+        raise FouvoError("the transient holds no usable time and voltage vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(difference))):
+        raise FouvoError("the transient holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise FouvoError("the transient's time does not rise")
+    rising = np.nonzero((difference[:-1] < 0) & (difference[1:] >= 0))[0]
+    if rising.size < cycles + 1:
+        raise FouvoError(f"the transient holds {max(rising.size - 1, 0)} whole cycles, fewer than the {cycles} read")
+    a, b = difference[rising], difference[rising + 1]
+    crossings = time[rising] + (time[rising + 1] - time[rising]) * -a / (b - a)
+    return float(cycles / (crossings[-1] - crossings[-1 - cycles]))
+
+
 def read_kick(path):
     """Time and V(LA) - V(LB) of the transient plot that a kick run wrote."""
     for plot in ngspice.read_raw(path):
@@ -150,6 +173,35 @@ def kick(corner, cells, sizes, tail_ua, code, vtune, folder, cycles=CYCLES, kick
     return {"tail_ua": tail_ua, "code": code, "vtune": vtune, "fr_mhz": found["fr_mhz"],
             "ceff_pf": found["ceff_pf"], "cycles": int(amplitudes.size),
             "growth": growth(amplitudes, cycles)}
+
+
+def oscillation(corner, cells, sizes, code, vtune, kick_v, folder, cycles=OSCILLATION_CYCLES):
+    """Transient of the core at its own tail current, kicked to kick_v near
+    its steady amplitude, at one code and VTUNE. Returns the frequency over
+    the last whole cycles and the resonance that set the run's length."""
+    if not 0 <= code < 16:
+        raise FouvoError(f"code {code} is not one of 0 to 15")
+    includes = []
+    for cell in cells:
+        cell = Path(cell).resolve()
+        if not cell.is_file():
+            raise FouvoError(f"netlist {cell} is missing")
+        includes.append(f'.include "{cell}"')
+    levels = {f"b{bit}": corner["vdd"] * ((code >> bit) & 1) for bit in range(4)}
+    text = DECK.format(header=benches.header(corner), includes="\n".join(includes), iref_ua=sizes["iref_ua"],
+                       vtune=vtune, kick=kick_v, cycles=cycles, **levels)
+    folder = Path(folder)
+    env = ngspice.kit_folder(folder)
+    raw = folder / "kick.raw"
+    raw.unlink(missing_ok=True)
+    output = ngspice.run(text, folder, "kick", env=env)
+    found = ngspice.figures(output, ["fr_mhz"])
+    time, difference = read_kick(raw)
+    read = min(OSCILLATION_READ, cycles // 2)
+    swing = difference[time >= time[-1] - read / found["fr_mhz"] / 1e6]
+    return {"code": code, "vtune": vtune, "fr_mhz": found["fr_mhz"],
+            "fosc_mhz": cycle_frequency(time, difference, read) / 1e6,
+            "swing_mvpp": float((swing.max() - swing.min()) * 1e3)}
 
 
 def worst_point(figures):

@@ -28,8 +28,18 @@ XF{{ unit }}  LA  LB  cap_cmim  w={{ bank.fixed.w }} l={{ bank.fixed.l }}
 {%- for side, node in (("A", "LA"), ("B", "LB")) %}
 XCC{{ side }}  {{ node }}  G{{ side }}  cap_cmim  w={{ varactor.coupling.w }} l={{ varactor.coupling.l }}
 XV{{ side }}   VTUNE  G{{ side }}  VTUNE  VDD  sg13_lv_pmos  w={{ varactor.device.w }} l={{ varactor.device.l }} ng={{ varactor.device.ng }}
-XRB{{ side }}  G{{ side }}  VSS  VSS  rppd  w={{ varactor.bias.w }} l={{ varactor.bias.l }} b={{ varactor.bias.b }}
+XRB{{ side }}  G{{ side }}  {{ varactor.held }}  VSS  rppd  w={{ varactor.bias.w }} l={{ varactor.bias.l }} b={{ varactor.bias.b }}
 {%- endfor %}
+{%- if varactor.divider %}
+
+* gate bias, {{ varactor.divider.lower }} of {{ varactor.divider.nodes | length - 1 }} rppd units from VSS
+{%- for k in range(varactor.divider.nodes | length - 1) %}
+XRD{{ k }}  {{ varactor.divider.nodes[k] }}  {{ varactor.divider.nodes[k + 1] }}  VSS  rppd  w={{ varactor.divider.w }} l={{ varactor.divider.l }} b={{ varactor.divider.b }}
+{%- endfor %}
+{%- for k in range(varactor.decoupling.count) %}
+XCB{{ k }}  VB  VSS  cap_cmim  w={{ varactor.decoupling.w }} l={{ varactor.decoupling.l }}
+{%- endfor %}
+{%- endif %}
 .ends vco_varactor
 
 .subckt vco_core VDD VSS LA LB VTUNE B3 B2 B1 B0 EN IREF

@@ -129,16 +129,48 @@ def test_ratio_row_just_under_the_margin_fails():
     assert sizing._row("ratio", "ss", 2.201, 2.2, "min")["pass"]
 
 
-def test_codes_used_above_four_fail(sized):
-    """Design review, finding 16: five codes reaching 424 MHz to 442 MHz fail
-    the row and four pass. Codes step by 4.5 MHz, each band 5.4 MHz wide."""
-    config = sized["config"]
-    table = {(code, vtune): 470.0 - 4.5 * code - 9.0 * (vtune - 0.3)
+def _table(first, step=4.5, slope=9.0, reverse=False):
+    """Codes stepping down by step MHz from first, each falling slope MHz a volt."""
+    table = {(code, vtune): first - step * code - slope * (vtune - 0.3)
              for code in range(16) for vtune in (0.3, 0.6, 0.9)}
-    used = sizing.codes_used(table, config, 16)
+    return dict(reversed(list(table.items()))) if reverse else table
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_codes_used_above_four_fail(sized, reverse):
+    """Design review, finding 16: five codes reaching 424 MHz to 442 MHz fail
+    the row and four pass, whichever order the table holds. Codes step by
+    4.5 MHz, each band 5.4 MHz wide."""
+    config = sized["config"]
+    used = sizing.codes_used(_table(470.0, reverse=reverse), config, 16)
     assert used == [6, 7, 8, 9, 10]
     assert not sizing.codes_row("ss", used, config)["pass"]
     assert sizing.codes_row("ss", used[:4], config)["pass"]
+    # a step of 5.4 MHz leaves four codes in the window
+    assert sizing.codes_used(_table(470.0, step=5.4, reverse=reverse), config, 16) == [5, 6, 7, 8]
+
+
+def _rows_of(verdict, name):
+    return [row for row in verdict["rows"] if row["name"] == name]
+
+
+@pytest.mark.parametrize("oscillating, small, fails", [
+    (5, 4, ["codes_used"]),
+    (4, 5, ["codes_used_small_signal"]),
+    (4, 4, []),
+])
+def test_codes_rule_holds_oscillation_and_resonance_alike(sized, oscillating, small, fails):
+    """Finding 16 on the final rule: the codes that oscillate in the window
+    and the codes whose small-signal resonance reaches it are each held to
+    four, so five of either fails the verdict."""
+    sizes = copy.deepcopy(sized["sizes"])
+    sizes["corners"]["ff"]["codes_used"] = list(range(5, 5 + oscillating))
+    sizes["corners"]["ff"]["codes_used_small_signal"] = list(range(4, 4 + small))
+    config, corners = sized["config"], list(sized["corners"].values())
+    judged = sizing.verdict(config, corners, LIMITS, sizes)
+    failed = sorted(row["name"] for row in judged["rows"] if not row["pass"] and row["corner"] == "ff")
+    assert failed == fails
+    assert judged["pass"] is (not fails and sized["verdict"]["pass"])
 
 
 def test_design_meets_the_margin_at_every_ratio_corner(sized):
@@ -172,8 +204,8 @@ def test_spiral_loss_at_the_lowest_code_end(sized):
 
 
 def test_middle_code_lands_on_the_carrier(sized):
-    """Code 7 at VTUNE 0.6 V at tt within 0.1 % of 433 MHz on the tool's own
-    resonance of spiral_pi."""
+    """Code 7 at VTUNE 0.6 V at tt oscillates within 0.1 % of 433 MHz by the
+    tool's large-signal prediction on spiral_pi."""
     config = sized["config"]
     found = vco.frequencies(sized["sizes"], "tt")[(config["middle_code"], config["vtune_middle_v"])]
     assert found == pytest.approx(config["carrier_mhz"], rel=config["carrier_tolerance_pct"] / 100)
@@ -187,26 +219,127 @@ def test_ratios_and_frequencies_by_code_and_vtune(sized):
     sizes = sized["sizes"]
     for name in sized["corners"]:
         ratios = vco.ratios(sizes, name)
-        assert set(ratios) == {(code, vtune) for code in vco.codes_used(sizes, name) for vtune in (0.3, 0.9)}
-        frequencies = vco.frequencies(sizes, name)
+        judged = set(vco.codes_used(sizes, name)) | set(vco.codes_used_small_signal(sizes, name))
+        assert set(ratios) == {(code, vtune) for code in judged for vtune in (0.3, 0.9)}
+        frequencies = vco.resonances(sizes, name)
         for (code, vtune), ratio in ratios.items():
             row = next(row for row in sizes["corners"][name]["ratios"]
                        if (row["code"], row["vtune_v"]) == (code, vtune))
             assert row["frequency_mhz"] == pytest.approx(frequencies[(code, vtune)], abs=1e-3)
             assert ratio == pytest.approx(row["g_active_us"] / row["g_tank_us"], rel=1e-4)
         assert frequencies[(7, 0.3)] > frequencies[(7, 0.9)] > frequencies[(8, 0.9)]
+        oscillating = vco.frequencies(sizes, name)
+        assert oscillating[(7, 0.3)] > oscillating[(7, 0.9)] > oscillating[(8, 0.9)]
     with pytest.raises(FouvoError, match="no corner"):
         vco.ratios(sizes, "nokit")
 
 
 def test_varactor_tunes_one_way_over_the_pump_range(sized):
     """Design review, finding 5: with the n-well at VDD and the gate coupled and
-    held at VSS, every code falls in frequency from VTUNE 0.3 V to 0.9 V at
-    every corner, and the band of each code reaches the next."""
-    for name, row in _rows(sized["verdict"], "tuning_fall").items():
-        assert row["pass"], name
-    for name, row in _rows(sized["verdict"], "band_overlap").items():
-        assert row["pass"], name
+    biased from the divider, every code falls in frequency from VTUNE 0.3 V
+    to 0.9 V and from 0 V to VDD at every corner, by resonance and by
+    oscillation, the band of each code reaches the next by overlap_min of
+    the narrower band, and the varactor's step lies inside 0.3 V to 0.9 V."""
+    names = ("tuning_fall", "oscillation_fall", "monotonic", "oscillation_monotonic", "band_overlap",
+             "varactor_step_low", "varactor_step_high", "window_gap", "window_gap_l0.94", "window_gap_l1")
+    for name in names:
+        rows = _rows(sized["verdict"], name)
+        assert set(rows) == set(sized["corners"]), name
+        for corner, row in rows.items():
+            assert row["pass"], (name, corner)
+
+
+def _curve(middle, width=0.2, low=40.0, high=120.0):
+    grid = np.round(np.arange(0, 1.2001, 0.05), 6)
+    return grid, low + (high - low) / (1 + np.exp(-(grid - middle) / (width / 4.4)))
+
+
+def test_step_position_of_a_logistic_step():
+    """A logistic C(V) centred at 0.62 V with a 10 % to 90 % width of 0.2 V."""
+    grid, curve = _curve(0.62)
+    found = sizing.step_position(grid, curve)
+    assert found["middle_v"] == pytest.approx(0.62, abs=0.01)
+    assert found["v90_v"] - found["v10_v"] == pytest.approx(0.2, abs=0.02)
+    assert found["steepest_v"] == pytest.approx(0.625, abs=0.03)
+
+
+@pytest.mark.parametrize("middle, failed", [(0.44, "varactor_step_low"), (0.46, None),
+                                            (0.74, None), (0.76, "varactor_step_high")])
+def test_step_rows_just_inside_and_past_the_margin(sized, middle, failed):
+    """With a margin of 0.05 V, 10 % points at 0.34 V and 0.36 V and 90 %
+    points at 0.84 V and 0.86 V."""
+    step = {"v10_v": middle - 0.1, "v90_v": middle + 0.1}
+    rows = {row["name"]: row["pass"] for row in sizing.step_rows("tt", step, sized["config"])}
+    assert [name for name, passed in rows.items() if not passed] == ([failed] if failed else [])
+
+
+def test_step_position_of_a_garbled_curve_fails():
+    grid, curve = _curve(0.6)
+    with pytest.raises(FouvoError, match="does not step"):
+        sizing.step_position(grid, np.full(grid.shape, 80e-15))
+    with pytest.raises(FouvoError, match="not finite"):
+        sizing.step_position(grid, np.where(grid == 0.5, np.nan, curve))
+    with pytest.raises(FouvoError, match="three or more"):
+        sizing.step_position(grid[:2], curve[:2])
+
+
+@pytest.mark.parametrize("bias, vdd, expected", [(0.225, 1.2, (13, 3)), (0.12, 1.2, (18, 2)), (0.0, 1.2, (0, 0))])
+def test_divider_nearest_tap_with_the_most_units(bias, vdd, expected):
+    assert sizing._divider(bias, vdd, 20) == expected
+
+
+def test_overlaps_of_neighbouring_bands():
+    """A band of 10 MHz over the next, 8 MHz lower, overlaps by 2 MHz, a fifth
+    of the narrower band; a gap shows as a negative overlap."""
+    found = sizing.overlaps([(440.0, 450.0), (432.0, 442.0), (420.0, 430.0)])
+    assert found[0] == pytest.approx((2.0, 0.2))
+    assert found[1] == pytest.approx((-2.0, -0.2))
+
+
+def test_lowest_code_from_424_to_407_mhz_is_charged_its_own_loss(sized):
+    """Finding 13, on the case tests/cases/vco_low_code.json: at ss the lowest
+    code used runs from 424 MHz at VTUNE 0.3 V to 407 MHz at 0.9 V. It is a
+    code used, the tool charges the spiral's loss at 407 MHz there (Rp under
+    that at 433 MHz), and the ratio is judged at that code end, where it is
+    lowest."""
+    case = json.loads((ROOT / "tests" / "cases" / "vco_low_code.json").read_text())
+    spiral, corner, config = sized["spiral"], sized["corners"][case["corner"]], sized["config"]
+    temperature, lowest = corner["temp"], case["lowest_code"]
+    pairs_c = case["pairs"]["c_ff"] * 1e-15
+    load = config["load_ff"] * 1e-15 / 2
+    frequency = np.linspace(300e6, 700e6, 41)
+    omega = 2 * np.pi * frequency
+
+    # bank codes 11 MHz apart at VTUNE 0.3 V, and a varactor that moves the lowest code to 407 MHz
+    tops = [case["top_mhz"] + case["code_step_mhz"] * (lowest - code) for code in range(16)]
+    bank = [tank.capacitance_for(spiral, top * 1e6, temperature) - pairs_c - load for top in tops]
+    swing = (tank.capacitance_for(spiral, case["bottom_mhz"] * 1e6, temperature)
+             - tank.capacitance_for(spiral, case["top_mhz"] * 1e6, temperature))
+    vtunes = [0.3, 0.6, 0.9]
+    found = {"corner": case["corner"], "frequency_hz": frequency, "codes": list(range(16)), "vtunes": vtunes,
+             "bank_y": [1j * omega * c for c in bank],
+             "varactor_y": [1j * omega * swing * (vtune - 0.3) / 0.6 for vtune in vtunes],
+             "cmim_area": 1.5e-15, "cmim_edge": 4e-17, "cmim_series": 0.0}
+    passives = sizing.Passives(found, config)
+    table = sizing.bands(spiral, corner, passives, pairs_c, config, full=True)
+    assert table[(lowest, 0.3)] == pytest.approx(case["top_mhz"], abs=0.01)
+    assert table[(lowest, 0.9)] == pytest.approx(case["bottom_mhz"], abs=0.01)
+    used = sizing.codes_used(table, config, 16)
+    assert max(used) == lowest and len(used) <= config["max_codes"]
+
+    # pairs of the case's conductance and capacitance, all in the NMOS pair; each pair counts half
+    idle = {"w_um": 1.0, "gds": 0.0, "gm": 0.0, "cgg": 0.0, "cdd": 0.0, "cgd": 0.0, "cdg": 0.0}
+    point = {"pair_n": {**idle, "gm": 2 * case["pairs"]["g_active_us"] * 1e-6, "cgg": 2 * pairs_c}, "pair_p": idle}
+    rows = sizing.ratio_rows(spiral, corner, passives, point, config,
+                             [(code, vtune) for code in used for vtune in (0.3, 0.9)])
+    low_end = next(row for row in rows if (row["code"], row["vtune_v"]) == (lowest, 0.9))
+    assert low_end["frequency_mhz"] == pytest.approx(case["bottom_mhz"], abs=0.01)
+    at_407 = tank.differential_admittance(spiral, case["bottom_mhz"] * 1e6, temperature)[0].real
+    at_433 = tank.differential_admittance(spiral, 433e6, temperature)[0].real
+    assert low_end["g_spiral_us"] == pytest.approx(at_407 * 1e6, rel=1e-3)
+    assert 1 / at_407 < 1 / at_433
+    assert (sizing.worst(rows)["code"], sizing.worst(rows)["vtune_v"]) == (lowest, 0.9)
+    assert sizing.worst(rows)["ratio"] < case["pairs"]["g_active_us"] * 1e-6 / at_433
 
 
 # -----------------------------------------------------------------------------
@@ -329,13 +462,15 @@ def test_sizes_follow_the_contract(sized):
     assert {device["model"] for device in devices.values()} <= {"sg13_lv_nmos", "sg13_lv_pmos"}
     bank, varactor = sizes["bank"], sizes["varactor"]
     assert bank["bits"] == 4 and bank["fixed"]["count"] >= 0
-    assert set(varactor) == {"device", "coupling", "bias"} and varactor["bias"]["b"] >= 0
+    assert set(varactor) == {"device", "coupling", "bias", "divider", "decoupling"} and varactor["bias"]["b"] >= 0
     assert set(sizes["corners"]) == {"tt", "ss", "ff", "ss_cold", "ff_hot"}
     for found in sizes["corners"].values():
-        assert found["core_ua"] == pytest.approx(found["tail_ua"] + 10.0)
+        assert found["core_ua"] == pytest.approx(found["tail_ua"] + 10.0 + found["divider_ua"], abs=0.01)
+        assert 0 < found["divider_ua"] < 2.0
         assert len(found["frequencies_mhz"]["codes"]) == 16
     text = cells.core_subcircuit(sizes)
-    assert " m=" not in text and text.count("cap_cmim") == 2 * 15 + bank["fixed"]["count"] + 2
+    assert " m=" not in text
+    assert text.count("cap_cmim") == 2 * 15 + bank["fixed"]["count"] + 2 + varactor["decoupling"]["count"]
     assert _complete(sized["verdict"])
 
 

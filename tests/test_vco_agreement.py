@@ -55,8 +55,13 @@ def compare(tool, bench, tolerance):
 # -----------------------------------------------------------------------------
 
 def test_codes_used_agree_at_ss(built, bench_ss):
+    """The bench picks codes by their AC resonance, as the tool's small-signal
+    list does; the tool's ratio covers those and the codes that oscillate in
+    the window."""
     sizes, _ = built
-    assert bench_ss["codes_used"] == vco.codes_used(sizes, "ss")
+    assert bench_ss["codes_used"] == vco.codes_used_small_signal(sizes, "ss")
+    judged = {code for code, _ in vco.ratios(sizes, "ss")}
+    assert judged == set(bench_ss["codes_used"]) | set(vco.codes_used(sizes, "ss"))
 
 
 def test_ratio_at_each_code_end_at_ss(built, bench_ss):
@@ -76,7 +81,7 @@ def test_resonance_of_each_code_at_ss(built, bench_ss):
     sizes, _ = built
     measured = {(code, vtune): value for code, pair in bench_ss["resonances"].items()
                 for vtune, value in zip((0.3, 0.9), pair)}
-    key, worst, within = compare(vco.frequencies(sizes, "ss"), measured, FREQUENCY_TOLERANCE)
+    key, worst, within = compare(vco.resonances(sizes, "ss"), measured, FREQUENCY_TOLERANCE)
     print(f"resonance at ss: worst at code {key[0]}, VTUNE {key[1]} V, {100 * worst:+.3f} %")
     assert within, (key, worst)
 

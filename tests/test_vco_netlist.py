@@ -91,6 +91,47 @@ def test_binary_bank_and_device_counts(rendered):
     assert reference[1:3] == ["REF", "REF"] and tail[2] == "REF"
 
 
+DIVIDED = {"divider":    {"w_um": 0.5, "l_um": 24.0, "b": 7, "upper": 13, "lower": 3},
+           "decoupling": {"w_um": 70.0, "l_um": 70.0, "count": 2}}
+
+
+def test_gate_bias_divider_and_its_capacitor(tmp_path):
+    """With a divider in the sizes, each gate resistor runs to VB, which 13
+    upper and 3 lower rppd units in one string set from VDD, and two
+    cap_cmim hold VB to VSS; the simulator's own model names stay kit ones."""
+    sizes = json.loads(SIZES.read_text())
+    sizes["varactor"].update(copy.deepcopy(DIVIDED))
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(sizes))
+    text = netlist.write_core(netlist.read_sizes(path), tmp_path, source="the test case").read_text()
+    varactor = _subcircuits(text)["vco_varactor"]["lines"]
+    assert _instances(varactor, "XRBA")[0][1:5] == ["GA", "VB", "VSS", "rppd"]
+    assert _instances(varactor, "XRBB")[0][1:5] == ["GB", "VB", "VSS", "rppd"]
+    string = _instances(varactor, r"XRD\d+")
+    assert len(string) == 16 and all(line[3:5] == ["VSS", "rppd"] for line in string)
+    chain = [string[0][1]] + [line[2] for line in string]
+    assert chain[0] == "VDD" and chain[-1] == "VSS" and chain.index("VB") == 13 and len(set(chain)) == 17
+    held = _instances(varactor, r"XCB\d+")
+    assert len(held) == 2 and all(line[1:4] == ["VB", "VSS", "cap_cmim"] for line in held)
+    assert not re.search(r"\bm\s*=", text, re.I)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda varactor: varactor["divider"].update(lower=0), "both or neither"),
+    (lambda varactor: varactor["divider"].update(upper=1.5), "divider.upper"),
+    (lambda varactor: varactor.pop("decoupling"), "decoupling is missing"),
+    (lambda varactor: varactor["decoupling"].update(count=-1), "decoupling.count"),
+])
+def test_garbled_divider_is_refused(tmp_path, change, message):
+    sizes = json.loads(SIZES.read_text())
+    sizes["varactor"].update(copy.deepcopy(DIVIDED))
+    change(sizes["varactor"])
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(sizes))
+    with pytest.raises(FouvoError, match=message):
+        netlist.read_sizes(path)
+
+
 def test_kit_devices_only_and_no_multiplier(rendered):
     path, found = rendered
     text = path.read_text()

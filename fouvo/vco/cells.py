@@ -55,42 +55,78 @@ def bank_subcircuit(bank):
     return "\n".join(lines) + "\n"
 
 
+def _rppd(name, plus, minus, bias, bulk="VSS"):
+    return f"{name:<8} {plus} {minus} {bulk} rppd w={_um(bias['w_um'])} l={_um(bias['l_um'])} b={int(bias['b'])}"
+
+
+def divider_of(varactor):
+    """Upper and lower unit counts of the gate bias divider, (0, 0) without one."""
+    divider = varactor.get("divider") or {}
+    return int(divider.get("upper", 0)), int(divider.get("lower", 0))
+
+
+def divider_nodes(upper, lower):
+    """Nodes of the divider's string from VDD through VB to VSS."""
+    return ["VDD"] + [f"DU{k}" for k in range(1, upper)] + ["VB"] + [f"DL{k}" for k in range(1, lower)] + ["VSS"]
+
+
 def varactor_subcircuit(varactor):
     """vco_varactor: a PMOS a side with drain and source at VTUNE and its
-    n-well at VDD, its gate coupled to the tank and held at VSS by rppd."""
+    n-well at VDD, its gate coupled to the tank and held through rppd at VB,
+    which a divider of rppd units sets from VDD, or at VSS without one."""
     device, coupling, bias = varactor["device"], varactor["coupling"], varactor["bias"]
+    upper, lower = divider_of(varactor)
+    held = "VB" if upper and lower else "VSS"
     lines = [".subckt vco_varactor LA LB VTUNE VDD VSS"]
     for side, port in SIDES:
         gate = f"G{side}"
         lines += [f"XCC{side}     {port} {gate} cap_cmim w={_um(coupling['w_um'])} l={_um(coupling['l_um'])}",
                   _mos(f"XV{side}", "VTUNE", gate, "VTUNE", "VDD", device),
-                  f"XRB{side}     {gate} VSS VSS rppd w={_um(bias['w_um'])} l={_um(bias['l_um'])} b={int(bias['b'])}"]
+                  _rppd(f"XRB{side}", gate, held, bias)]
+    if upper and lower:
+        unit = varactor["divider"]
+        nodes = divider_nodes(upper, lower)
+        lines.append(f"* gate bias, {lower} of {upper + lower} units from VSS")
+        lines += [_rppd(f"XRD{k}", nodes[k], nodes[k + 1], unit) for k in range(upper + lower)]
+        held = varactor.get("decoupling") or {"count": 0}
+        lines += [f"XCB{k:<6} VB VSS cap_cmim w={_um(held['w_um'])} l={_um(held['l_um'])}"
+                  for k in range(int(held["count"]))]
     lines.append(".ends vco_varactor")
     return "\n".join(lines) + "\n"
+
+
+def _active_lines(devices):
+    return ["* pairs",
+            _mos("XN1", "LA", "LB", "TAIL", "VSS", devices["pair_n"]),
+            _mos("XN2", "LB", "LA", "TAIL", "VSS", devices["pair_n"]),
+            _mos("XP1", "LA", "LB", "VDD", "VDD", devices["pair_p"]),
+            _mos("XP2", "LB", "LA", "VDD", "VDD", devices["pair_p"]),
+            "* tail and reference",
+            _mos("XT", "TAIL", "REF", "VSS", "VSS", devices["tail"]),
+            _mos("XR", "REF", "REF", "VSS", "VSS", devices["reference"]),
+            _mos("XE", "IREF", "EN", "REF", "VSS", devices["enable"]),
+            _mos("XD", "REF", "ENB", "VSS", "VSS", devices["enable_pulldown"]),
+            _mos("XIP", "ENB", "EN", "VDD", "VDD", devices["inverter_p"]),
+            _mos("XIN", "ENB", "EN", "VSS", "VSS", devices["inverter_n"])]
 
 
 def core_subcircuit(sizes):
     """vco_core with its bank and varactor, for the tool's own operating-point
     check. The netlist that sign-off reads comes from templates/."""
-    devices = sizes["devices"]
     lines = [".subckt vco_core VDD VSS LA LB VTUNE B3 B2 B1 B0 EN IREF",
-             "* pairs",
-             _mos("XN1", "LA", "LB", "TAIL", "VSS", devices["pair_n"]),
-             _mos("XN2", "LB", "LA", "TAIL", "VSS", devices["pair_n"]),
-             _mos("XP1", "LA", "LB", "VDD", "VDD", devices["pair_p"]),
-             _mos("XP2", "LB", "LA", "VDD", "VDD", devices["pair_p"]),
-             "* tail and reference",
-             _mos("XT", "TAIL", "REF", "VSS", "VSS", devices["tail"]),
-             _mos("XR", "REF", "REF", "VSS", "VSS", devices["reference"]),
-             _mos("XE", "IREF", "EN", "REF", "VSS", devices["enable"]),
-             _mos("XD", "REF", "ENB", "VSS", "VSS", devices["enable_pulldown"]),
-             _mos("XIP", "ENB", "EN", "VDD", "VDD", devices["inverter_p"]),
-             _mos("XIN", "ENB", "EN", "VSS", "VSS", devices["inverter_n"]),
+             *_active_lines(sizes["devices"]),
              "* bank and varactor",
              "XBANK    LA LB B3 B2 B1 B0 VDD VSS  vco_bank",
              "XVAR     LA LB VTUNE VDD VSS  vco_varactor",
              ".ends vco_core"]
     return "\n".join(lines) + "\n" + bank_subcircuit(sizes["bank"]) + varactor_subcircuit(sizes["varactor"])
+
+
+def active_subcircuit(devices):
+    """vco_active: the core without its bank and varactor, for the drive runs
+    of the large-signal figures."""
+    lines = [".subckt vco_active VDD VSS LA LB EN IREF", *_active_lines(devices), ".ends vco_active"]
+    return "\n".join(lines) + "\n"
 
 
 def corner_libraries(corner):
@@ -132,14 +168,15 @@ def deck(bank, varactor, corner, codes, vtunes, band):
     for k, (width, length) in enumerate(REFERENCE_CAPS):
         lines += [f"Vcr{k}  cr{k}  0  dc 0  ac 1", f"Xcr{k}  cr{k} 0  cap_cmim w={_um(width)} l={_um(length)}"]
     bias = varactor["bias"]
-    lines += ["* bias resistor alone",
-              "Vres  rb  0  dc 1",
-              f"Xres  rb 0 0  rppd w={_um(bias['w_um'])} l={_um(bias['l_um'])} b={int(bias['b'])}", ""]
+    unit = varactor.get("divider") or bias
+    lines += ["* bias resistor and divider unit alone",
+              "Vres  rb  0  dc 1", _rppd("Xres", "rb", "0", bias, "0"),
+              "Vdiv  rd  0  dc 1", _rppd("Xdiv", "rd", "0", unit, "0"), ""]
     saved = ([f"i(vba{k})" for k in range(len(codes))] + [f"i(vbb{k})" for k in range(len(codes))]
              + [f"i(vva{k})" for k in range(len(vtunes))] + [f"i(vvb{k})" for k in range(len(vtunes))]
              + [f"i(vcr{k})" for k in range(len(REFERENCE_CAPS))])
     low, high, points = band
-    lines += [".save " + " ".join(saved + ["i(vres)"]), "",
+    lines += [".save " + " ".join(saved + ["i(vres)", "i(vdiv)"]), "",
               ".control", "set filetype=binary",
               "op", "write cells.raw", "set appendwrite",
               f"ac lin {int(points)} {low:.9g} {high:.9g}", "write cells.raw",
@@ -190,8 +227,9 @@ def characterise(bank, varactor, corner, codes, vtunes, band, folder, kit="ihp-s
     series = float(np.mean([z.real for z in impedance]))
 
     resistance = 1 / abs(float(_column(op, "i(vres)", raw).real[0]))
+    divider = 1 / abs(float(_column(op, "i(vdiv)", raw).real[0]))
     bad = [name for name, values in (("bank", bank_y), ("varactor", varactor_y)) if not np.all(np.isfinite(values))]
-    if bad or not (area > 0 and resistance > 0):
+    if bad or not (area > 0 and resistance > 0 and divider > 0):
         raise FouvoError(f"{raw}: the {' and '.join(bad) or 'reference'} admittances are not physical")
     raw.unlink()
     return {
@@ -205,6 +243,7 @@ def characterise(bank, varactor, corner, codes, vtunes, band, folder, kit="ihp-s
         "cmim_edge":     float(edge),
         "cmim_series":   series,
         "bias_ohm":      float(resistance),
+        "divider_ohm":   float(divider),
     }
 
 

@@ -21,6 +21,7 @@ SCHEMA = {
         "max_codes": "count", "iref_ua": "positive", "load_ff": "number", "margin": "positive",
         "startup_margin": "positive", "core_current_aim_ma": "positive", "headroom_min_mv": "number",
         "ratio_corners": "names", "band_mhz": "pair", "band_points": "count", "max_ratio": "count",
+        "overlap_min": "positive", "l_scale": "pair",
     },
     "pair": {"l_n_um": "positive", "l_p_um": "positive", "gm_id": "pair", "gm_id_step": "positive",
              "finger_um": "positive", "budget_share": "positive"},
@@ -30,7 +31,10 @@ SCHEMA = {
              "switch_finger_um": "positive", "pullup": "device", "fixed_side_max_um": "positive",
              "passes": "count"},
     "varactor": {"overlap": "positive", "l_um": "positive", "finger_um": "positive", "coupling": "positive",
-                 "bias_kohm": "positive", "bias_w_um": "positive", "bias_segment_um": "positive"},
+                 "bias_kohm": "positive", "bias_w_um": "positive", "bias_segment_um": "positive",
+                 "step_aim_v": "positive", "step_margin_v": "number", "divider_units": "count",
+                 "divider_kohm": "positive", "decoupling": "positive"},
+    "large": {"amplitudes_v": "lengths"},
 }
 
 
@@ -87,6 +91,14 @@ def load(targets, limits):
         raise FouvoError(f"{targets}: [vco] vtune_middle_v lies outside vtune_v")
     if not settings["band_mhz"][0] < settings["window_mhz"][0] < settings["window_mhz"][1] < settings["band_mhz"][1]:
         raise FouvoError(f"{targets}: [vco] band_mhz must hold window_mhz")
+    if not settings["l_scale"][0] < 1 <= settings["l_scale"][1]:
+        raise FouvoError(f"{targets}: [vco] l_scale must run from under 1 to 1 or more")
+    if not low + settings["varactor"]["step_margin_v"] < settings["varactor"]["step_aim_v"] \
+            < high - settings["varactor"]["step_margin_v"]:
+        raise FouvoError(f"{targets}: [vco.varactor] step_aim_v lies outside vtune_v less step_margin_v")
+    amplitudes = settings["large"]["amplitudes_v"]
+    if len(amplitudes) < 3 or any(b <= a for a, b in zip(amplitudes, amplitudes[1:])):
+        raise FouvoError(f"{targets}: [vco.large] amplitudes_v must hold three or more rising amplitudes")
 
     everything = gmid.corners(limits, targets)
     entries = {entry["name"]: entry for entry in gmid._toml(limits, "limits file").get("corner", [])}

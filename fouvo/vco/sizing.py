@@ -4,17 +4,28 @@
 
 import math
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 from fouvo import FouvoError, files, gmid, tank
-from fouvo.vco import cells, core, settings as vco_settings
+from fouvo.vco import cells, core, settings as vco_settings, swing
 
 NMOS, PMOS = gmid.DEVICES["nmos"], gmid.DEVICES["pmos"]
 ELEMENTS = ("l_h", "rs_ohm", "cox_f", "cacross_f", "tc1", "tnom_c")
 GRID_UM = 0.005
+
+# rounds of the large-signal placement of the middle code
+LARGE_ROUNDS = 4
+
+# fine grid of the spiral's resonant capacitance, and fixed-point steps of a resonance
+SPECTRUM_POINTS = 8001
+SOLVE_STEPS = 30
+
+# amplitude steps of an oscillation
+AMPLITUDE_STEPS = 20
 
 
 def _grid(value, step=GRID_UM):
@@ -91,11 +102,56 @@ def _bias_geometry(length, width, segment):
     return {"w_um": _grid(width), "l_um": _grid(length / (bends + 1)), "b": bends}
 
 
+def step_position(vtunes, capacitance):
+    """Where the varactor's capacitance steps: the VTUNE points at which it
+    first passes 10 % and 90 % of its rise from its least to its largest
+    value over the grid, their midpoint, and the VTUNE of steepest rise."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if vtunes.ndim != 1 or vtunes.shape != capacitance.shape or vtunes.size < 3:
+        raise FouvoError("the varactor's C(V) needs three or more VTUNE points")
+    if not np.all(np.isfinite(capacitance)) or np.any(np.diff(vtunes) <= 0):
+        raise FouvoError("the varactor's C(V) holds values that are not finite or VTUNE points that do not rise")
+    low, high = float(capacitance.min()), float(capacitance.max())
+    if not high > low * (1 + 1e-6):
+        raise FouvoError("the varactor's capacitance does not step over the VTUNE grid")
+    start = int(np.argmin(capacitance))
+
+    def passing(share):
+        level = low + share * (high - low)
+        k = start + int(np.nonzero(capacitance[start:] >= level)[0][0])
+        a, b = capacitance[k - 1], capacitance[k]
+        return float(vtunes[k - 1] + (vtunes[k] - vtunes[k - 1]) * (level - a) / (b - a))
+
+    slope = np.diff(capacitance) / np.diff(vtunes)
+    steepest = int(np.argmax(slope))
+    first, last = passing(0.1), passing(0.9)
+    return {"v10_v": first, "v90_v": last, "middle_v": (first + last) / 2,
+            "steepest_v": float((vtunes[steepest] + vtunes[steepest + 1]) / 2),
+            "rise_ff": (high - low) * 1e15}
+
+
+def _divider(bias_v, vdd, units):
+    """Upper and lower rppd unit counts, at most units in all, whose divider
+    from VDD comes nearest to bias_v; (0, 0), the gate held at VSS, when
+    that is nearer."""
+    best, error = (0, 0), abs(bias_v)
+    # the most units at the least error draw the least current
+    for total in range(units, 1, -1):
+        for lower in range(1, total):
+            found = abs(vdd * lower / total - bias_v)
+            if found < error - 1e-9:
+                best, error = (total - lower, lower), found
+    return best
+
+
 def size_passives(config, spiral, tt, tables, rules, folder, kit, progress=None):
-    """Unit capacitor and switch of the bank and the varactor, from a few AC
-    runs at tt that scale a first guess onto the targets: one code step of
-    step_pct at the carrier, an on unit of Q switch_q, and a varactor band
-    over VTUNE of overlap code steps."""
+    """Unit capacitor and switch of the bank and the varactor with its gate
+    bias, from a few AC runs at tt that scale a first guess onto the
+    targets: one code step of step_pct at the carrier, an on unit of Q
+    switch_q, a varactor band over VTUNE of overlap code steps, and the
+    middle of the varactor's step at step_aim_v. The step moves with the
+    gate's bias at a slope that the first two passes measure."""
     bank_config, varactor_config = config["bank"], config["varactor"]
     carrier = config["carrier_mhz"] * 1e6
     step = bank_config["step_pct"] / 100
@@ -105,14 +161,18 @@ def size_passives(config, spiral, tt, tables, rules, folder, kit, progress=None)
     varactor_step = varactor_config["overlap"] * unit_step
     low, high = config["vtune_v"]
     least = rules["Mim_a"]
+    grid = _vtunes(tt, config["vtune_step_v"])
 
     # largest C a um of a strongly inverted varactor, from the PMOS table
     table = tables["tt"]
     strong = table.lookup("pmos", "cgg", varactor_config["l_um"], table.axes[1][0], min(tt["vdd"], table.axes[2][-1]))
 
     # first guess, scaled on each pass
-    unit_side, switch_width, varactor_width, bias_length = 10.0, 10.0, 10.0, 40.0
+    unit_side, switch_width, varactor_width, bias_length, divider_length = 10.0, 10.0, 10.0, 40.0, 40.0
     coupling_side = 10.0
+    divider = (0, 0)
+    decoupling = {"w_um": _grid(least), "l_um": _grid(least), "count": 0}
+    seen = []
     omega = 2 * math.pi * carrier
     history = []
     for index in range(bank_config["passes"]):
@@ -125,26 +185,37 @@ def size_passives(config, spiral, tt, tables, rules, folder, kit, progress=None)
             "bits":        bank_config["bits"],
             "fixed":       {"w_um": _grid(least), "l_um": _grid(least), "count": 0},
         }
+        width = max(varactor_config["bias_w_um"], rules["Rppd_a"])
+        bias = _bias_geometry(bias_length, width, varactor_config["bias_segment_um"])
+        unit = _bias_geometry(divider_length, width, varactor_config["bias_segment_um"])
         varactor = {
-            "device":   _device(PMOS, varactor_width, varactor_config["l_um"], varactor_fingers),
-            "coupling": {"w_um": _grid(coupling_side), "l_um": _grid(coupling_side)},
-            "bias":     _bias_geometry(bias_length, max(varactor_config["bias_w_um"], rules["Rppd_a"]),
-                                       varactor_config["bias_segment_um"]),
+            "device":     _device(PMOS, varactor_width, varactor_config["l_um"], varactor_fingers),
+            "coupling":   {"w_um": _grid(coupling_side), "l_um": _grid(coupling_side)},
+            "bias":       bias,
+            "divider":    {**unit, "upper": divider[0], "lower": divider[1]},
+            "decoupling": decoupling,
         }
-        found = cells.characterise(bank, varactor, tt, [0, 1], [low, high], _band(config),
+        found = cells.characterise(bank, varactor, tt, [0, 1], grid, _band(config),
                                    Path(folder) / f"pass{index}", kit)
         at = lambda admittance: cells.Admittance(found["frequency_hz"], admittance, "tt pass")
         off, on = at(found["bank_y"][0]), at(found["bank_y"][1])
         measured_step = float(on.c(carrier) - off.c(carrier))
         measured_q = float(omega * measured_step / max(on.g(carrier) - off.g(carrier), 1e-15))
-        tuning = float(at(found["varactor_y"][1]).c(carrier) - at(found["varactor_y"][0]).c(carrier))
-        bias = found["bias_ohm"]
+        curve = [float(at(y).c(carrier)) for y in found["varactor_y"]]
+        tuning = curve[grid.index(high)] - curve[grid.index(low)]
+        position = step_position(grid, curve)
+        gate_v = _gate_bias(varactor, tt["vdd"])
+        seen.append((gate_v, position["middle_v"]))
+        bias_ohm, divider_ohm = found["bias_ohm"], found["divider_ohm"]
         history.append({"pass": index, "unit_step_ff": measured_step * 1e15, "unit_q": measured_q,
-                        "varactor_step_ff": tuning * 1e15, "bias_kohm": bias / 1e3})
+                        "varactor_step_ff": tuning * 1e15, "bias_kohm": bias_ohm / 1e3,
+                        "divider_kohm": divider_ohm / 1e3, "gate_bias_v": gate_v,
+                        "step_middle_v": position["middle_v"]})
         if progress:
             progress(f"bank and varactor pass {index}: code step {measured_step * 1e15:.2f} fF "
                      f"(aim {unit_step * 1e15:.2f}), unit Q {measured_q:.1f}, varactor step {tuning * 1e15:.2f} fF "
-                     f"(aim {varactor_step * 1e15:.2f}), bias {bias / 1e3:.1f} kohm")
+                     f"(aim {varactor_step * 1e15:.2f}), bias {bias_ohm / 1e3:.1f} kohm, gate at {gate_v:.3f} V, "
+                     f"C(V) step at {position['middle_v']:.3f} V (aim {varactor_config['step_aim_v']:g})")
         if index == bank_config["passes"] - 1:
             break
 
@@ -159,13 +230,39 @@ def size_passives(config, spiral, tt, tables, rules, folder, kit, progress=None)
         varactor_width *= varactor_step / tuning
         coupling = varactor_config["coupling"] * strong * varactor_width
         coupling_side = max(least, _square_side(coupling, found["cmim_area"], found["cmim_edge"]))
-        bias_length *= varactor_config["bias_kohm"] * 1e3 / bias
+        bias_length *= varactor_config["bias_kohm"] * 1e3 / bias_ohm
+
+        # VB's capacitor holds many times both gates' coupling and strong capacitance
+        held = varactor_config["decoupling"] * 2 * (coupling + strong * varactor_width)
+        side_max = math.sqrt(rules["Mim_g"])
+        largest = found["cmim_area"] * side_max ** 2 + found["cmim_edge"] * 4 * side_max
+        count = max(1, math.ceil(held / largest))
+        side = max(least, _square_side(held / count, found["cmim_area"], found["cmim_edge"]))
+        decoupling = {"w_um": _grid(min(side, side_max)), "l_um": _grid(min(side, side_max)), "count": count}
+        divider_length *= varactor_config["divider_kohm"] * 1e3 / divider_ohm
+
+        # the step follows the gate's bias at the slope of the last two passes, or one at first
+        slope = 1.0
+        distinct = [(a, b) for a, b in zip(seen, seen[1:]) if abs(a[0] - b[0]) > 1e-3]
+        if distinct:
+            (v0, m0), (v1, m1) = distinct[-1]
+            slope = min(max((m1 - m0) / (v1 - v0), 0.3), 1.5)
+        wanted = gate_v + (varactor_config["step_aim_v"] - position["middle_v"]) / slope
+        divider = _divider(wanted, tt["vdd"], varactor_config["divider_units"])
     if unit_side ** 2 > rules["Mim_g"] or coupling_side ** 2 > rules["Mim_g"]:
         raise FouvoError(f"a bank unit of {unit_side:.2f} um or coupling capacitor of {coupling_side:.2f} um a side "
                          f"exceeds the kit's largest cap_cmim of {rules['Mim_g']:g} um^2")
     targets = {"unit_step_ff": unit_step * 1e15, "unit_q": bank_config["switch_q"],
-               "varactor_step_ff": varactor_step * 1e15, "bias_kohm": varactor_config["bias_kohm"]}
+               "varactor_step_ff": varactor_step * 1e15, "bias_kohm": varactor_config["bias_kohm"],
+               "divider_kohm": varactor_config["divider_kohm"],
+               "step_middle_v": varactor_config["step_aim_v"]}
     return bank, varactor, {"aim": targets, "passes": history}
+
+
+def _gate_bias(varactor, vdd):
+    """Mean gate voltage of the varactor: the divider's tap, VSS without one."""
+    upper, lower = cells.divider_of(varactor)
+    return vdd * lower / (upper + lower) if upper and lower else 0.0
 
 
 # -----------------------------------------------------------------------------
@@ -186,6 +283,30 @@ class Passives:
         self.fixed_c = 0.0
         self.fixed_count = 0
         self.fixed_r = found["cmim_series"]
+        self.vtunes = sorted(self.varactor)
+        self.bank_c = np.array([admittance.capacitance for admittance in self.bank])
+        self.bank_l = np.array([admittance.loss for admittance in self.bank])
+        self.varactor_c = np.array([self.varactor[vtune].capacitance for vtune in self.vtunes])
+        self.varactor_l = np.array([self.varactor[vtune].loss for vtune in self.vtunes])
+
+    def states(self, codes, rows, frequency):
+        """Capacitance of the bank, varactor, fixed part and loads, and the
+        loss of the bank, fixed part and varactor, of each state (code, row
+        of vtunes) at its own frequency."""
+        grid = self.frequency
+        frequency = np.asarray(frequency, dtype=float)
+        if np.any(frequency < grid[0] * (1 - 1e-9)) or np.any(frequency > grid[-1] * (1 + 1e-9)):
+            raise FouvoError(f"a resonance lies outside the characterised {grid[0] / 1e6:g} MHz to "
+                             f"{grid[-1] / 1e6:g} MHz at {self.found['corner']}")
+        k = np.clip(np.searchsorted(grid, frequency), 1, len(grid) - 1)
+        weight = (frequency - grid[k - 1]) / (grid[k] - grid[k - 1])
+
+        def pick(table, index):
+            return table[index, k - 1] * (1 - weight) + table[index, k] * weight
+
+        capacitance = pick(self.bank_c, codes) + pick(self.varactor_c, rows) + self.load + self.fixed_c
+        loss = (pick(self.bank_l, codes) + pick(self.varactor_l, rows)) * frequency ** 2 + self.fixed_g(frequency)
+        return capacitance, loss
 
     def cmim(self, width, length):
         return self.found["cmim_area"] * width * length + self.found["cmim_edge"] * 2 * (width + length)
@@ -224,18 +345,73 @@ def resonate(spiral, corner, passives, pairs_c, code, vtune, band):
     return {"frequency_mhz": found["frequency_mhz"], "losses": losses, "g_tank": sum(losses.values())}
 
 
+class Spectrum:
+    """Capacitance across LA-LB that resonates spiral_pi, and the spiral's
+    loss, on a fine frequency grid over the band at one temperature."""
+
+    def __init__(self, spiral, temperature, band, points=SPECTRUM_POINTS):
+        frequency = np.linspace(band[0], band[1], points)
+        admittance = tank.differential_admittance(spiral, frequency, temperature)
+        needed = -admittance.imag / (2 * math.pi * frequency)
+        if np.any(np.diff(needed) >= 0) or not needed[-1] > 0:
+            raise FouvoError(f"spiral_pi is not inductive all over {band[0] / 1e6:g} MHz to {band[1] / 1e6:g} MHz "
+                             f"at {temperature:g} C")
+        self.frequency, self.needed, self.loss = frequency, needed, admittance.real
+
+    def resonance(self, capacitance):
+        capacitance = np.asarray(capacitance, dtype=float)
+        if np.any(capacitance > self.needed[0]) or np.any(capacitance < self.needed[-1]):
+            raise FouvoError(f"a state of the core resonates outside {self.frequency[0] / 1e6:g} MHz to "
+                             f"{self.frequency[-1] / 1e6:g} MHz")
+        return np.interp(capacitance, self.needed[::-1], self.frequency[::-1])
+
+    def g(self, frequency):
+        return np.interp(frequency, self.frequency, self.loss)
+
+
+_SPECTRA = {}
+
+# drive runs of the pairs by corner and devices, which later rounds reuse
+_DRIVES = {}
+
+
+def spectrum(spiral, temperature, band):
+    key = (tuple(sorted(spiral.items())), float(temperature), tuple(band))
+    if key not in _SPECTRA:
+        _SPECTRA[key] = Spectrum(spiral, temperature, band)
+    return _SPECTRA[key]
+
+
+def solve(found, passives, pairs_c, codes, rows, shift=0.0, start=None):
+    """Resonance (Hz) of each state, the core's capacitance at its own
+    frequency, by fixed-point steps from start (or the middle of the band)."""
+    codes, rows = np.asarray(codes), np.asarray(rows)
+    frequency = np.full(codes.shape, np.median(found.frequency)) if start is None else np.asarray(start, float)
+    for _ in range(SOLVE_STEPS):
+        capacitance, _ = passives.states(codes, rows, frequency)
+        following = found.resonance(pairs_c + capacitance + shift)
+        if np.all(np.abs(following - frequency) < 1.0):
+            return following
+        frequency = following
+    raise FouvoError(f"the resonance did not settle to 1 Hz in {SOLVE_STEPS} steps")
+
+
+def _keys(passives, vtunes):
+    keys = [(code, vtune) for code in range(len(passives.bank)) for vtune in vtunes]
+    codes = np.array([code for code, _ in keys])
+    rows = np.array([passives.vtunes.index(vtune) for _, vtune in keys])
+    return keys, codes, rows
+
+
 def bands(spiral, corner, passives, pairs_c, config, full=True):
     """Frequency of every code at every characterised VTUNE point, or at the
     ends and middle of the VTUNE range alone."""
-    band = _band(config)
     low, high = config["vtune_v"]
-    points = list(passives.varactor) if full else \
+    points = list(passives.vtunes) if full else \
         [_vtune_key(passives, vtune) for vtune in (low, config["vtune_middle_v"], high)]
-    table = {}
-    for code in range(len(passives.bank)):
-        for vtune in points:
-            table[(code, vtune)] = resonate(spiral, corner, passives, pairs_c, code, vtune, band)["frequency_mhz"]
-    return table
+    keys, codes, rows = _keys(passives, points)
+    found = solve(spectrum(spiral, corner["temp"], _band(config)[:2]), passives, pairs_c, codes, rows)
+    return {key: float(value) / 1e6 for key, value in zip(keys, found)}
 
 
 def codes_used(frequencies, config, codes):
@@ -251,12 +427,14 @@ def codes_used(frequencies, config, codes):
     return used
 
 
-def _trim_fixed(spiral, tt, passives, pairs_c, config, rules):
+def _trim_fixed(spiral, tt, passives, pairs_c, config, rules, shift=0.0):
     """Fixed cap_cmim across LA-LB that puts the middle code at the carrier at
-    tt, as count equal squares no larger than fixed_side_max_um."""
+    tt, as count equal squares no larger than fixed_side_max_um. shift is
+    the large-signal change of the core's capacitance there, so that the
+    oscillation rather than the small-signal resonance lands on the carrier."""
     carrier = config["carrier_mhz"] * 1e6
     vtune = _vtune_key(passives, config["vtune_middle_v"])
-    needed = (tank.capacitance_for(spiral, carrier, tt["temp"]) - pairs_c - passives.load
+    needed = (tank.capacitance_for(spiral, carrier, tt["temp"]) - pairs_c - passives.load - shift
               - float(passives.bank[config["middle_code"]].c(carrier)) - float(passives.varactor[vtune].c(carrier)))
     least = rules["Mim_a"]
     area, edge = passives.found["cmim_area"], passives.found["cmim_edge"]
@@ -329,19 +507,23 @@ def current_for(spiral, corner, devices, passives, design, config, factor, rows,
     return float(brentq(short, low, high, xtol=1e-9, rtol=1e-5))
 
 
-def evaluate(spiral, corners, devices, passives, design, config, rules, full=True):
+def evaluate(spiral, corners, devices, passives, design, config, rules, full=True, shift=0.0, scale=None):
     """Every figure of one design at every corner: operating point, headroom,
-    the frequency of each code, the codes used and the ratio at each of them
-    at both ends of the VTUNE range. The fixed part is trimmed at tt first.
-    Without full, codes are placed from the ends and middle of the VTUNE
-    range alone."""
+    the small-signal resonance of each code, the codes used and the ratio at
+    each of them at both ends of the VTUNE range. The fixed part is trimmed
+    at tt first, with shift the large-signal change of capacitance there.
+    scale holds, by corner, the oscillation over the resonance at each
+    (code, VTUNE) of an earlier large-signal run; the codes that then reach
+    the window join the codes used by resonance, and the ratio is held over
+    both. Without full, codes are placed from the ends and middle of the
+    VTUNE range alone."""
     iref = config["iref_ua"] * 1e-6
     tt = next(corner for corner in corners if corner["name"] == "tt")
     points = {}
     for corner in corners:
         points[corner["name"]] = core.operating_point(devices[corner["name"]], design, iref)
     _, tt_c = core.pair_admittance(points["tt"])
-    fixed, needed = _trim_fixed(spiral, tt, passives["tt"], tt_c, config, rules)
+    fixed, needed = _trim_fixed(spiral, tt, passives["tt"], tt_c, config, rules, shift)
     for found in passives.values():
         found.set_fixed(fixed)
 
@@ -351,12 +533,177 @@ def evaluate(spiral, corners, devices, passives, design, config, rules, full=Tru
         point = points[name]
         _, capacitance = core.pair_admittance(point)
         table = bands(spiral, corner, passives[name], capacitance, config, full)
-        used = codes_used(table, config, len(passives[name].bank))
-        rows = [(code, vtune) for code in used for vtune in config["vtune_v"]]
+        small = codes_used(table, config, len(passives[name].bank))
+        large = small
+        if scale:
+            shifted = {key: value * scale[name][key] for key, value in table.items() if key in scale[name]}
+            large = codes_used(shifted, config, len(passives[name].bank))
+        judged = sorted(set(small) | set(large))
+        rows = [(code, vtune) for code in judged for vtune in config["vtune_v"]]
         ratios = ratio_rows(spiral, corner, passives[name], point, config, rows)
-        results[name] = {"point": point, "frequencies": table, "used": used, "ratios": ratios,
+        results[name] = {"point": point, "frequencies": table, "used": large, "used_small": small,
+                         "judged": judged, "ratios": ratios,
                          "ratio": worst(ratios)["ratio"] if ratios else 0.0}
     return {"fixed": fixed, "fixed_needed_f": needed, "corners": results}
+
+
+# -----------------------------------------------------------------------------
+# Oscillation
+# -----------------------------------------------------------------------------
+
+def core_devices(design, config):
+    """Every device of the core outside the bank and varactor."""
+    enable = config["enable"]
+    reference = design["reference"]
+    return {
+        "pair_n":          design["pair_n"],
+        "pair_p":          design["pair_p"],
+        "tail":            {**reference, "w_um": _grid(reference["w_um"] * design["ratio"]),
+                            "ng": reference["ng"] * design["ratio"]},
+        "reference":       reference,
+        "enable":          _device(NMOS, **enable["switch"]),
+        "enable_pulldown": _device(NMOS, **enable["pulldown"]),
+        "inverter_n":      _device(NMOS, **enable["inverter_n"]),
+        "inverter_p":      _device(PMOS, **enable["inverter_p"]),
+    }
+
+
+def oscillations(spiral, corner, passives, pairs_c, large, config, table):
+    """Oscillation frequency (MHz) and differential peak amplitude (V) of
+    each (code, VTUNE) of the small-signal table: the pairs' and varactor's
+    large-signal shifts at the amplitude join the capacitance, and the
+    amplitude is where the pairs' drive conductance cancels the tank loss
+    (spiral, bank, varactor). A state that does not oscillate keeps its
+    resonance and an amplitude of 0."""
+    keys = list(table)
+    codes = np.array([code for code, _ in keys])
+    rows = np.array([passives.vtunes.index(vtune) for _, vtune in keys])
+    found = spectrum(spiral, corner["temp"], _band(config)[:2])
+    start = np.array([table[key] for key in keys]) * 1e6
+    _, loss = passives.states(codes, rows, start)
+    amplitude = large.amplitude(found.g(start) + loss)
+    frequency = start
+    for _ in range(AMPLITUDE_STEPS):
+        shift = large.pairs_shift(amplitude) + large.varactor(rows, amplitude)
+        frequency = solve(found, passives, pairs_c, codes, rows, shift, frequency)
+        _, loss = passives.states(codes, rows, frequency)
+        following = large.amplitude(found.g(frequency) + loss)
+        if np.all(np.abs(following - amplitude) < 1e-5):
+            amplitude = following
+            break
+        amplitude = following
+    else:
+        raise FouvoError(f"the amplitude at {corner['name']} did not settle in {AMPLITUDE_STEPS} steps")
+    frequency = np.where(amplitude > 0, frequency, start)
+    return {key: (float(f) / 1e6, float(a)) for key, f, a in zip(keys, frequency, amplitude)}
+
+
+def _window(config, table):
+    low, high = config["vtune_v"]
+    return {key: value for key, value in table.items() if low - 1e-9 <= key[1] <= high + 1e-9}
+
+
+def spans(table, config, codes):
+    """Lowest and highest frequency of each code over the VTUNE range."""
+    inside = _window(config, table)
+    return [(min(value for (found, _), value in inside.items() if found == code),
+             max(value for (found, _), value in inside.items() if found == code)) for code in range(codes)]
+
+
+def overlaps(bands_mhz):
+    """Overlap of each code's band with the next code's, in MHz and as a
+    share of the narrower of the two."""
+    found = []
+    for (low, high), (next_low, next_high) in zip(bands_mhz, bands_mhz[1:]):
+        # a higher code holds more capacitance, so its band lies lower
+        overlap = next_high - low
+        narrower = min(high - low, next_high - next_low)
+        found.append((overlap, overlap / narrower if narrower > 0 else -math.inf))
+    return found
+
+
+def large_signal(spiral, corners, passives, design, result, config, varactor, folder, workers, kit, gates=None):
+    """Drive runs of the pairs at every corner (and the varactor's gate table
+    when gates is None), the oscillation at every code and VTUNE point, and
+    at the ends of the VTUNE range with the spiral's inductance at each end
+    of l_scale."""
+    amplitudes = config["large"]["amplitudes_v"]
+    frequency = config["carrier_mhz"] * 1e6
+    devices = core_devices(design, config)
+    folder = Path(folder)
+
+    def figures(corner):
+        name = corner["name"]
+        key = (name, repr(sorted((part, tuple(sorted(device.items()))) for part, device in devices.items())))
+        if key not in _DRIVES:
+            _DRIVES[key] = swing.drive(devices, corner, amplitudes, frequency, folder / name, kit)
+        drive = _DRIVES[key]
+        gate = gates[name] if gates else swing.varactor_figures(
+            varactor, passives[name].cmim(varactor["coupling"]["w_um"], varactor["coupling"]["l_um"]),
+            _gate_bias(varactor, corner["vdd"]), corner, sorted(passives[name].varactor), amplitudes, frequency,
+            folder / name, kit)
+        return drive, gate
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        found = dict(zip([corner["name"] for corner in corners], pool.map(figures, corners)))
+
+    records = {}
+    for corner in corners:
+        name = corner["name"]
+        (conductance, capacitance), gate = found[name]
+        large = swing.LargeSignal(amplitudes, conductance, capacitance, sorted(passives[name].varactor), *gate)
+        _, pairs_c = core.pair_admittance(result["corners"][name]["point"])
+        table = result["corners"][name]["frequencies"]
+        states = oscillations(spiral, corner, passives[name], pairs_c, large, config, table)
+        low, high = config["vtune_v"]
+        ends = [(code, vtune) for code in range(len(passives[name].bank)) for vtune in (low, high)]
+        scaled = {}
+        for factor in config["l_scale"]:
+            values = {**spiral, "l_h": spiral["l_h"] * factor}
+            start = bands(values, corner, passives[name], pairs_c, config, full=False)
+            start = {key: value for key, value in start.items() if key in ends}
+            scaled[factor] = {key: value[0] for key, value in
+                              oscillations(values, corner, passives[name], pairs_c, large, config, start).items()}
+        records[name] = {"large": large, "states": states, "scaled": scaled,
+                         "gate": gate, "drive": (conductance, capacitance)}
+    return records, {name: record["gate"] for name, record in records.items()}
+
+
+def shift_and_scale(spiral, corners, result, records, config):
+    """Change of the core's capacitance that moves the middle code at tt from
+    its resonance to its oscillation, taken from the spiral's resonant
+    capacitance at both, and the oscillation over the resonance at each
+    (code, VTUNE) of every corner, for the next evaluation."""
+    tt = next(corner for corner in corners if corner["name"] == "tt")
+    key = (config["middle_code"], _nearest(records["tt"]["states"], config["vtune_middle_v"]))
+    resonant = spectrum(spiral, tt["temp"], _band(config)[:2])
+    both = [result["corners"]["tt"]["frequencies"][key] * 1e6, records["tt"]["states"][key][0] * 1e6]
+    before, after = np.interp(both, resonant.frequency, resonant.needed)
+    scale = {name: {key: record["states"][key][0] / result["corners"][name]["frequencies"][key]
+                    for key in record["states"]} for name, record in records.items()}
+    return float(after - before), scale
+
+
+def _nearest(states, vtune):
+    for _, point in states:
+        if abs(point - vtune) < 1e-6:
+            return point
+    raise FouvoError(f"VTUNE {vtune:g} V has no oscillation figure")
+
+
+def settle_codes(spiral, corners, passives, result, records, config):
+    """Codes used by oscillation at each corner, with the ratio held over
+    them and the codes used by resonance together."""
+    for corner in corners:
+        name = corner["name"]
+        found = result["corners"][name]
+        frequencies = {key: value[0] for key, value in records[name]["states"].items()}
+        found["used"] = codes_used(frequencies, config, len(passives[name].bank))
+        found["judged"] = sorted(set(found["used"]) | set(found["used_small"]))
+        rows = [(code, vtune) for code in found["judged"] for vtune in config["vtune_v"]]
+        found["ratios"] = ratio_rows(spiral, corner, passives[name], found["point"], config, rows)
+        found["ratio"] = worst(found["ratios"])["ratio"] if found["ratios"] else 0.0
+    return result
 
 
 # -----------------------------------------------------------------------------
@@ -489,7 +836,7 @@ def least_ratio(result, names):
     return min(result["corners"][name]["ratio"] for name in names)
 
 
-def settle(spiral, corners, devices, passives, choice, config, rules, progress=None):
+def settle(spiral, corners, devices, passives, choice, config, rules, progress=None, shift=0.0, scale=None):
     """The least whole mirror ratio whose design meets the margin at every
     ratio corner on the full evaluation, searched up from the choice's
     estimate and down again. The ratio is never held below what the margin
@@ -501,7 +848,8 @@ def settle(spiral, corners, devices, passives, choice, config, rules, progress=N
     def run(ratio):
         if ratio not in tried:
             design = build(choice, ratio, config)
-            tried[ratio] = (design, evaluate(spiral, corners, devices, passives, design, config, rules, full=False))
+            tried[ratio] = (design, evaluate(spiral, corners, devices, passives, design, config, rules, full=False,
+                                             shift=shift, scale=scale))
             if progress:
                 least = least_ratio(tried[ratio][1], config["ratio_corners"])
                 progress(f"mirror ratio {ratio}: least ratio {least:.3f}")
@@ -603,6 +951,27 @@ def size(tank_path, gmid_folder, targets, limits, out, workers=2, kit="ihp-sg13g
     choice, design, result, fitting, total = chosen
     result = evaluate(spiral, corners, devices, passives, design, config, rules)
 
+    # Large-signal rounds: each puts the oscillation of the middle code at
+    # the carrier and adds the codes that oscillate in the window to those
+    # whose ratio is held, then the mirror ratio is settled again.
+    carrier = config["carrier_mhz"]
+    middle_key = (config["middle_code"], _vtune_key(passives["tt"], config["vtune_middle_v"]))
+    gates, shift, scale = None, 0.0, None
+    for index in range(LARGE_ROUNDS):
+        records, gates = large_signal(spiral, corners, passives, design, result, config, varactor, out / "large",
+                                      workers, kit, gates)
+        middle = records["tt"]["states"][middle_key][0]
+        say(f"large-signal round {index}: middle code oscillates at {middle:.3f} MHz at tt, mirror ratio "
+            f"{design['ratio']}")
+        if index and abs(middle / carrier - 1) < config["carrier_tolerance_pct"] / 200:
+            break
+        if index == LARGE_ROUNDS - 1:
+            break
+        shift, scale = shift_and_scale(spiral, corners, result, records, config)
+        design, result = settle(spiral, corners, devices, passives, choice, config, rules, say, shift, scale)
+        result = evaluate(spiral, corners, devices, passives, design, config, rules, shift=shift, scale=scale)
+    result = settle_codes(spiral, corners, passives, result, records, config)
+
     # start-up current at tt, and the current each ratio corner needs
     middle_row = [(config["middle_code"], config["vtune_middle_v"])]
     operating = result["corners"]["tt"]["point"]["tail_a"]
@@ -621,7 +990,7 @@ def size(tank_path, gmid_folder, targets, limits, out, workers=2, kit="ihp-sg13g
                                    config["margin"], rows, result["corners"][name]["point"]["tail_a"]) if rows else None
 
     sizes = _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design, result, passives, passes,
-                   choice, budget, (startup, startup_row), needed, (fitting, total))
+                   choice, budget, (startup, startup_row), needed, (fitting, total), records)
     judged = verdict(config, corners, limits, sizes)
     sizes["run"] = {"cpu_s": round(time.process_time() - started[0], 1),
                     "wall_s": round(time.monotonic() - started[1], 1)}
@@ -645,26 +1014,27 @@ def _pair_record(device):
                                 * 1e15)}
 
 
+def _grid_record(table, grid, codes, digits=7, scale=1.0):
+    return {"vtune_v": grid, "codes": [[_round(table[(code, vtune)] * scale, digits) for vtune in grid]
+                                       for code in range(codes)]}
+
+
+def _fall(table, grid, codes):
+    """Least fall of frequency from one VTUNE point to the next, over every code."""
+    return min(table[(code, grid[k])] - table[(code, grid[k + 1])] for code in range(codes)
+               for k in range(len(grid) - 1))
+
+
 def _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design, result, passives, passes, choice,
-           budget, startup, needed, counts):
+           budget, startup, needed, counts, records):
     iref = config["iref_ua"]
-    enable = config["enable"]
-    reference = design["reference"]
-    devices = {
-        "pair_n":          design["pair_n"],
-        "pair_p":          design["pair_p"],
-        "tail":            {**reference, "w_um": _grid(reference["w_um"] * design["ratio"]),
-                            "ng": reference["ng"] * design["ratio"]},
-        "reference":       reference,
-        "enable":          _device(NMOS, **enable["switch"]),
-        "enable_pulldown": _device(NMOS, **enable["pulldown"]),
-        "inverter_n":      _device(NMOS, **enable["inverter_n"]),
-        "inverter_p":      _device(PMOS, **enable["inverter_p"]),
-    }
+    devices = core_devices(design, config)
     fixed = result["fixed"]
     bank = {**bank, "fixed": fixed}
+    codes = 2 ** bank["bits"]
     low, high = config["vtune_v"]
     ends = [low, config["vtune_middle_v"], high]
+    upper, lower = cells.divider_of(varactor)
 
     figures = {}
     for corner in corners:
@@ -674,7 +1044,23 @@ def _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design
         conductance, capacitance = core.pair_admittance(point)
         table = found["frequencies"]
         grid = sorted(passives[name].varactor)
+        inside = [vtune for vtune in grid if low - 1e-9 <= vtune <= high + 1e-9]
         least = worst(found["ratios"]) if found["ratios"] else None
+        record = records[name]
+        oscillating = {key: value[0] for key, value in record["states"].items()}
+        amplitude = {key: value[1] for key, value in record["states"].items()}
+        divider_ua = corner["vdd"] / ((upper + lower) * passives[name].found["divider_ohm"]) * 1e6 if upper else 0.0
+        carrier = config["carrier_mhz"] * 1e6
+        curve = [float(passives[name].varactor[vtune].c(carrier)) for vtune in grid]
+        bands_large = spans(oscillating, config, codes)
+        bands_small = spans(table, config, codes)
+        scaled = {}
+        for factor, values in record["scaled"].items():
+            reach = spans(values, config, codes)
+            scaled[f"{factor:g}"] = {"gap_mhz": _round(_uncovered(reach, config["window_mhz"])),
+                                     "codes_used": codes_used(values, config, codes),
+                                     "overlap_share": _round(min(share for _, share in overlaps(reach)))}
+        conductance_drive, capacitance_drive = record["drive"]
         figures[name] = {
             "kind":            corner["kind"],
             "process":         corner["process"],
@@ -683,7 +1069,7 @@ def _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design
             "cap":             corner["cap"],
             "res":             corner["res"],
             "tail_ua":         _round(point["tail_a"] * 1e6),
-            "core_ua":         _round(point["tail_a"] * 1e6 + iref),
+            "core_ua":         _round(point["tail_a"] * 1e6 + iref + divider_ua),
             "needed_tail_ua":  None if needed.get(name) is None else _round(needed[name] * 1e6),
             "reference_v":     _round(point["reference_v"]),
             "tail_v":          _round(point["tail_v"]),
@@ -697,18 +1083,34 @@ def _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design
             "c_loads_ff":      _round(passives[name].load * 1e15),
             "c_fixed_ff":      _round(passives[name].fixed_c * 1e15),
             "codes_used":      found["used"],
+            "codes_used_small_signal": found["used_small"],
+            "codes_judged":    found["judged"],
             "frequencies_mhz": {"vtune_v": ends,
                                 "codes": [[_round(table[(code, _vtune_key(passives[name], vtune))], 7)
-                                           for vtune in ends] for code in range(2 ** bank["bits"])]},
-            "tuning_mhz":      {"vtune_v": grid,
-                                "codes": [[_round(table[(code, vtune)], 7) for vtune in grid]
-                                          for code in range(2 ** bank["bits"])]},
+                                           for vtune in ends] for code in range(codes)]},
+            "tuning_mhz":      _grid_record(table, grid, codes),
+            "oscillation_mhz": _grid_record(oscillating, grid, codes),
+            "swing_mvpp":      _grid_record(amplitude, grid, codes, 5, 2e3),
+            "bands_mhz":       [[_round(a, 7), _round(b, 7)] for a, b in bands_large],
+            "bands_small_signal_mhz": [[_round(a, 7), _round(b, 7)] for a, b in bands_small],
+            "overlap_mhz":     _round(min(overlap for overlap, _ in overlaps(bands_large))),
+            "overlap_share":   _round(min(share for _, share in overlaps(bands_large))),
+            "overlap_small_signal_share": _round(min(share for _, share in overlaps(bands_small))),
+            "window_gap_mhz":  _round(_uncovered(bands_large, config["window_mhz"])),
+            "spiral_error":    scaled,
             "ratios":          [{key: (_round(value) if isinstance(value, float) else value)
                                  for key, value in row.items()} for row in found["ratios"]],
-            "tuning_fall_full_mhz": _round(min(row[k] - row[k + 1] for row in
-                                               [[table[(code, vtune)] for vtune in grid]
-                                                for code in range(2 ** bank["bits"])]
-                                               for k in range(len(grid) - 1))),
+            "tuning_fall_full_mhz": _round(_fall(table, grid, codes)),
+            "tuning_fall_mhz": _round(_fall(table, inside, codes)),
+            "oscillation_fall_full_mhz": _round(_fall(oscillating, grid, codes)),
+            "oscillation_fall_mhz": _round(_fall(oscillating, inside, codes)),
+            "varactor_step":   {key: _round(value) for key, value in step_position(grid, curve).items()},
+            "varactor_c_ff":   {"vtune_v": grid, "c_ff": [_round(value * 1e15) for value in curve]},
+            "gate_bias_v":     _round(_gate_bias(varactor, corner["vdd"])),
+            "divider_ua":      _round(divider_ua),
+            "pairs_drive":     {"amplitude_v": list(config["large"]["amplitudes_v"]),
+                                "g_us": [_round(value * 1e6) for value in conductance_drive],
+                                "c_ff": [_round(value * 1e15) for value in capacitance_drive]},
             "ratio":           _round(found["ratio"]),
             "worst":           None if least is None else {"code": least["code"], "vtune_v": least["vtune_v"]},
         }
@@ -732,6 +1134,10 @@ def _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design
         "bank":       bank,
         "varactor":   varactor,
         "corners":    figures,
+        "large_signal": {"drive_mhz": config["carrier_mhz"], "amplitudes_v": list(config["large"]["amplitudes_v"]),
+                         "method": "oscillation where the pairs' drive conductance cancels the tank loss, with the "
+                                   "pairs' drive capacitance and the varactor's describing function at that "
+                                   "amplitude added to the small-signal capacitance"},
         "sizing":     {"gm_id_tt": {"pair_n": choice["gm_id_n"], "pair_p": choice["gm_id_p"],
                                     "reference": choice["gm_id_t"]},
                        "tail_l_um": choice["l_t"],
@@ -784,15 +1190,23 @@ def headroom_row(devices, design, config, corner=None):
     return _row("headroom", corner["name"], _round(point["headroom_v"] * 1e3), config["headroom_min_mv"], "min", "mV")
 
 
-def codes_row(name, used, config):
-    return _row("codes_used", name, len(used), config["max_codes"], "max")
+def codes_row(name, used, config, label="codes_used"):
+    return _row(label, name, len(used), config["max_codes"], "max")
+
+
+def step_rows(name, step, config):
+    """The varactor's 10 % and 90 % points inside the VTUNE range, each with
+    step_margin_v to spare."""
+    low, high = config["vtune_v"]
+    margin = config["varactor"]["step_margin_v"]
+    return [_row("varactor_step_low", name, step["v10_v"], _round(low + margin), "min", "V"),
+            _row("varactor_step_high", name, step["v90_v"], _round(high - margin), "max", "V")]
 
 
 def verdict(config, corners, limits, sizes):
     """Rows that the design must meet, and the aims it is measured against."""
     spec_ratio = vco_settings.spec_limit(limits, "startup_margin", "min")
     spec_current = vco_settings.spec_limit(limits, "core_current", "max")
-    low, high = config["vtune_v"]
     rows, aims = [], []
     for corner in corners:
         name = corner["name"]
@@ -805,22 +1219,25 @@ def verdict(config, corners, limits, sizes):
         aims.append(_row("core_current_aim", name, _round(found["core_ua"] / 1e3), config["core_current_aim_ma"],
                          "max", "mA"))
         rows.append(_row("headroom", name, found["headroom_mv"], config["headroom_min_mv"], "min", "mV"))
-        rows.append(codes_row(name, found["codes_used"], config))
 
-        # bands over the VTUNE range, code by code
-        grid = found["tuning_mhz"]["vtune_v"]
-        inside = [k for k, vtune in enumerate(grid) if low - 1e-9 <= vtune <= high + 1e-9]
-        codes = found["tuning_mhz"]["codes"]
-        spans = [(min(row[k] for k in inside), max(row[k] for k in inside)) for row in codes]
-        overlap = min(spans[code + 1][1] - spans[code][0] for code in range(len(spans) - 1))
-        rows.append(_row("band_overlap", name, _round(overlap), 0.0, "min", "MHz"))
-        rows.append(_row("window_gap", name, _round(_uncovered(spans, config["window_mhz"])), 0.0, "max", "MHz"))
-        fall = min(row[k] - row[k + 1] for row in codes for k in inside[:-1])
-        rows.append(_row("tuning_fall", name, _round(fall), 0.0, "above", "MHz"))
+        # codes, bands and cover, by oscillation, with the spiral's inductance at each end of l_scale
+        rows.append(codes_row(name, found["codes_used"], config))
+        rows.append(codes_row(name, found["codes_used_small_signal"], config, "codes_used_small_signal"))
+        rows.append(_row("band_overlap", name, found["overlap_share"], config["overlap_min"], "min"))
+        rows.append(_row("window_gap", name, found["window_gap_mhz"], 0.0, "max", "MHz"))
+        for factor, scaled in found["spiral_error"].items():
+            rows.append(_row(f"window_gap_l{factor}", name, scaled["gap_mhz"], 0.0, "max", "MHz"))
+
+        # tuning one way, over the pump's range and over 0 V to VDD
+        rows.append(_row("tuning_fall", name, found["tuning_fall_mhz"], 0.0, "above", "MHz"))
+        rows.append(_row("oscillation_fall", name, found["oscillation_fall_mhz"], 0.0, "above", "MHz"))
+        rows.append(_row("monotonic", name, found["tuning_fall_full_mhz"], 0.0, "above", "MHz"))
+        rows.append(_row("oscillation_monotonic", name, found["oscillation_fall_full_mhz"], 0.0, "above", "MHz"))
+        rows += step_rows(name, found["varactor_step"], config)
 
     tolerance = config["carrier_tolerance_pct"] / 100 * config["carrier_mhz"]
-    middle = sizes["corners"]["tt"]["frequencies_mhz"]
-    where = middle["vtune_v"].index(config["vtune_middle_v"])
+    middle = sizes["corners"]["tt"]["oscillation_mhz"]
+    where = [k for k, vtune in enumerate(middle["vtune_v"]) if abs(vtune - config["vtune_middle_v"]) < 1e-6][0]
     rows.append(_row("middle_frequency", "tt", middle["codes"][config["middle_code"]][where],
                      [config["carrier_mhz"] - tolerance, config["carrier_mhz"] + tolerance], "within", "MHz"))
     return {"pass": all(row["pass"] for row in rows), "rows": rows, "aims": aims}
