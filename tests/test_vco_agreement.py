@@ -54,14 +54,41 @@ def compare(tool, bench, tolerance):
 # Built core at ss
 # -----------------------------------------------------------------------------
 
+def edge_codes(tool, bench, bands, window, tolerance):
+    """Codes that one list holds and the other does not, each of which must
+    have a band edge within tolerance of a window edge, where the tool's
+    resonance error can move it across. Returns those that do not."""
+    low, high = window
+    return sorted(code for code in set(tool) ^ set(bench)
+                  if not (abs(bands[code][1] / low - 1) <= tolerance or abs(bands[code][0] / high - 1) <= tolerance))
+
+
 def test_codes_used_agree_at_ss(built, bench_ss):
     """The bench picks codes by their AC resonance, as the tool's small-signal
-    list does; the tool's ratio covers those and the codes that oscillate in
-    the window."""
+    list does; the two agree but for codes whose band ends within the
+    resonance tolerance of a window edge, and the tool's ratio covers every
+    code the bench picks."""
     sizes, _ = built
-    assert bench_ss["codes_used"] == vco.codes_used_small_signal(sizes, "ss")
+    tool = vco.codes_used_small_signal(sizes, "ss")
+    bands = sizes["corners"]["ss"]["bands_small_signal_mhz"]
+    print(f"codes at ss: bench {bench_ss['codes_used']}, tool {tool}")
+    assert not edge_codes(tool, bench_ss["codes_used"], bands, (424.0, 442.0), FREQUENCY_TOLERANCE)
     judged = {code for code, _ in vco.ratios(sizes, "ss")}
-    assert judged == set(bench_ss["codes_used"]) | set(vco.codes_used(sizes, "ss"))
+    assert set(bench_ss["codes_used"]) <= judged
+    assert judged == set(tool) | set(vco.codes_used(sizes, "ss"))
+
+
+@pytest.mark.parametrize("bands, expected", [
+    ([[409.6, 423.7]], []),
+    ([[409.6, 418.0]], [0]),
+    ([[445.0, 452.0]], []),
+    ([[447.0, 460.0]], [0]),
+])
+def test_edge_codes_only_near_a_window_edge(bands, expected):
+    """A code in one list alone passes when its top lies within 1 % of
+    424 MHz or its bottom within 1 % of 442 MHz."""
+    assert edge_codes([], [0], bands, (424.0, 442.0), 0.01) == expected
+    assert edge_codes([0], [], bands, (424.0, 442.0), 0.01) == expected
 
 
 def test_ratio_at_each_code_end_at_ss(built, bench_ss):
