@@ -108,7 +108,7 @@ A second reading of the plan and the specification gave the five cases below, an
 3 Release 2 review
 ------------------
 
-Before the VCO core is sized, the Release 2 plan was read against the Release 1 figures of the chosen octagon (d 555.28 um, w 7.78 um, 15 turns, lumped L 86.8 nH and Rp 1418 ohm, balanced L 102.8 nH at 433 MHz). Five findings came back, numbered on from the plan review, and each is now fixed in the plan. The failing cases give the figures of that reading. The table below gives each finding with its failing case, its severity, the fix in the plan and the test, run or issue that covers it. Findings 12, 13 and 16 concern the VCO sizing of Release 2. The sizing's own tests and the comparison with the start-up bench are named, and the comparison with the tuning bench comes with that bench.
+Before the VCO core is sized, the Release 2 plan was read against the Release 1 figures of the chosen octagon (d 555.28 um, w 7.78 um, 15 turns, lumped L 86.8 nH and Rp 1418 ohm, balanced L 102.8 nH at 433 MHz). Five findings came back, numbered on from the plan review, and each is now fixed in the plan. The failing cases give the figures of that reading. The table below gives each finding with its failing case, its severity, the fix in the plan and the test, run or issue that covers it. Findings 12, 13 and 16 concern the VCO sizing of Release 2. The sizing's own tests, the comparison with the start-up bench and the tool's own transient check are named, and the comparison with the tuning bench comes with that bench.
 
 .. list-table::
    :header-rows: 1
@@ -123,12 +123,12 @@ Before the VCO core is sized, the Release 2 plan was read against the Release 1 
      - The balanced effective L of 102.8 nH already holds 0.243 pF of the spiral's own capacitance. Adding that capacitance again puts a 433 MHz tank at 397.7 MHz, and a bank sized to it runs at 471 MHz, 8.8 % high. A fixed L also overstates the tuning gain by 12 %.
      - high
      - Resonance is solved on the admittance of spiral_pi itself at each corner's temperature, and only the core's capacitance is added to it.
-     - tests/test_resonance.py (the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %), tests/test_vco.py (the middle code at 433 MHz on that resonance); tests/test_vco_agreement.py (the tool's resonance of every code at VTUNE 0.3 V and 0.9 V against the start-up bench's AC resonance at ss within 1 %, worst -0.30 % at code 0 in the run of this landing); each code's frequency against the tuning bench's transient at tt comes with the tuning bench
+     - tests/test_resonance.py (the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %), tests/test_vco.py (the middle code oscillating at 433 MHz); tests/test_vco_agreement.py (the tool's small-signal resonance of every code at VTUNE 0.3 V and 0.9 V against the start-up bench's AC resonance at ss within 1 %, worst -0.31 % at code 0 in the run of the sizing landing of issue 9); tests/test_vco_oscillation.py (the tool's oscillation frequency against a 50-cycle kick transient of the built core at tt, at the lowest, middle and highest code used and VTUNE 0.3 V, 0.6 V and 0.9 V, within 1 %, worst -0.42 % at code 6 and 0.6 V in that run); each code's frequency against the tuning bench comes with that bench
    * - 13
      - At ss and 85 C the hot spiral has Rp 1192 ohm at 433 MHz but 1058 ohm at 407 MHz, the low end of the lowest code, so a ratio sized to 2.2 at 433 MHz falls to 1.95 there.
      - medium
      - The tank loss is the real part of the spiral's admittance at each code's own frequency and at both VTUNE ends.
-     - tests/test_vco.py (a code resonating at 407 MHz at ss and 85 C is charged the spiral's loss there, Rp 1058 ohm); tests/test_vco_agreement.py (the tool's ratio at each code used and VTUNE end against the start-up bench at ss within 3 %, worst +0.17 % at code 8 and 0.9 V in the run of this landing)
+     - tests/test_vco.py (a code resonating at 407 MHz at ss and 85 C is charged the spiral's loss there, Rp 1058 ohm; on the case tests/cases/vco_low_code.json, the lowest code used runs from 424 MHz to 407 MHz at ss, is charged the spiral's loss at 407 MHz and holds the least ratio); tests/test_vco_agreement.py (the tool's ratio at each code used and VTUNE end against the start-up bench at ss within 3 %, worst +0.20 % at code 7 and 0.9 V in the run of the sizing landing of issue 9)
    * - 14
      - The chosen spiral resonates at 866 MHz differentially on the sign-off view, at about 1,076 MHz differentially on the pi model and at 709.6 MHz single-ended with LB grounded, so the SRF row could pass or fail on a convention.
      - high, held in part
@@ -143,7 +143,7 @@ Before the VCO core is sized, the Release 2 plan was read against the Release 1 
      - The MIM corners move the frequency by about 3.7 % each way, so a bank sized only for overlap can leave six or seven codes inside 424 MHz to 442 MHz at a corner, which is 147 tuning runs in place of 84.
      - medium
      - The bank is sized so that at most four codes reach 424 MHz to 442 MHz at any corner, and the sizing reports the codes used, from which the budget is counted.
-     - tests/test_vco.py (five codes reaching the window fail the sizing's row and four pass); the codes used at each corner are in build/vco/sizes.json
+     - tests/test_vco.py (test_codes_used_above_four_fail: five codes reaching the window fail the sizing's row and four pass, with the table in either order; test_codes_rule_holds_oscillation_and_resonance_alike: five codes by oscillation or five by small-signal resonance at a corner fail the verdict, four of each pass). The codes used at each corner, by oscillation and by resonance, are in build/vco/sizes.json, and the budget counted from them is in the budget document.
 
 The run of tests/test_srf_measure.py with ngspice-45 gave the figures below at 85 C. The single-ended SRF of the sign-off view lies below that of the pi model because, with LB grounded, the whole plate capacitance at LA stands across the spiral, where the pi model spreads it over its middle node.
 
