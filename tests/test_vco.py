@@ -150,10 +150,6 @@ def test_codes_used_above_four_fail(sized, reverse):
     assert sizing.codes_used(_table(470.0, step=5.4, reverse=reverse), config, 16) == [5, 6, 7, 8]
 
 
-def _rows_of(verdict, name):
-    return [row for row in verdict["rows"] if row["name"] == name]
-
-
 @pytest.mark.parametrize("oscillating, small, fails", [
     (5, 4, ["codes_used"]),
     (4, 5, ["codes_used_small_signal"]),
