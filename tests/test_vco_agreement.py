@@ -2,6 +2,7 @@
 # test_vco_agreement.py   Sizing against the start-up bench, findings 12 and 13
 # -----------------------------------------------------------------------------
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -54,41 +55,22 @@ def compare(tool, bench, tolerance):
 # Built core at ss
 # -----------------------------------------------------------------------------
 
-def edge_codes(tool, bench, bands, window, tolerance):
-    """Codes that one list holds and the other does not, each of which must
-    have a band edge within tolerance of a window edge, where the tool's
-    resonance error can move it across. Returns those that do not."""
-    low, high = window
-    return sorted(code for code in set(tool) ^ set(bench)
-                  if not (abs(bands[code][1] / low - 1) <= tolerance or abs(bands[code][0] / high - 1) <= tolerance))
-
-
-def test_codes_used_agree_at_ss(built, bench_ss):
-    """The bench picks codes by their AC resonance, as the tool's small-signal
-    list does; the two agree but for codes whose band ends within the
-    resonance tolerance of a window edge, and the tool's ratio covers every
-    code the bench picks."""
+def test_codes_benched_agree_at_ss(built, bench_ss):
+    """The bench and the tool pick the same codes by small-signal resonance
+    against the shifted window, and that pick holds every code used."""
     sizes, _ = built
-    tool = vco.codes_used_small_signal(sizes, "ss")
-    bands = sizes["corners"]["ss"]["bands_small_signal_mhz"]
-    print(f"codes at ss: bench {bench_ss['codes_used']}, tool {tool}")
-    assert not edge_codes(tool, bench_ss["codes_used"], bands, (424.0, 442.0), FREQUENCY_TOLERANCE)
-    judged = {code for code, _ in vco.ratios(sizes, "ss")}
-    assert set(bench_ss["codes_used"]) <= judged
-    assert judged == set(tool) | set(vco.codes_used(sizes, "ss"))
+    tool = vco.codes_benched(sizes, "ss")
+    print(f"codes at ss: bench {bench_ss['codes_used']}, tool {tool}, used {vco.codes_used(sizes, 'ss')}")
+    assert bench_ss["codes_used"] == tool
+    assert set(vco.codes_used(sizes, "ss")) <= set(tool)
 
 
-@pytest.mark.parametrize("bands, expected", [
-    ([[409.6, 423.7]], []),
-    ([[409.6, 418.0]], [0]),
-    ([[445.0, 452.0]], []),
-    ([[447.0, 460.0]], [0]),
-])
-def test_edge_codes_only_near_a_window_edge(bands, expected):
-    """A code in one list alone passes when its top lies within 1 % of
-    424 MHz or its bottom within 1 % of 442 MHz."""
-    assert edge_codes([], [0], bands, (424.0, 442.0), 0.01) == expected
-    assert edge_codes([0], [], bands, (424.0, 442.0), 0.01) == expected
+def test_bench_shift_is_the_tools():
+    """Every VCO bench takes the same shifted window as targets/vco.toml."""
+    shift = tomllib.loads((ROOT / "targets" / "vco.toml").read_text())["vco"]["bench_shift"]
+    for name in ("startup", "amplitude", "tuning", "montecarlo", "enable"):
+        text = (ROOT / "benches" / f"{name}.sp").read_text()
+        assert f"(top >= 424e6 / {shift:g})" in text, name
 
 
 def test_ratio_at_each_code_end_at_ss(built, bench_ss):
@@ -97,7 +79,7 @@ def test_ratio_at_each_code_end_at_ss(built, bench_ss):
     sizes, _ = built
     measured = {(code, vtune): value for code, pair in bench_ss["ratios"].items()
                 for vtune, value in zip((0.3, 0.9), pair)}
-    key, worst, within = compare(vco.ratios(sizes, "ss"), measured, RATIO_TOLERANCE)
+    key, worst, within = compare(vco.ratios_benched(sizes, "ss"), measured, RATIO_TOLERANCE)
     print(f"ratio at ss: worst at code {key[0]}, VTUNE {key[1]} V, {100 * worst:+.2f} %")
     assert within, (key, worst)
 

@@ -26,6 +26,18 @@ def ratios(sizes, corner):
     return {(row["code"], row["vtune_v"]): row["ratio"] for row in _corner(sizes, corner)["ratios"]}
 
 
+def ratios_benched(sizes, corner):
+    """The tool's ratio at each code and VTUNE end that the benches pick, as
+    {(code, vtune): ratio}."""
+    return {(row["code"], row["vtune_v"]): row["ratio"] for row in _corner(sizes, corner)["ratios_benched"]}
+
+
+def codes_benched(sizes, corner):
+    """Codes whose small-signal band reaches the window shifted down by the
+    benches' factor, as the benches pick them."""
+    return list(_corner(sizes, corner)["codes_benched"])
+
+
 def _table(sizes, corner, key):
     found = _corner(sizes, corner)
     if key not in found:

@@ -703,6 +703,13 @@ def settle_codes(spiral, corners, passives, result, records, config):
         rows = [(code, vtune) for code in found["judged"] for vtune in config["vtune_v"]]
         found["ratios"] = ratio_rows(spiral, corner, passives[name], found["point"], config, rows)
         found["ratio"] = worst(found["ratios"])["ratio"] if found["ratios"] else 0.0
+
+        # the benches' own pick, from the small-signal band against the shifted window
+        shifted = dict(config, window_mhz=[config["window_mhz"][0] / config["bench_shift"], config["window_mhz"][1]])
+        found["benched"] = codes_used(found["frequencies"], shifted, len(passives[name].bank))
+        rows = [(code, vtune) for code in found["benched"] for vtune in config["vtune_v"]]
+        found["ratios_benched"] = ratio_rows(spiral, corner, passives[name], found["point"], config, rows)
+        found["ratio_benched"] = worst(found["ratios_benched"])["ratio"] if found["ratios_benched"] else 0.0
     return result
 
 
@@ -1100,6 +1107,10 @@ def _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design
             "spiral_error":    scaled,
             "ratios":          [{key: (_round(value) if isinstance(value, float) else value)
                                  for key, value in row.items()} for row in found["ratios"]],
+            "codes_benched":   found["benched"],
+            "ratio_benched":   _round(found["ratio_benched"]),
+            "ratios_benched":  [{key: (_round(value) if isinstance(value, float) else value)
+                                 for key, value in row.items()} for row in found["ratios_benched"]],
             "tuning_fall_full_mhz": _round(_fall(table, grid, codes)),
             "tuning_fall_mhz": _round(_fall(table, inside, codes)),
             "oscillation_fall_full_mhz": _round(_fall(oscillating, grid, codes)),
@@ -1213,6 +1224,7 @@ def verdict(config, corners, limits, sizes):
         found = sizes["corners"][name]
         held = name in config["ratio_corners"]
         rows.append(_row("ratio", name, found["ratio"], config["margin"] if held else spec_ratio, "min"))
+        rows.append(_row("ratio_benched", name, found["ratio_benched"], spec_ratio, "min"))
         if held:
             rows.append(_row("tail_current", name, found["tail_ua"], found["needed_tail_ua"], "min", "uA"))
         rows.append(_row("core_current", name, _round(found["core_ua"] / 1e3), spec_current, "max", "mA"))
