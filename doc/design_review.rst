@@ -44,7 +44,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Narrowing the turns at fixed d and n moves Rp from 1305 ohm to 1174 ohm and the current from 0.27 mA to 0.30 mA, far from 1.5 mA.
      - medium
      - The patch keeps both diameters and narrows only what the resistance sees. Its test records the current, and the fault is a listed miss if the current stays under 1.5 mA.
-     - Release 2 (fault spiral_narrow_turns), not built yet
+     - tests/test_fault_narrow_turns.py applies tests/faults/spiral_narrow_turns.patch to a copy and reruns the tank and the sizing there. In the run of this landing Rs rose from 32.4 ohm to 67.7 ohm at the same L, and the sized core current from 0.224 mA to 0.416 mA at ff, the highest of tt, ss and ff, so the case that it fails the 1.5 mA row is a listed miss in tests/misses.md. The fault entry spiral_narrow_turns of signoff/vco.toml runs with signoff run --release. Its run through signoff's fault check in this landing left core_current/schematic met, with the amplitude bench at 0.445 mA at ff.
    * - 7
      - With the pair's guard ring deleted the bulks stay on VSS through other taps, so neither LVS nor LU.b fails.
      - medium

@@ -2,6 +2,7 @@
 # benches.py   Bench decks run at a corner outside sign-off
 # -----------------------------------------------------------------------------
 
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -179,3 +180,33 @@ def startup(corner_name, cells, folder, limits=LIMITS):
     vco_core netlists) and return startup_figures() of it."""
     output = run(BENCHES / "startup.sp", corner(corner_name, limits), cells, folder)
     return startup_figures(output)
+
+
+# -----------------------------------------------------------------------------
+# Noise bench
+# -----------------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+NOISE_FIGURES = ("code_measured", "fr_mhz", "ceff_pf", "in_device_pa", "in_device_100k_pa", "flicker_alpha",
+                 "in_spiral_pa", "noise_step_ps", "cycles_counted", "fosc_mhz", "swing_mvpp", "jitter_fs",
+                 "pn_600k_dbc")
+
+
+def noise_figures(output):
+    """The figures of a noise run, one value each."""
+    found = printed(output)
+    return {name: single(found, name) for name in NOISE_FIGURES}
+
+
+def leeson_dbc(frequency, offset, q, noise_factor, power, temperature):
+    """Leeson's phase noise in dBc/Hz at an offset in the 1/f^2 region:
+    10 log10(2 F k T / P (f0 / (2 Q fm))^2), with P the carrier power in the
+    tank's loss and T in C."""
+    values = {"frequency": frequency, "offset": offset, "Q": q, "noise factor": noise_factor, "power": power}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or value == float("inf"):
+            raise FouvoError(f"Leeson's expression needs a finite {name} above zero, not {value!r}")
+    kelvin = temperature + 273.15
+    if not kelvin > 0:
+        raise FouvoError(f"Leeson's expression needs a temperature above absolute zero, not {temperature!r} C")
+    return 10 * math.log10(2 * noise_factor * BOLTZMANN * kelvin / power * (frequency / (2 * q * offset)) ** 2)
