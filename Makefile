@@ -22,7 +22,7 @@ GDS    = $(BUILD)/gds/spiral.gds
 NETS   = $(BUILD)/netlists/spiral.spice $(BUILD)/extracted/spiral.spice $(BUILD)/netlists/vco_core.spice
 SOURCE = $(wildcard fouvo/*.py fouvo/*/*.py)
 
-.PHONY: all venv stack search tank gmid size-vco netlists layout check test signoff study benchmark crossings clean
+.PHONY: all venv stack search tank gmid size-vco netlists layout check test test-benches test-tool signoff study benchmark crossings clean
 
 # A recipe that fails leaves no target behind with a new time stamp.
 .DELETE_ON_ERROR:
@@ -102,9 +102,21 @@ benchmark: $(STACK)
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-# the start-up check and the bench comparisons read the sized core that make builds
+# The start-up check and the bench comparisons read the sized core that make
+# builds. The tests run as two pytest processes at once, the long transient
+# benches in one and the rest in the other, so that they share two cores.
+BENCH_TESTS = tests/test_vco_transient_benches.py tests/test_fault_narrow_turns.py \
+              tests/test_startup_check.py tests/test_vco.py
+TOOL_TESTS  = $(filter-out $(BENCH_TESTS),$(wildcard tests/test_*.py))
+
 test: .venv/.installed $(NETS)
-	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory -j2 --output-sync=target test-benches test-tool
+
+test-benches:
+	$(PYTHON) -m pytest -q $(BENCH_TESTS)
+
+test-tool:
+	$(PYTHON) -m pytest -q $(TOOL_TESTS)
 
 signoff: all
 	signoff run signoff/vco.toml

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SIZES = CASES / "vco_sizes.json"
 CHOSEN = CASES / "chosen_spiral.json"
-WINDOW = (424.0, 442.0)
+# the benches pick codes against 424 MHz shifted down by the oscillation's rise
+WINDOW = (424.0 / 1.03, 442.0)
 
 # A stand-in of ideal elements: a negative resistor across LA-LB, and a bank
 # and varactor of known capacitance and loss. One switched resistor adds loss
@@ -71,7 +72,7 @@ def _fake(values, bit3=">", end=">", cfix=None, c0=40e-15):
     cv, cx = 100e-15, 50e-15
     if cfix is None:
         cfix = tank.capacitance_for(values, 433e6, 27.0) - LOADS_F - 7.5 * c0 - cv - cx / 2
-    fake = {"rb": 50e3, "cfix": cfix, "c0": c0, "c1": 2 * c0, "c2": 4 * c0, "c3": 8 * c0, "r3": 20e3,
+    fake = {"rb": 50e3, "cfix": cfix, "c0": c0, "c1": 2 * c0, "c2": 4 * c0, "c3": 8 * c0, "r3": 10e3,
             "rv": 100e3, "cv": cv, "cx": cx, "rx": 25e3, "rneg": -400.0, "bit3": bit3, "end": end}
     return fake, FAKE.format(**fake)
 
@@ -168,7 +169,8 @@ def test_startup_bench_on_the_hand_case(hand_core, hand_startup, corner):
     found = hand_startup if corner == "tt" else benches.startup(corner, cells, folder / corner)
     used = [code for code, ends in sorted(found["resonances"].items())
             if min(ends) <= WINDOW[1] and max(ends) >= WINDOW[0]]
-    assert found["codes_used"] == used and 1 <= len(used) <= 4
+    # at most four codes reach the window, and the shifted window may take one more below
+    assert found["codes_used"] == used and 1 <= len(used) <= 5
     assert found["gm_ratio"] == min(min(ends) for ends in found["ratios"].values())
     assert found["gm_ratio"] >= 2.0
 
