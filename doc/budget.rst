@@ -4,14 +4,14 @@ Sign-off run budget of the VCO
 1 Basis
 -------
 
-The budget of the VCO benches is counted from the codes that the sizing reports at each corner, as Section 13 (Budgets) of the Fouvo architecture asks. A code is used when its band over VTUNE 0.3 V to 0.9 V reaches 424 MHz to 442 MHz. The sizing reports two lists at each corner: the codes whose oscillation reaches the window, which the tuning bench measures, and the codes whose small-signal resonance reaches it, which the start-up and amplitude benches pick by their AC runs. The sizing holds each list to at most four codes at every corner (design review, finding 16), and its start-up ratio is held over both lists together.
+The budget of the VCO benches is counted from the codes that the sizing reports at each corner, as Section 13 (Budgets) of the Fouvo architecture asks. A code is used when its band over VTUNE 0.3 V to 0.9 V reaches 424 MHz to 442 MHz. The sizing reports two lists at each corner, the codes whose oscillation reaches the window and the codes whose small-signal resonance reaches it. The sizing holds each list to at most four codes at every corner (design review, finding 16), and its start-up ratio is held over both lists together.
 
-All figures below come from one run of `make` on the sizing of issue 9 (the core of mirror ratio 20, bank unit cap_cmim 10.01 um square, varactor 77.995/0.5 um) and are read from build/vco/sizes.json of that run. CPU times are user and system time of the ngspice process or processes, one thread each, on the development machine.
+The codes below come from build/vco/sizes.json of `make` at commit 7ebab49 (the core of mirror ratio 20, bank unit cap_cmim 10.01 um square, varactor 77.995/0.5 um).
 
 2 Codes used
 ------------
 
-The codes used at each sign-off corner are listed below.
+The codes used at each sign-off corner are listed below, with the codes that the benches measure. The benches pick codes by their AC resonance, which lies up to 3 % under the oscillation, so they take every code whose small-signal band reaches 424 MHz / 1.03 to 442 MHz. That pick holds every code used and one more below it.
 
 .. list-table::
    :header-rows: 1
@@ -20,75 +20,77 @@ The codes used at each sign-off corner are listed below.
    * - Corner
      - By oscillation
      - By small-signal resonance
-     - Both lists together
+     - Measured by the benches
    * - tt
      - 5, 6, 7, 8 (4)
      - 5, 6, 7 (3)
-     - 5, 6, 7, 8 (4)
+     - 5, 6, 7, 8, 9 (5)
    * - ss
      - 5, 6, 7 (3)
      - 4, 5, 6 (3)
-     - 4, 5, 6, 7 (4)
+     - 4, 5, 6, 7, 8 (5)
    * - ff
      - 5, 6, 7, 8 (4)
      - 5, 6, 7, 8 (4)
-     - 5, 6, 7, 8 (4)
+     - 5, 6, 7, 8, 9 (5)
 
-Over the three corners, 11 codes oscillate in the window and 10 resonate in it, and the two lists together hold 12. The tuning bench runs 7 points a code, so it makes 77 runs when it measures the codes that oscillate in the window, 70 when it picks codes by their AC resonance, and 84 when it measures both lists, which is the 84 that Section 13 allows.
+Over the three corners, 11 codes oscillate in the window, and the benches measure 15. The tuning bench runs 7 points a code, so it makes 105 transients, against the 84 that Section 13 allows for four codes a corner.
 
 3 Runs and CPU time
 -------------------
 
-The runs of each bench over tt, ss and ff, with the CPU time of one run where it has been measured, are given below. A figure of 'not measured yet' belongs to a bench that does not exist in this landing; the helper that writes the tuning, Monte Carlo and enable benches adds their measured times.
+The runs of each bench over tt, ss and ff are given below with the CPU time of one deck at each corner. The times were measured on the schematic core of commit 7ebab49, one ngspice process and thread a deck, with the three corners running at once on an 8-core machine (fouvo.benches.run, user and system time of the ngspice child). The Monte Carlo figure is one sample without the mismatch models, which signoff adds.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 18 12 18 32
+   :widths: 18 30 10 14 14 14
 
    * - Bench
      - Runs over three corners
-     - Cycles each
-     - CPU a run, schematic
-     - Run the figure comes from
+     - Cycles
+     - tt (s)
+     - ss (s)
+     - ff (s)
    * - startup
-     - 3 (one deck a corner, 16 codes at 2 VTUNE ends each)
+     - 3 decks, 16 codes at 2 VTUNE ends each
      - AC
-     - 1.85 s
-     - benches/startup.sp at tt on the built core, one ngspice process
+     - 2.2
+     - 1.8
+     - 1.6
    * - amplitude
-     - 3 (one deck a corner, 3 transients each)
+     - 3 decks, 3 transients each
      - 50
-     - 6.32 s
-     - benches/amplitude.sp at tt on the built core, one ngspice process
+     - 6.5
+     - 7.2
+     - 6.9
    * - tuning
-     - 77 to 84 (7 points a code, section 2)
+     - 3 decks, 35 transients each
      - 50
-     - not measured yet; a 50-cycle kick transient of the same core took 1.86 s
-     - the kick transient: fouvo.startup_check.oscillation at tt, code 6, VTUNE 0.6 V
+     - 71.2
+     - 67.8
+     - 71.9
    * - montecarlo
-     - 120 (40 samples a corner)
+     - 120 decks, one sample each
      - 50
-     - not measured yet
-     -
+     - 3.5
+     - 3.5
+     - 3.0
    * - enable
-     - 3
-     - 150
-     - not measured yet
-     -
+     - 3 decks
+     - 600
+     - 22.5
+     - 23.0
+     - 22.9
    * - noise
-     - 6 (2 a corner)
-     - 1,000
-     - not measured yet
-     -
-   * - fouvo size-vco
-     - 1 a build
-     -
-     - 24.8 s (18.4 s wall on 2 workers)
-     - the command of `make size-vco`, timed with its ngspice children
+     - 3 decks, .noise and one transient each
+     - 1,080
+     - 67.2
+     - 66.3
+     - 66.2
 
-With 84 tuning runs at the 1.86 s of the kick transient, the tuning bench would take about 2.6 CPU minutes on the schematic, against the 9 minutes that Section 13 gives it on the extracted core. The extracted core's time a step is not measured yet, because the core is not laid out; it is measured when the core is drawn, and the tuning and Monte Carlo rows are then counted again from it.
+The benches take about 15 CPU minutes over the three corners, 7 of them in the Monte Carlo samples, against about 43 that Section 13 gives the extracted core. The whole `signoff run signoff/vco.toml`, with DRC, LVS and extraction of the spiral and the fault pair_half_width, took 8 min 25 s of wall time and 15 min 41 s of CPU pinned to two cores (taskset -c 2,3) on the same build. The extracted core's time a step is not measured yet, because the core is not laid out. It is measured when the core is drawn, and the tuning, Monte Carlo and noise rows are then counted again from it. At 1 ms a step, the noise transient of about 173,000 steps would take about 3 minutes a run, above the 2 minutes of Section 13, which then shortens the noise record to 600 cycles.
 
 4 Large-signal runs of the sizing
 ---------------------------------
 
-The sizing runs its own ngspice decks for the oscillation it predicts: one drive run of the pairs at nine amplitudes and one AC run of the varactor's gate at each of the five corners and crossings, and a second drive run where a later round changes the mirror ratio. They are part of the 24.8 s of `fouvo size-vco` above and are not sign-off runs.
+The sizing runs its own ngspice decks for the oscillation it predicts: one drive run of the pairs at nine amplitudes and one AC run of the varactor's gate at each of the five corners and crossings, and a second drive run where a later round changes the mirror ratio. They are part of the 25 s of CPU that `fouvo size-vco` takes, and are not sign-off runs.

@@ -64,7 +64,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At ss, 0 C and 1.14 V, Vgs,n + Vsg,p at gm/Id 15 is 1.148 V, above the supply.
      - medium
      - Headroom is checked at every corner and crossing, with the pairs moved into weak inversion and a longer tail where needed.
-     - tests/test_vco.py (the sizing's headroom row at ss, 0 C and 1.14 V, and the supply 2 mV past the limit failing it), and the ss_cold crossing of every run of fouvo size-vco
+     - tests/test_vco.py (the sizing's headroom row at ss, 0 C and 1.14 V, and the supply 2 mV past the limit failing it), the ss_cold crossing of every run of fouvo size-vco (headroom 70.8 mV over the tail's Vdsat at commit 7ebab49), and the crossing run ss_cold of `make crossings` (doc/crossings.rst: start-up ratio 3.31, swing 890 mVpp, tuning cover 5.1 % on that build)
    * - 11
      - The 4.8 um oxide above TopMetal1 holds TopMetal1, so taking 4.8 um as the crossover gap halves the crossover capacitance.
      - medium
