@@ -1,6 +1,6 @@
 # Fouvo
 
-Fouvo is a Python sizing tool for the 433 MHz LC VCO of an implant telemetry chip on IHP SG13G2 with 1.2 V devices. Release 1, the spiral inductor, is built. The tool searches spiral inductors by the guided random search of "Power Minimization of a 433-MHz LC VCO for an Implantable Neural Recording System" (Section III), writes the chosen spiral as a two-section pi model (`spiral_pi`) and as the kit's `inductor2` sign-off view, and draws it as a symmetric octagon on the top metals. The metal stack and rule values are read from the kit under `$PDK_ROOT/ihp-sg13g2`. The tool also sizes the VCO core around that spiral (`fouvo size-vco`). The core's netlist, benches and sign-off and the PLL charge pump beside it are planned (Section 7).
+Fouvo is a Python sizing tool for the 433 MHz LC VCO of an implant telemetry chip on IHP SG13G2 with 1.2 V devices. Release 1, the spiral inductor, is built, and Release 2, the VCO core, is built and met on its schematic. The tool searches spiral inductors by the guided random search of "Power Minimization of a 433-MHz LC VCO for an Implantable Neural Recording System" (Section III), writes the chosen spiral as a two-section pi model (`spiral_pi`) and as the kit's `inductor2` sign-off view, and draws it as a symmetric octagon on the top metals. The metal stack and rule values are read from the kit under `$PDK_ROOT/ihp-sg13g2`. The tool then sizes the complementary cross-coupled VCO core around that spiral (`fouvo size-vco`), renders its netlist from a Jinja2 template, and signs off its schematic with seven benches at tt, ss and ff. The core's layout and the PLL charge pump beside it are planned (Section 7).
 
 ## 1 Set-up
 
@@ -14,17 +14,17 @@ The machine needs the tools and access listed below. `make` installs everything 
 | magic on PATH | the tests' extraction of the spiral's plate capacitance, and sign-off |
 | klayout on PATH | sign-off, whose LVS of the spiral runs the kit's KLayout deck |
 | `$PDK_ROOT` holding `ihp-sg13g2` | metal stack, rule values and device models |
-| access to PyPI | numpy, scipy, jinja2, scikit-rf and klayout, with pytest (extra `test`) and matplotlib (extra `plot`) |
+| access to PyPI | numpy, numba, scipy, jinja2, scikit-rf and klayout, with pytest (extra `test`) and matplotlib (extra `plot`) |
 | the `signoff` command on PATH | sign-off only (Section 4) |
 
-Two commands do everything on a fresh clone. The first runs the main job (kit stack, spiral search, tank model and plot, netlists, spiral layout and its geometric check) and the second runs the tests.
+Two commands do everything on a fresh clone. The first runs the main job (kit stack, spiral search, tank model and plot, device tables, VCO sizing, netlists, spiral layout and its geometric check) and the second runs the tests.
 
 ```sh
 make
 make test
 ```
 
-On a clean clone on an 8-core machine, `make` took about 40 s and `make test` about 2 min 20 s. The tests run on one core.
+On a clean clone pinned to two cores, `make` took about MAKE_TIME and `make test` about TEST_TIME. The tests run as two pytest processes at once, the long transient benches in one and the rest in the other. The first search of a fresh clone also compiles the search's generation step with numba, which takes about 10 s and is cached in `__pycache__`.
 
 All the field libraries are served by PyPI here, so none is replaced. matplotlib is the `plot` extra, which `make` installs. `fouvo tank` draws tank.png with it and stops with an error, before it writes anything, when it is missing.
 
@@ -33,7 +33,7 @@ All the field libraries are served by PyPI here, so none is replaced. matplotlib
 ```sh
 .venv/bin/fouvo --help
 . .venv/bin/activate
-fouvo spiral --shape octagon --diameter 555.28 --width 7.78 --turns 15
+fouvo spiral --shape octagon --diameter 592.89 --width 9.74 --turns 14
 ```
 
 ## 2 Flow
@@ -51,13 +51,16 @@ Each step is a make target that writes under `build/` and reads only what the st
 | `netlists` | `fouvo netlists` | build/netlists/spiral.spice, build/netlists/vco_core.spice, build/extracted/spiral.spice |
 | `layout` | `fouvo layout` | build/gds/spiral.gds |
 | `check` | `fouvo check-geometry build/gds/spiral.gds` | no file, but prints each measure and GEOMETRY PASS or FAIL |
-| `test` | `pytest -q` | nothing under build/ |
+| `test` | two `pytest -q` processes, after `make` | nothing under build/ |
 | `signoff` | `signoff run signoff/vco.toml`, after `make` | build/signoff/vco/ (report.json and each tool's logs) |
 | `study` | `fouvo study` | build/study/SHAPE/study.json, doc/figures/study_SHAPE.png |
-| `benchmark` | `fouvo benchmark` | no file, but prints children a second and the time of a search |
+| `benchmark` | `fouvo benchmark` | no file, but prints children a second and the time of a search of 100,000 generations |
+| `crossings` | `fouvo crossings` | build/crossings/crossings.json, the shortest benches at the crossings, outside CI |
 | `clean` | | removes build/ |
 
 The search can be changed from the command line with `SHAPE`, `GENERATIONS` and `SEED` (for example `make SEED=2`), the study with `STUDY_GENERATIONS`, and the build folder with `BUILD`.
+
+The search runs four restarts on sub-seeds of one seed, shares the generations among them and ranks their best lists together, so that its pick does not hang on the seed. Seeds 1 to 4 pick the same octagon at CI's 2,000 generations (tests/test_search.py). The VCO's goal, `vco`, scores Rp with weight 1.0 and diameter with weight -0.4, as set and explained in targets/spiral.toml, because the design is power-minimised. `fouvo search --help` lists the paper's goals beside it. A generation is one compiled numba step, and a search of 100,000 generations takes about 40 s to 46 s on one core (`make benchmark`).
 
 tank.png plots L and Q of `spiral_pi` against frequency at 27 C, driven balanced and with LB grounded, with 433 MHz and both self-resonances marked.
 
@@ -65,18 +68,18 @@ tank.png plots L and Q of `spiral_pi` against frequency at 27 C, driven balanced
 
 ## 3 Design figures
 
-`make` prints the chosen spiral's figures in three ways, and only some of them are design figures. The design figures are those that the architecture gives for the tank ("Fouvo architecture", Section 5): the differential SRF, and L and Rp at 433 MHz driven balanced. The lumped figures and those with LB grounded are printed for reference. The table below lists each figure with its value for the seed 1 pick of `make` (octagon d 555.28 um, w 7.78 um, 15 turns).
+`make` prints the chosen spiral's figures in three ways, and only some of them are design figures. The design figures are those that the architecture gives for the tank ("Fouvo architecture", Section 5): the differential SRF, and L and Rp at 433 MHz driven balanced. The lumped figures and those with LB grounded are printed for reference. The table below lists each figure with its value for the pick of `make` (octagon d 592.89 um, w 9.74 um, 14 turns).
 
 | Figure | Value | Printed by | Role |
 |---|---|---|---|
 | SRF, LA against LB, at 85 C with the whole plate capacitance at the ports (`srf_mhz`) | 866.0 MHz | `fouvo search` (line `best:`), tank.json, the tank bench | design, held to at least 866 MHz by the search and by signoff |
-| L balanced at 433 MHz and 27 C | 102.81 nH | `fouvo tank`, line `differential` | design |
-| Rp balanced at 433 MHz and 27 C | 1418 ohm | `fouvo tank`, line `differential` | design |
-| lumped L and Q at 433 MHz | 86.83 nH, 5.83 | `fouvo search` | reference (no capacitance) |
-| Leff, Q and SRF with LB grounded, of `spiral_pi` at 27 C | 128.82 nH, 3.733, 709.6 MHz | `fouvo tank`, line `LB grounded` | reference (the Y11 convention) |
-| SRF of `spiral_pi` driven balanced, at 27 C | 1076.4 MHz | `fouvo tank`, line `differential` | reference (`spiral_pi` spreads the plate capacitance over its middle node) |
+| L balanced at 433 MHz and 27 C | 94.11 nH | `fouvo tank`, line `differential` | design |
+| Rp balanced at 433 MHz and 27 C | 1481 ohm | `fouvo tank`, line `differential` | design |
+| lumped L and Q at 433 MHz | 79.65 nH, 6.69 | `fouvo search` | reference (no capacitance) |
+| Leff, Q and SRF with LB grounded, of `spiral_pi` at 27 C | 119.73 nH, 4.260, 704.5 MHz | `fouvo tank`, line `LB grounded` | reference (the Y11 convention) |
+| SRF of `spiral_pi` driven balanced, at 27 C | 1087.8 MHz | `fouvo tank`, line `differential` | reference (`spiral_pi` spreads the plate capacitance over its middle node) |
 
-The tank bench (benches/tank.sp) also prints `srf_single_mhz`, the SRF of the sign-off view with LB grounded. It has no row in the specification and gates nothing. For the pick above it is 662.2 MHz at 85 C, below the 709.6 MHz of `spiral_pi`, because with LB grounded the whole plate capacitance at LA stands across the spiral.
+The tank bench (benches/tank.sp) also prints `srf_single_mhz`, the SRF of the sign-off view with LB grounded. It has no row in the specification and gates nothing. For the pick above it is 657.1 MHz at 85 C, below the 704.5 MHz of `spiral_pi`, because with LB grounded the whole plate capacitance at LA stands across the spiral.
 
 ## 4 Sign-off
 
@@ -86,17 +89,17 @@ The project needs the machine's `signoff` command, which runs the kit's DRC and 
 make signoff
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of signoff/pending. On Release 1 the run ends in `SIGNOFF OPEN`, because the rows of the VCO core are open items. The spiral's items (DRC, LVS, extraction and the SRF row at tt, ss and ff) pass. `signoff sim signoff/vco.toml tank --corner ss` prints every figure of the tank bench, `srf_single_mhz` included. The project's own cases that fail are listed in tests/misses.md.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of signoff/pending. The run ends in `SIGNOFF OPEN`. The spiral's items (DRC, LVS, extraction and the SRF row at tt, ss and ff) pass, every row of the core is met on its schematic at tt, ss and ff (the items ROW/schematic), and the core's own items stay open until it is laid out in Release 3. The fault pair_half_width is caught by startup_margin/schematic. The fault spiral_narrow_turns is not caught (tests/misses.md) and is planted only by `signoff run --release`, which therefore fails, as no release may be cut while it stands. `signoff sim signoff/vco.toml tank --corner ss` prints every figure of the tank bench, `srf_single_mhz` included. The project's own cases that fail are listed in tests/misses.md.
 
 ### 4.1 VCO core benches
 
 The core is rendered from templates/vco_core.spice.j2 and the sizes in build/vco/sizes.json. Without that file `fouvo netlists` writes the spiral's netlists alone and prints that vco_core was not rendered, and sign-off then fails the core's rows on the missing schematic. The bank (`vco_bank`) and the varactor (`vco_varactor`) are subcircuits of their own, so that the start-up bench can drive them alone. Until the core is laid out, signoff judges each of its rows on the schematic (the items ROW/schematic) at tt, ss and ff.
 
-Every core bench loads LA and LB with 50 fF each, uses `spiral_pi` as the tank and feeds IREF with 10 uA. Each first finds the codes used, those whose band over VTUNE 0.3 V to 0.9 V reaches 424 MHz to 442 MHz, from the resonance of the whole tank in an AC sweep of every code at both ends of VTUNE. The transients of the tuning and Monte Carlo benches start from a differential kick of 0.4 V, near the steady amplitude, whose charge is scaled to the tank capacitance from the slope of the AC susceptance, and they run 50 cycles of the AC resonance with 100 steps a cycle. The figures that the benches print are listed below.
+Every core bench loads LA and LB with 50 fF each, uses `spiral_pi` as the tank and feeds IREF with 10 uA. Each first finds the codes it measures from the resonance of the whole tank in an AC sweep of every code at both ends of VTUNE. The oscillation runs up to 3 % above that small-signal resonance, so a code is measured when its small-signal band over VTUNE 0.3 V to 0.9 V reaches 424 MHz / 1.03 to 442 MHz. That takes every code used, whose oscillation reaches 424 MHz to 442 MHz, and one more below it. The transients of the tuning and Monte Carlo benches start from a differential kick of 0.4 V, near the steady amplitude, whose charge is scaled to the tank capacitance from the slope of the AC susceptance, and they run 50 cycles of the AC resonance with 100 steps a cycle. The figures that the benches print are listed below.
 
 | Bench | Figure | Meaning |
 |---|---|---|
-| startup | `gm_ratio` | lowest over the codes used and both VTUNE ends of -G_active / G_tank at the tank's resonance, where G_tank is the real part of the balanced admittance of the spiral, the bank and the varactor, and G_active that of the core less the bank and varactor; 0 when no code reaches the window |
+| startup | `gm_ratio` | lowest over the codes measured and both VTUNE ends of -G_active / G_tank at the tank's resonance, where G_tank is the real part of the balanced admittance of the spiral, the bank and the varactor, and G_active that of the core less the bank and varactor; 0 when no code reaches the window |
 | startup | `code_used`, `codes_used` | each code used, and their count |
 | startup | `ratio_v03_cK`, `ratio_v09_cK` | the ratio of code K at VTUNE 0.3 V and 0.9 V |
 | startup | `fr_v03_mhz_cK`, `fr_v09_mhz_cK` | resonance of every code, 0 below the 250 MHz to 750 MHz sweep and 1e6 above it |
@@ -112,12 +115,13 @@ Every core bench loads LA and LB with 50 fF each, uses `spiral_pi` as the tank a
 | montecarlo | `swing_la_mvpp`, `swing_lb_mvpp`, `code_measured` | A_P, A_N and the code |
 | enable | `settle_ns` | time from EN rising through half of VDD to the start of the first one-cycle window after which every window's differential amplitude lies within 10 % of the final amplitude; 1e6 when that is not decided within the run |
 | enable | `amplitude_final_mv`, `amplitude_spread`, `windows_settled` | the final amplitude (mean of the last 20 windows), their spread relative to it, and the windows before the settled ones |
+| noise | `pn_600k_dbc` | 10 log10(f0^3 sigma_T^2 / (600 kHz)^2) from the period jitter of 1,000 cycles at the middle code measured and VTUNE 0.6 V, with trnoise sources across LA-LB sized in the same run from a .noise analysis of the static core (white and 1/f for the devices, white for the spiral) |
 
 The enable bench holds the core at the middle code used and VTUNE 0.6 V with no kick, and EN rises at 1 ns with IREF from a source that gives way as IREF nears VDD, as the reference mirror on the chip does. The core starts from EN alone in ngspice. A run lasts 600 cycles, and it is decided only if at least 100 settled windows follow the settling point, the last 20 windows spread by at most 2 % and the final amplitude exceeds 1 mV. In any other case the bench prints 1e6 ns, which fails the row.
 
 The Monte Carlo bench runs once for each mismatch sample that signoff draws (40 at each of tt, ss and ff). signoff judges asym_pct by its mean plus and minus three standard deviations.
 
-`fouvo.benches` runs any bench at a corner of the locked limits outside signoff, with the same model sections, and `fouvo.benches.startup` returns the ratios of each code used at each VTUNE end. `fouvo.benches.tuning_figures` reads a tuning run, recomputes cover_pct and the monotonic flags from the printed frequencies and refuses a run whose own figures disagree with them. The monotonic flag has no row in the specification, and signoff's goals see only the figures of its rows, so tests/test_vco_transient_benches.py runs the tuning bench on the built core at tt, ss and ff and fails if any code used does not fall monotonically. tests/test_startup_check.py is the independent start-up check. At the typical corner, at the code and VTUNE end of the lowest ratio, a transient with the tail at the predicted start-up current must grow from a 1 mV kick over 40 cycles and one at half of it must decay, and a bisection of six steps finds the measured threshold.
+`fouvo.benches` runs any bench at a corner of the locked limits outside signoff, with the same model sections, and `fouvo.benches.startup` returns the ratios of each code used at each VTUNE end. `fouvo.benches.tuning_figures` reads a tuning run, recomputes cover_pct and the monotonic flags from the printed frequencies and refuses a run whose own figures disagree with them. The monotonic flag has no row in the specification, and signoff's goals see only the figures of its rows, so tests/test_vco_transient_benches.py runs the tuning bench on the built core at tt, ss and ff and fails if any code used does not fall monotonically. tests/test_startup_check.py is the independent start-up check. At the typical corner, at the code and VTUNE point where the sizing predicts its start-up current (the middle code at 0.6 V), a transient with the tail at the predicted start-up current must grow from a 1 mV kick over 40 cycles and one at half of it must decay, and a bisection of six steps finds the measured threshold.
 
 ## 5 One spiral
 
@@ -145,16 +149,17 @@ The commands below run outside the main job. The study's figures go to doc/figur
 |---|---|
 | `fouvo y11 FILE.spice --cell NAME --from 10MHz --to 5GHz --at 433MHz` | Leff, Q, peak Q and SRF from Y11 of a two-port subcircuit (ngspice, then scikit-rf on its Touchstone file), or of a .s2p file |
 | `make -j2 study` | max-Rp against max-Q picks at each diameter cap, 100,000 generations a search, with the dense-grid optimum, one shape a core |
-| `make benchmark` | children a second of the vectorised scoring against a per-child loop over the same children |
+| `make benchmark` | children a second of the compiled generation step against numpy and a per-child loop over the same children, and the time of a whole search of 100,000 generations |
+| `make crossings` | the tank, start-up, amplitude and tuning benches at the crossings of targets/vco.toml, judged against the rows of the locked limits (doc/crossings.rst) |
 
 ## 7 Built and planned
 
-The releases below follow the specification. Release 1 is built and Release 2 is under way.
+The releases below follow the specification. Releases 1 and 2 are built, Release 2 on the core's schematic.
 
 | Release | Contents | State |
 |---|---|---|
 | 1 | spiral search, pi model and sign-off view, Y11 and ngspice cross-checks, max-Rp against max-Q study, spiral layout and its sign-off | built |
-| 2 | sizing of the complementary cross-coupled VCO core around `spiral_pi` (built), its netlists and benches, sign-off of its schematic | in progress |
+| 2 | sizing of the complementary cross-coupled VCO core around `spiral_pi`, its netlists and benches, sign-off of its schematic at tt, ss and ff, crossing runs | built |
 | 3 | layout of the core and of the whole VCO, extracted sign-off, LEF, Verilog-A model and datasheet | planned |
 | 4 | the PLL charge pump, sized from Pelgrom coefficients fitted to the kit's Monte Carlo | planned |
 
@@ -172,5 +177,5 @@ The tree follows the flow.
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | vco.toml, the copies of the locked limits, and the open items |
 | tests/ | pytest tests, the inputs that the project writes (cases/) and the listed misses (misses.md) |
-| doc/ | design review table and studies |
+| doc/ | design review table, the study of the search, the crossing runs and the run budget |
 | .ci/run | installs everything and runs the test and sign-off commands |
