@@ -4,10 +4,9 @@
 
 import math
 import re
-import tomllib
 from pathlib import Path
 
-from fouvo import FouvoError, ngspice
+from fouvo import FouvoError, files, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -30,12 +29,7 @@ def corners(limits=LIMITS):
     """Corners of the locked limits, with the MIM, resistor and HBT extremes
     that signoff loads with each."""
     path = Path(limits)
-    if not path.is_file():
-        raise FouvoError(f"limits file {path} is missing")
-    try:
-        entries = tomllib.loads(path.read_text()).get("corner", [])
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise FouvoError(f"limits file {path} is not TOML: {error}") from None
+    entries = files.read_toml(path, "limits file").get("corner", [])
     found = {}
     for entry in entries:
         name = entry.get("name")

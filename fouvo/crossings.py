@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import re
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,13 +20,7 @@ KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 
 
 def _toml(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise FouvoError(f"{what} {path} is missing")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise FouvoError(f"{path}: cannot read it as TOML ({error})") from None
+    return files.read_toml(path, what)
 
 
 def load(targets=TARGETS):

@@ -7,6 +7,7 @@ import json
 import math
 import os
 import tempfile
+import tomllib
 from pathlib import Path
 
 from fouvo import FouvoError
@@ -158,3 +159,14 @@ def record(value, path, texts=(), numbers=(), inside=None):
             shown = "missing" if key not in value else f"{number!r}, not a positive number"
             raise FouvoError(f"{path}: key {where}{key} is {shown}")
     return value
+
+
+def read_toml(path, what):
+    """A TOML file as a dict; a missing or unreadable file fails with one line."""
+    path = Path(path)
+    if not path.is_file():
+        raise FouvoError(f"{what} {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise FouvoError(f"{what} {path} is not TOML: {error}") from None

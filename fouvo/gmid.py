@@ -5,7 +5,6 @@
 import json
 import math
 import os
-import tomllib
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +13,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
-from fouvo import FouvoError, ngspice
+from fouvo import FouvoError, files, ngspice
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -45,13 +44,7 @@ _LOGARITHMIC = ("id", "gds")
 
 
 def _toml(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise FouvoError(f"{what} {path} is missing")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise FouvoError(f"{what} {path} is not TOML: {error}") from None
+    return files.read_toml(path, what)
 
 
 def _corner(entry, where, kind):

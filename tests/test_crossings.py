@@ -77,7 +77,7 @@ def test_garbled_crossings_are_refused(tmp_path, old, new, message):
 def test_missing_and_unreadable_files_fail(tmp_path):
     with pytest.raises(FouvoError, match="is missing"):
         crossings.load(tmp_path / "none.toml")
-    with pytest.raises(FouvoError, match="cannot read it as TOML"):
+    with pytest.raises(FouvoError, match="is not TOML"):
         crossings.load(_targets(tmp_path, "[crossings\n"))
     with pytest.raises(FouvoError, match="no \\[\\[crossing_run\\]\\]"):
         crossings.load(_targets(tmp_path, '[crossings]\nbenches = ["startup"]\n'))
