@@ -147,10 +147,9 @@ def read_kick(path):
 # -----------------------------------------------------------------------------
 
 
-def kick(corner, cells, sizes, tail_ua, code, vtune, folder, cycles=CYCLES, kick_v=KICK_V):
-    """Transient from a differential kick of kick_v at one code and VTUNE,
-    with IREF set so that the tail carries tail_ua. Returns the growth of the
-    envelope over the run and the resonance that set its length."""
+def _run_kick(corner, cells, iref_ua, code, vtune, kick_v, cycles, folder, names):
+    """One kick transient at a code and VTUNE: the printed figures of names,
+    and time and V(LA) - V(LB) of the run."""
     if not 0 <= code < 16:
         raise FouvoError(f"code {code} is not one of 0 to 15")
     includes = []
@@ -160,15 +159,22 @@ def kick(corner, cells, sizes, tail_ua, code, vtune, folder, cycles=CYCLES, kick
             raise FouvoError(f"netlist {cell} is missing")
         includes.append(f'.include "{cell}"')
     levels = {f"b{bit}": corner["vdd"] * ((code >> bit) & 1) for bit in range(4)}
-    text = DECK.format(header=benches.header(corner), includes="\n".join(includes), iref_ua=tail_ua / sizes["ratio"],
+    text = DECK.format(header=benches.header(corner), includes="\n".join(includes), iref_ua=iref_ua,
                        vtune=vtune, kick=kick_v, cycles=cycles, **levels)
     folder = Path(folder)
     env = ngspice.kit_folder(folder)
     raw = folder / "kick.raw"
     raw.unlink(missing_ok=True)
     output = ngspice.run(text, folder, "kick", env=env)
-    found = ngspice.figures(output, ["fr_mhz", "ceff_pf"])
-    time, difference = read_kick(raw)
+    return ngspice.figures(output, names), read_kick(raw)
+
+
+def kick(corner, cells, sizes, tail_ua, code, vtune, folder, cycles=CYCLES, kick_v=KICK_V):
+    """Transient from a differential kick of kick_v at one code and VTUNE,
+    with IREF set so that the tail carries tail_ua. Returns the growth of the
+    envelope over the run and the resonance that set its length."""
+    found, (time, difference) = _run_kick(corner, cells, tail_ua / sizes["ratio"], code, vtune, kick_v, cycles,
+                                          folder, ["fr_mhz", "ceff_pf"])
     amplitudes = cycle_amplitudes(time, difference)
     return {"tail_ua": tail_ua, "code": code, "vtune": vtune, "fr_mhz": found["fr_mhz"],
             "ceff_pf": found["ceff_pf"], "cycles": int(amplitudes.size),
@@ -179,24 +185,8 @@ def oscillation(corner, cells, sizes, code, vtune, kick_v, folder, cycles=OSCILL
     """Transient of the core at its own tail current, kicked to kick_v near
     its steady amplitude, at one code and VTUNE. Returns the frequency over
     the last whole cycles and the resonance that set the run's length."""
-    if not 0 <= code < 16:
-        raise FouvoError(f"code {code} is not one of 0 to 15")
-    includes = []
-    for cell in cells:
-        cell = Path(cell).resolve()
-        if not cell.is_file():
-            raise FouvoError(f"netlist {cell} is missing")
-        includes.append(f'.include "{cell}"')
-    levels = {f"b{bit}": corner["vdd"] * ((code >> bit) & 1) for bit in range(4)}
-    text = DECK.format(header=benches.header(corner), includes="\n".join(includes), iref_ua=sizes["iref_ua"],
-                       vtune=vtune, kick=kick_v, cycles=cycles, **levels)
-    folder = Path(folder)
-    env = ngspice.kit_folder(folder)
-    raw = folder / "kick.raw"
-    raw.unlink(missing_ok=True)
-    output = ngspice.run(text, folder, "kick", env=env)
-    found = ngspice.figures(output, ["fr_mhz"])
-    time, difference = read_kick(raw)
+    found, (time, difference) = _run_kick(corner, cells, sizes["iref_ua"], code, vtune, kick_v, cycles, folder,
+                                          ["fr_mhz"])
     read = min(OSCILLATION_READ, cycles // 2)
     swing = difference[time >= time[-1] - read / found["fr_mhz"] / 1e6]
     return {"code": code, "vtune": vtune, "fr_mhz": found["fr_mhz"],
