@@ -77,6 +77,17 @@ def header(corner):
     ])
 
 
+def includes(cells):
+    """.include lines of the cells' netlists, each of which must exist."""
+    lines = []
+    for cell in cells:
+        cell = Path(cell).resolve()
+        if not cell.is_file():
+            raise FouvoError(f"netlist {cell} is missing")
+        lines.append(f'.include "{cell}"')
+    return lines
+
+
 def deck(bench, corner, cells, replace=()):
     """A bench deck with the corner's header and the cells' netlists after its
     title line. replace holds (old, new) pairs of bench lines, each of which
@@ -90,13 +101,7 @@ def deck(bench, corner, cells, replace=()):
         if len(pattern.findall(body)) != 1:
             raise FouvoError(f"{path}: the line {old!r} is not there exactly once")
         body = pattern.sub(lambda _: new, body)
-    includes = []
-    for cell in cells:
-        cell = Path(cell).resolve()
-        if not cell.is_file():
-            raise FouvoError(f"netlist {cell} is missing")
-        includes.append(f'.include "{cell}"')
-    return "\n".join([title, header(corner), *includes, body])
+    return "\n".join([title, header(corner), *includes(cells), body])
 
 
 def run(bench, corner, cells, folder, name=None, replace=()):

@@ -152,14 +152,8 @@ def _run_kick(corner, cells, iref_ua, code, vtune, kick_v, cycles, folder, names
     and time and V(LA) - V(LB) of the run."""
     if not 0 <= code < 16:
         raise FouvoError(f"code {code} is not one of 0 to 15")
-    includes = []
-    for cell in cells:
-        cell = Path(cell).resolve()
-        if not cell.is_file():
-            raise FouvoError(f"netlist {cell} is missing")
-        includes.append(f'.include "{cell}"')
     levels = {f"b{bit}": corner["vdd"] * ((code >> bit) & 1) for bit in range(4)}
-    text = DECK.format(header=benches.header(corner), includes="\n".join(includes), iref_ua=iref_ua,
+    text = DECK.format(header=benches.header(corner), includes="\n".join(benches.includes(cells)), iref_ua=iref_ua,
                        vtune=vtune, kick=kick_v, cycles=cycles, **levels)
     folder = Path(folder)
     env = ngspice.kit_folder(folder)
