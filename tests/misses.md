@@ -7,5 +7,4 @@ Own test cases that fail are kept and listed here. Each is marked as an expected
 | tests/test_field.py::test_magic_against_model_cox | Magic's capacitance of the drawn spiral alone against the model's Cox, within 25 % (design review, finding 11) | octagon d 200 um, w 4 um, s 2 um, 4 turns: Magic 145.0 fF, model 101.8 fF (-30 %) | Magic adds the edge fringe of every turn and of every shield stripe edge under the turns. The two-dimensional field solve of tests/test_field.py gives 147.2 aF/um for this band, against the model's 172.7 aF/um, so the model lies 17 % above the field solve and Magic about 65 % above it. The field solve stands in as the second calculation of Cox. |
 | tests/test_search.py::test_equal_weights_pick_a_low_rp_spiral | The paper's equal weights pick a smaller, lower-Rp octagon than max_rp, needing several times the core current (design review, finding 2) | 300 generations, seed 1: equal weights give d 600 um, 14 turns, Rp 1477 ohm, 0.149 mA, against max_rp d 345.96 um, 19 turns, Rp 993 ohm, 0.222 mA | The L window (at least 33.7 nH) and the SRF floor keep every child far from the one-turn spirals of the finding, and within the window the SRF term hardly varies, so the equal weights favour large d with high Rp and Q. Over the whole octagon grid with no L window the same weights do pick a one-turn spiral (tests/test_study.py). |
 | tests/test_study.py::test_max_rp_pick_has_lower_q_and_higher_rp[octagon-400] | The max-Rp pick of the octagon under the 400 um cap has lower Q and higher Rp than the max-Q pick | 2,000 and 100,000 generations, seed 1: both searches pick d 395.57 um, w 5.00 um, 16 turns, Q 4.268, Rp 1090 ohm, SRF 866 MHz; the dense grid's optima under the cap are also one spiral (d 395 um, w 5.0 um, 16 turns) | Under this cap the highest Q and the highest Rp both sit where w reaches 5 um, the last width before the wide-line spacing of TopMetal2 steps from 2 um to 5 um, with the SRF at its floor, so the two picks are one spiral and neither figure can be strictly better. |
-| tests/test_vco_transient_benches.py::test_tool_predictions_against_the_tuning_bench_at_tt | The tool's frequency of every code used at the seven VTUNE points within 1 % of the tuning bench's transient at tt (design review, finding 12) | tuning bench on the built core at tt in the sign-off run of this landing: codes 6 to 9 oscillate 1.48 % (code 6, 0.3 V) to 2.11 % (code 8, 0.6 V) above the tool's frequency, while the start-up bench's AC resonance lies about 0.2 % above it | The tool and the AC sweeps solve the small-signal resonance at the operating point, and the oscillation runs higher. At code 8 and VTUNE 0.6 V an AC run gave 425.1 MHz and a 50-cycle transient 433.2 MHz, and the transient moved by less than 0.04 % between 100 and 400 steps a cycle and by 0.006 % between a 0.1 V and a 0.4 V kick, so the shift is not numerical. The same shift leaves tuning_cover/schematic short at ss (1.91 %). |
 | tests/test_fault_narrow_turns.py::test_patch_fails_the_core_current_row | The fault spiral_narrow_turns must push the core current that the tool sizes past the 1.5 mA row at a sign-off corner (design review, finding 6) | The patch halves the width that the model's resistance sees. On the seed 1 pick of make (octagon d 592.89 um, w 9.74 um, 14 turns) Rs at 433 MHz rises from 32.4 ohm to 67.7 ohm and the balanced Rp falls from 1481 ohm to 762 ohm, with L unchanged. The tool then sizes 0.387 mA, 0.369 mA and 0.416 mA at tt, ss and ff, against 0.212 mA, 0.204 mA and 0.224 mA without the fault, and in signoff's fault run the amplitude bench measured up to 0.420 mA, 0.395 mA and 0.445 mA. | The sizing holds the pairs' negative conductance at 2.2 times the tank loss, so the current follows the tank's conductance and about doubles when the resistance does. A patch that narrowed the resistance's width to TopMetal2's least width of 2 um was run once in a copy while this fault was written. It left spiral_pi with a balanced Q of 0.91, and fouvo size-vco stopped with no resonance between 300 MHz and 700 MHz at 85 C, which signoff counts as a crash and not as a catch. The design is not changed to catch the fault, and its entry in signoff/vco.toml runs only with --release. |
