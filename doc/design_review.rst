@@ -123,12 +123,12 @@ Before the VCO core is sized, the Release 2 plan was read against the Release 1 
      - The balanced effective L of 102.8 nH already holds 0.243 pF of the spiral's own capacitance. Adding that capacitance again puts a 433 MHz tank at 397.7 MHz, and a bank sized to it runs at 471 MHz, 8.8 % high. A fixed L also overstates the tuning gain by 12 %.
      - high
      - Resonance is solved on the admittance of spiral_pi itself at each corner's temperature, and only the core's capacitance is added to it.
-     - tests/test_resonance.py (the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %), tests/test_vco.py (the middle code oscillating at 433 MHz); tests/test_vco_agreement.py (the tool's small-signal resonance of every code at VTUNE 0.3 V and 0.9 V against the start-up bench's AC resonance at ss within 1 %, worst -0.31 % at code 0 in the run of the sizing landing of issue 9); tests/test_vco_oscillation.py (the tool's oscillation frequency against a 50-cycle kick transient of the built core at tt, at the lowest, middle and highest code used and VTUNE 0.3 V, 0.6 V and 0.9 V, within 1 %, worst -0.42 % at code 6 and 0.6 V in that run); tests/test_vco_transient_benches.py (the tool's frequency of every code used at the seven VTUNE points against the tuning bench's transient at tt within 1 %)
+     - tests/test_resonance.py (the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %), tests/test_vco.py (the middle code oscillating at 433 MHz); tests/test_vco_agreement.py (the tool's small-signal resonance of every code at VTUNE 0.3 V and 0.9 V against the start-up bench's AC resonance at ss within 1 %, worst -0.31 % at code 0 on the build of commit 7ebab49); tests/test_vco_oscillation.py (the tool's oscillation frequency against a 50-cycle kick transient of the built core at tt, at the lowest, middle and highest code used and VTUNE 0.3 V, 0.6 V and 0.9 V, within 1 %, worst -0.42 % at code 6 and 0.6 V on that build); tests/test_vco_transient_benches.py (the tool's frequency of every code measured at the seven VTUNE points against the tuning bench's transient at tt within 1 %; on that build the tool lay 0.10 % to 0.43 % under the bench at tt, 0.12 % to 0.40 % at ss and 0.04 % to 0.37 % at ff in the sign-off run's tuning decks)
    * - 13
      - At ss and 85 C the hot spiral has Rp 1192 ohm at 433 MHz but 1058 ohm at 407 MHz, the low end of the lowest code, so a ratio sized to 2.2 at 433 MHz falls to 1.95 there.
      - medium
      - The tank loss is the real part of the spiral's admittance at each code's own frequency and at both VTUNE ends.
-     - tests/test_vco.py (a code resonating at 407 MHz at ss and 85 C is charged the spiral's loss there, Rp 1058 ohm; on the case tests/cases/vco_low_code.json, the lowest code used runs from 424 MHz to 407 MHz at ss, is charged the spiral's loss at 407 MHz and holds the least ratio); tests/test_vco_agreement.py (the tool's ratio at each code used and VTUNE end against the start-up bench at ss within 3 %, worst +0.20 % at code 7 and 0.9 V in the run of the sizing landing of issue 9)
+     - tests/test_vco.py (a code resonating at 407 MHz at ss and 85 C is charged the spiral's loss there, Rp 1058 ohm; on the case tests/cases/vco_low_code.json, the lowest code used runs from 424 MHz to 407 MHz at ss, is charged the spiral's loss at 407 MHz and holds the least ratio); tests/test_vco_agreement.py (the tool's ratio at each code and VTUNE end that the bench measures against the start-up bench at ss within 3 %, worst +0.21 % at code 8 and 0.9 V on the build of commit 7ebab49)
    * - 14
      - The chosen spiral resonates at 866 MHz differentially on the sign-off view, at about 1,076 MHz differentially on the pi model and at 709.6 MHz single-ended with LB grounded, so the SRF row could pass or fail on a convention.
      - high, held in part
