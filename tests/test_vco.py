@@ -187,9 +187,10 @@ def test_spiral_loss_at_the_lowest_code_end(sized):
     """A code resonating at 407 MHz at ss and 85 C is charged the spiral's loss
     at 407 MHz (Rp about 1058 ohm), not the 1192 ohm of 433 MHz."""
     spiral, corner = sized["spiral"], sized["corners"]["ss"]
-    frequency = np.linspace(300e6, 700e6, 41)
+    frequency = np.linspace(sized["config"]["band_mhz"][0] * 1e6, sized["config"]["band_mhz"][1] * 1e6,
+                            sized["config"]["band_points"])
     found = {"corner": "ss", "frequency_hz": frequency, "codes": [0], "vtunes": [0.6],
-             "bank_y": [np.zeros(41, complex)], "varactor_y": [np.zeros(41, complex)],
+             "bank_y": [np.zeros(frequency.size, complex)], "varactor_y": [np.zeros(frequency.size, complex)],
              "cmim_area": 1.5e-15, "cmim_edge": 4e-17, "cmim_series": 0.0}
     passives = sizing.Passives(found, sized["config"])
     across = tank.capacitance_for(spiral, 407e6, 85.0) - passives.load
@@ -303,7 +304,7 @@ def test_lowest_code_from_424_to_407_mhz_is_charged_its_own_loss(sized):
     temperature, lowest = corner["temp"], case["lowest_code"]
     pairs_c = case["pairs"]["c_ff"] * 1e-15
     load = config["load_ff"] * 1e-15 / 2
-    frequency = np.linspace(300e6, 700e6, 41)
+    frequency = np.linspace(config["band_mhz"][0] * 1e6, config["band_mhz"][1] * 1e6, config["band_points"])
     omega = 2 * np.pi * frequency
 
     # bank codes 11 MHz apart at VTUNE 0.3 V, and a varactor that moves the lowest code to 407 MHz
@@ -459,7 +460,7 @@ def test_sizes_follow_the_contract(sized):
     bank, varactor = sizes["bank"], sizes["varactor"]
     assert bank["bits"] == 4 and bank["fixed"]["count"] >= 0
     assert set(varactor) == {"device", "coupling", "bias", "divider", "decoupling"} and varactor["bias"]["b"] >= 0
-    assert set(sizes["corners"]) == {"tt", "ss", "ff", "ss_cold", "ff_hot"}
+    assert set(sizes["corners"]) == {"tt", "ss", "ff", "ss_cold", "ss_cold_high", "ff_hot"}
     for found in sizes["corners"].values():
         assert found["core_ua"] == pytest.approx(found["tail_ua"] + 10.0 + found["divider_ua"], abs=0.01)
         assert 0 < found["divider_ua"] < 2.0
@@ -472,8 +473,8 @@ def test_sizes_follow_the_contract(sized):
 
 def _complete(verdict):
     names = {(row["name"], row["corner"]) for row in verdict["rows"]}
-    wanted = [("ratio", corner) for corner in ("tt", "ss", "ff", "ss_cold", "ff_hot")]
-    wanted += [("headroom", corner) for corner in ("tt", "ss", "ff", "ss_cold", "ff_hot")]
+    wanted = [("ratio", corner) for corner in ("tt", "ss", "ff", "ss_cold", "ss_cold_high", "ff_hot")]
+    wanted += [("headroom", corner) for corner in ("tt", "ss", "ff", "ss_cold", "ss_cold_high", "ff_hot")]
     wanted += [("core_current", corner) for corner in ("tt", "ss", "ff")] + [("middle_frequency", "tt")]
     wanted += [("tail_current", corner) for corner in ("tt", "ss", "ff")]
     return all(key in names for key in wanted) and verdict["pass"] == all(row["pass"] for row in verdict["rows"])
@@ -541,7 +542,7 @@ def test_missing_or_garbled_tank_fails(sized, tmp_path, capsys):
 def test_missing_or_garbled_table_fails(sized, tmp_path, capsys):
     folder = tmp_path / "gmid"
     folder.mkdir()
-    for name in ("tt", "ss", "ff", "ss_cold"):
+    for name in ("tt", "ss", "ff", "ss_cold", "ss_cold_high"):
         (folder / f"{name}.npz").write_bytes((sized["folder"] / "gmid" / f"{name}.npz").read_bytes())
     status, error = _run(sized, capsys, tmp_path, gmid=folder)
     assert status == 2 and "ff_hot.npz is missing" in error and "\n" not in error

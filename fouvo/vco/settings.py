@@ -21,7 +21,7 @@ SCHEMA = {
         "max_codes": "count", "iref_ua": "positive", "load_ff": "number", "margin": "positive",
         "startup_margin": "positive", "core_current_aim_ma": "positive", "headroom_min_mv": "number",
         "ratio_corners": "names", "band_mhz": "pair", "band_points": "count", "max_ratio": "count",
-        "overlap_min": "positive", "l_scale": "pair", "bench_shift": "positive",
+        "overlap_min": "positive", "l_scale": "pair", "bench_shift": "positive", "prediction_rise_pct": "pair", "spec_bounds_only": "names",
     },
     "pair": {"l_n_um": "positive", "l_p_um": "positive", "gm_id": "pair", "gm_id_step": "positive",
              "finger_um": "positive", "budget_share": "positive"},

@@ -414,6 +414,15 @@ def bands(spiral, corner, passives, pairs_c, config, full=True):
     return {key: float(value) / 1e6 for key, value in zip(keys, found)}
 
 
+def guarded(config):
+    """The settings with the window moved by the range of the oscillation's
+    rise over the tool's prediction, against which the codes used are counted:
+    a code whose predicted band ends just under 424 MHz can still reach it."""
+    low, high = config["window_mhz"]
+    least, most = config["prediction_rise_pct"]
+    return dict(config, window_mhz=[low / (1 + most / 100), high / (1 + least / 100)])
+
+
 def codes_used(frequencies, config, codes):
     """Codes whose band over the VTUNE range reaches into the window."""
     low, high = config["vtune_v"]
@@ -537,7 +546,7 @@ def evaluate(spiral, corners, devices, passives, design, config, rules, full=Tru
         large = small
         if scale:
             shifted = {key: value * scale[name][key] for key, value in table.items() if key in scale[name]}
-            large = codes_used(shifted, config, len(passives[name].bank))
+            large = codes_used(shifted, guarded(config), len(passives[name].bank))
         judged = sorted(set(small) | set(large))
         rows = [(code, vtune) for code in judged for vtune in config["vtune_v"]]
         ratios = ratio_rows(spiral, corner, passives[name], point, config, rows)
@@ -698,7 +707,7 @@ def settle_codes(spiral, corners, passives, result, records, config):
         name = corner["name"]
         found = result["corners"][name]
         frequencies = {key: value[0] for key, value in records[name]["states"].items()}
-        found["used"] = codes_used(frequencies, config, len(passives[name].bank))
+        found["used"] = codes_used(frequencies, guarded(config), len(passives[name].bank))
         found["judged"] = sorted(set(found["used"]) | set(found["used_small"]))
         rows = [(code, vtune) for code in found["judged"] for vtune in config["vtune_v"]]
         found["ratios"] = ratio_rows(spiral, corner, passives[name], found["point"], config, rows)
@@ -823,10 +832,12 @@ def build(choice, ratio, config):
     pair, tail = config["pair"], config["tail"]
     current = ratio * config["iref_ua"] * 1e-6
 
+    # The tables hold per-um figures of fingers finger_um wide, so the pairs
+    # take whole fingers of that width; narrower fingers read 2 % to 3 % off.
     def paired(model, density, length):
         width = current / 2 / density
         fingers = 2 * max(1, math.ceil(width / (2 * pair["finger_um"])))
-        return _device(model, width, length, fingers)
+        return _device(model, fingers * pair["finger_um"], length, fingers)
 
     unit = config["iref_ua"] * 1e-6 / choice["density_t"]
     unit_fingers = max(1, math.ceil(unit / tail["finger_um"]))
@@ -1235,7 +1246,9 @@ def verdict(config, corners, limits, sizes):
         # codes, bands and cover, by oscillation, with the spiral's inductance at each end of l_scale
         rows.append(codes_row(name, found["codes_used"], config))
         rows.append(codes_row(name, found["codes_used_small_signal"], config, "codes_used_small_signal"))
-        rows.append(_row("band_overlap", name, found["overlap_share"], config["overlap_min"], "min"))
+        bounds_only = name in config["spec_bounds_only"]
+        rows.append(_row("band_overlap", name, found["overlap_share"], 0.0 if bounds_only else config["overlap_min"],
+                         "min"))
         rows.append(_row("window_gap", name, found["window_gap_mhz"], 0.0, "max", "MHz"))
         for factor, scaled in found["spiral_error"].items():
             rows.append(_row(f"window_gap_l{factor}", name, scaled["gap_mhz"], 0.0, "max", "MHz"))
@@ -1245,7 +1258,8 @@ def verdict(config, corners, limits, sizes):
         rows.append(_row("oscillation_fall", name, found["oscillation_fall_mhz"], 0.0, "above", "MHz"))
         rows.append(_row("monotonic", name, found["tuning_fall_full_mhz"], 0.0, "above", "MHz"))
         rows.append(_row("oscillation_monotonic", name, found["oscillation_fall_full_mhz"], 0.0, "above", "MHz"))
-        rows += step_rows(name, found["varactor_step"], config)
+        rows += step_rows(name, found["varactor_step"], dict(config, varactor=dict(config["varactor"], step_margin_v=0.0))
+                          if bounds_only else config)
 
     tolerance = config["carrier_tolerance_pct"] / 100 * config["carrier_mhz"]
     middle = sizes["corners"]["tt"]["oscillation_mhz"]
