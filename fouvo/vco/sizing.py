@@ -359,10 +359,12 @@ class Spectrum:
         self.frequency, self.needed, self.loss = frequency, needed, admittance.real
 
     def resonance(self, capacitance):
+        """Resonance of each capacitance. A state that resonates outside the
+        band is held at the band's nearer edge, far from the window, so it is
+        never a code used. A lossy spiral (the fault spiral_narrow_turns) has
+        no resonance at all for the largest codes, because its needed
+        capacitance peaks where omega L equals its resistance."""
         capacitance = np.asarray(capacitance, dtype=float)
-        if np.any(capacitance > self.needed[0]) or np.any(capacitance < self.needed[-1]):
-            raise FouvoError(f"a state of the core resonates outside {self.frequency[0] / 1e6:g} MHz to "
-                             f"{self.frequency[-1] / 1e6:g} MHz")
         return np.interp(capacitance, self.needed[::-1], self.frequency[::-1])
 
     def g(self, frequency):
@@ -821,8 +823,10 @@ def search(spiral, corners, devices, config, losses, budget):
     fits = [choice for choice in choices if choice["capacitance"] <= room and choice["headroom"] >= headroom_min]
     # least current at the corner that draws most, then the smallest tail
     fits.sort(key=lambda choice: (round(choice["largest"] * 1e9), choice["l_t"], choice["gm_id_t"]))
+    # with no choice in the room, the one that needs the least capacitance
+    # for the margin comes nearest to it
     if not fits:
-        choices.sort(key=lambda choice: -choice["headroom"])
+        choices.sort(key=lambda choice: (choice["headroom"] < headroom_min, choice["capacitance"]))
     return fits, choices
 
 
@@ -858,7 +862,8 @@ def settle(spiral, corners, devices, passives, choice, config, rules, progress=N
     """The least whole mirror ratio whose design meets the margin at every
     ratio corner on the full evaluation, searched up from the choice's
     estimate and down again. The ratio is never held below what the margin
-    needs; past max_ratio the last design is returned as it is."""
+    needs, unless the pairs would then leave the tank no room; past max_ratio
+    the last design is returned as it is."""
     iref = config["iref_ua"] * 1e-6
     ratio = max(1, math.ceil(choice["current"] / iref))
     tried = {}
@@ -873,7 +878,14 @@ def settle(spiral, corners, devices, passives, choice, config, rules, progress=N
                 progress(f"mirror ratio {ratio}: least ratio {least:.3f}")
         return tried[ratio]
 
+    # A ratio whose pairs leave the fixed capacitor no room detunes the middle
+    # code, so the search stays below it and the verdict then shows the
+    # margin that the room allows.
+    while ratio > 1 and run(ratio)[1]["fixed_needed_f"] < 0:
+        ratio -= 1
     while least_ratio(run(ratio)[1], config["ratio_corners"]) < config["margin"] and ratio < config["max_ratio"]:
+        if run(ratio + 1)[1]["fixed_needed_f"] < 0:
+            break
         ratio += 1
     while ratio > 1 and least_ratio(run(ratio)[1], config["ratio_corners"]) >= config["margin"]:
         below = run(ratio - 1)
