@@ -44,7 +44,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Narrowing the turns at fixed d and n moves Rp from 1305 ohm to 1174 ohm and the current from 0.27 mA to 0.30 mA, far from 1.5 mA.
      - medium
      - The patch keeps both diameters and narrows only what the resistance sees. Its test records the current, and the fault is a listed miss if the current stays under 1.5 mA.
-     - tests/test_fault_narrow_turns.py applies tests/faults/spiral_narrow_turns.patch to a copy and reruns the tank and the sizing there. In the run of this landing Rs rose from 32.4 ohm to 67.7 ohm at the same L, and the sized core current from 0.224 mA to 0.416 mA at ff, the highest of tt, ss and ff, so the case that it fails the 1.5 mA row is a listed miss in tests/misses.md. The fault entry spiral_narrow_turns of signoff/vco.toml runs with signoff run --release. Its run through signoff's fault check in this landing left core_current/schematic met, with the amplitude bench at 0.445 mA at ff.
+     - tests/test_fault_narrow_turns.py applies tests/faults/spiral_narrow_turns.patch to a copy and reruns the tank and the sizing there. On the build of commit 71c7242 Rs rose from 32.4 ohm to 67.7 ohm at the same L, and the sized core current from 0.250 mA to 0.551 mA at ff, the highest of tt, ss and ff, so the case that it fails the 1.5 mA row is a listed miss in tests/misses.md. The fault entry spiral_narrow_turns of signoff/vco.toml runs with signoff run --release. Run once through signoff's fault check with that flag taken off in a copy, it left core_current/schematic met, with the amplitude bench at 0.530 mA to 0.621 mA over tt, ss and ff.
    * - 7
      - With the pair's guard ring deleted the bulks stay on VSS through other taps, so neither LVS nor LU.b fails.
      - medium
@@ -123,12 +123,12 @@ Before the VCO core is sized, the Release 2 plan was read against the Release 1 
      - The balanced effective L of 102.8 nH already holds 0.243 pF of the spiral's own capacitance. Adding that capacitance again puts a 433 MHz tank at 397.7 MHz, and a bank sized to it runs at 471 MHz, 8.8 % high. A fixed L also overstates the tuning gain by 12 %.
      - high
      - Resonance is solved on the admittance of spiral_pi itself at each corner's temperature, and only the core's capacitance is added to it.
-     - tests/test_resonance.py (the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %), tests/test_vco.py (the middle code oscillating at 433 MHz); tests/test_vco_agreement.py (the tool's small-signal resonance of every code at VTUNE 0.3 V and 0.9 V against the start-up bench's AC resonance at ss within 1 %, worst -0.31 % at code 0 on the build of commit 7ebab49); tests/test_vco_oscillation.py (the tool's oscillation frequency against a 50-cycle kick transient of the built core at tt, at the lowest, middle and highest code used and VTUNE 0.3 V, 0.6 V and 0.9 V, within 1 %, worst -0.42 % at code 6 and 0.6 V on that build); tests/test_vco_transient_benches.py (the tool's frequency of every code measured at the seven VTUNE points against the tuning bench's transient at tt within 1 %; on that build the tool lay 0.10 % to 0.43 % under the bench at tt, 0.12 % to 0.40 % at ss and 0.04 % to 0.37 % at ff in the sign-off run's tuning decks)
+     - tests/test_resonance.py (the tool's resonance of spiral_pi with a plain capacitor against an ngspice AC run within 0.3 % at the nominal capacitance and at plus and minus 20 %), tests/test_vco.py (the middle code oscillating at 433 MHz); tests/test_vco_agreement.py (the tool's small-signal resonance of every code at VTUNE 0.3 V and 0.9 V against the start-up bench's AC resonance at ss within 1 %, worst -0.18 % at code 0 on the build of commit 71c7242); tests/test_vco_oscillation.py (the tool's oscillation frequency against a 50-cycle kick transient of the built core at tt, at the lowest, middle and highest code used and VTUNE 0.3 V, 0.6 V and 0.9 V, within 1 %, worst -0.34 % at code 6 and 0.6 V on that build); tests/test_vco_transient_benches.py (the tool's frequency of every code measured at the seven VTUNE points against the tuning bench's transient at tt within 1 %; on that build the tool lay up to 0.40 % under the bench at tt, 0.44 % at ss and 0.23 % at ff in the sign-off run's tuning decks, and up to 0.07 % over it)
    * - 13
      - At ss and 85 C the hot spiral has Rp 1192 ohm at 433 MHz but 1058 ohm at 407 MHz, the low end of the lowest code, so a ratio sized to 2.2 at 433 MHz falls to 1.95 there.
      - medium
      - The tank loss is the real part of the spiral's admittance at each code's own frequency and at both VTUNE ends.
-     - tests/test_vco.py (a code resonating at 407 MHz at ss and 85 C is charged the spiral's loss there, Rp 1058 ohm; on the case tests/cases/vco_low_code.json, the lowest code used runs from 424 MHz to 407 MHz at ss, is charged the spiral's loss at 407 MHz and holds the least ratio); tests/test_vco_agreement.py (the tool's ratio at each code and VTUNE end that the bench measures against the start-up bench at ss within 3 %, worst +0.21 % at code 8 and 0.9 V on the build of commit 7ebab49)
+     - tests/test_vco.py (a code resonating at 407 MHz at ss and 85 C is charged the spiral's loss there, Rp 1058 ohm; on the case tests/cases/vco_low_code.json, the lowest code used runs from 424 MHz to 407 MHz at ss, is charged the spiral's loss at 407 MHz and holds the least ratio); tests/test_vco_agreement.py (the tool's ratio at each code and VTUNE end that the bench measures against the start-up bench at ss within 3 %, worst +0.21 % at code 7 and 0.9 V on the build of commit 71c7242)
    * - 14
      - The chosen spiral resonates at 866 MHz differentially on the sign-off view, at about 1,076 MHz differentially on the pi model and at 709.6 MHz single-ended with LB grounded, so the SRF row could pass or fail on a convention.
      - high, held in part
@@ -166,3 +166,40 @@ The run of tests/test_srf_measure.py with ngspice-45 gave the figures below at 8
      - 866.01
      - 753.98
      - 787.69
+
+4 Review of the changes to Release 2
+------------------------------------
+
+Four changes to the plan were made while Release 2 was built: the benches pick their codes against a window shifted down by the oscillation's rise over the small-signal resonance, the varactor's gate is biased from an rppd divider with its own decoupling, the tool predicts the oscillation frequency from large-signal capacitances, and the spiral search ranks four restarts together under a goal whose weights the targets file gives. One reviewer who had no part in them read the specification, the plan and the project at commit 7ebab49, and ran the benches, the sizing's cell characterisation, own decks and the search on a clone of it. The table below gives the four faults that were shown, each with the fix now in the project and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The benches' pick holds codes whose oscillation never reaches 424 MHz to 442 MHz, and rows are judged there. At ss the pick was codes 4 to 8 while only 5 to 7 oscillate in the window, so gm_ratio came from code 8 (2.117 against 2.224 at code 7), and the amplitude bench measured codes 4, 6 and 8.
+     - low
+     - None to the pick, because it errs on the safe side: it holds every code used and at most one more at each end. The sizing reports the same pick as codes_benched and holds its ratio there to the specification's factor (verdict row ratio_benched). After the fixes of findings 18 and 19 the pick at ss is codes 5 to 7, the codes used.
+     - tests/test_vco_agreement.py (the bench's pick equals the tool's at ss and holds the codes used); doc/budget.rst counts the runs from the pick
+   * - 18
+     - The tool's oscillation frequency lay 0.02 % to 0.52 % under the transient at every corner and crossing, and at ff the transient put code 9 at 424.31 MHz, so five codes reached the window where the tool counted four (design review, finding 16).
+     - low
+     - Codes used are counted against the window divided by 1 plus the rise of 0 % to 0.55 % (prediction_rise_pct in targets/vco.toml). The bank step was raised from 2.2 % to 3.0 % and the varactor's band set to 1.6 steps, so that at most four codes are counted at every corner and crossing. The middle_frequency row holds the tool's own figure; a 50-cycle transient of code 7 at 0.6 V and tt runs 0.31 % above it (434.45 MHz against 433.09 MHz on the build of commit 71c7242).
+     - tests/test_vco.py (four codes pass and five fail), tests/test_vco_transient_benches.py (the tool against the tuning bench at tt within 1 %), and the sign-off run's tuning decks at ff, where codes 6 to 8 reach the window on that build
+   * - 19
+     - At ss, 0 C and 1.26 V, a crossing that the plan did not list, the varactor's 90 % point sat at 0.881 V, past the project's own 0.85 V, and neighbouring bands overlapped by 0.198 of the narrower band against the project's 0.25.
+     - medium
+     - The crossing ss_cold_high is added to the crossings of targets/vco.toml, so that the device tables, the sizing and the crossing runs cover it. The sizing holds it to the bounds alone (step inside 0.3 V to 0.9 V, bands that overlap). Two attempts to lower the step for the project's margins there (aims of 0.67 V and 0.68 V in place of 0.69 V) let the frequency rise near VDD at ff by 1.3 kHz and 0.5 kHz, so the margins are not met at that crossing. On the build of commit 71c7242 its 90 % point lies at 0.868 V and its least overlap is 0.233.
+     - the sizing's verdict rows at ss_cold_high, and the crossing run ss_cold_high (doc/crossings.rst: cover 6.91 %, ratio 3.41, monotonic in every code)
+   * - 20
+     - VB charges through the divider into about 30 pF with a time constant of about 9 us. After EN rises the frequency creeps up by about 0.15 % over tens of microseconds, and after a supply ramp it starts 1.2 % to 1.3 % low at 1.5 us.
+     - low
+     - None to the circuit. The PLL follows a drift of that size, the specification has no row for frequency settling, and the enable row is judged on the amplitude, which settles within 0.1 us. The comment in targets/vco.toml now gives the time constant.
+     - the reviewer's supply-ramp and EN decks on the clone of commit 7ebab49, which are not part of the project; no bench holds the frequency's settling
+
+Cases that were worked and hold: the oscillation rose 0.17 % to 2.52 % over the small-signal resonance at every corner and crossing, inside the benches' 3 %, so no code used was missed; cover_pct cannot pass over a gap, because every band is continuous in VTUNE and 50-cycle transients read within 0.11 % of 400-cycle runs; the Monte Carlo, enable and noise benches' middle code was the middle of the codes used at tt, ss and ff; VB, the gates' leakage, the bias path's loss (1.4 % to 2.1 % of the spiral's) and its noise (about 19 dB under the stretch row) hold at the corners; and the search's pick held across 200 seeds at 2,000 generations, within 0.03 % of Rp, with the diameter weight of -0.4 costing no current against a weight near zero.
