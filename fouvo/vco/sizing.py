@@ -862,8 +862,7 @@ def settle(spiral, corners, devices, passives, choice, config, rules, progress=N
     """The least whole mirror ratio whose design meets the margin at every
     ratio corner on the full evaluation, searched up from the choice's
     estimate and down again. The ratio is never held below what the margin
-    needs, unless the pairs would then leave the tank no room; past max_ratio
-    the last design is returned as it is."""
+    needs; past max_ratio the last design is returned as it is."""
     iref = config["iref_ua"] * 1e-6
     ratio = max(1, math.ceil(choice["current"] / iref))
     tried = {}
@@ -878,14 +877,7 @@ def settle(spiral, corners, devices, passives, choice, config, rules, progress=N
                 progress(f"mirror ratio {ratio}: least ratio {least:.3f}")
         return tried[ratio]
 
-    # A ratio whose pairs leave the fixed capacitor no room detunes the middle
-    # code, so the search stays below it and the verdict then shows the
-    # margin that the room allows.
-    while ratio > 1 and run(ratio)[1]["fixed_needed_f"] < 0:
-        ratio -= 1
     while least_ratio(run(ratio)[1], config["ratio_corners"]) < config["margin"] and ratio < config["max_ratio"]:
-        if run(ratio + 1)[1]["fixed_needed_f"] < 0:
-            break
         ratio += 1
     while ratio > 1 and least_ratio(run(ratio)[1], config["ratio_corners"]) >= config["margin"]:
         below = run(ratio - 1)
