@@ -21,11 +21,9 @@ OSCILLATION_READ = 20
 # lines of benches/startup.sp that a run at another tail current replaces
 IREF_LINE = "Iref    vdd    iref  10u"
 
-DECK = """start-up check of the VCO core
-{header}
-{includes}
-
-* supplies and controls
+# supplies, reference and controls of a core deck, filled in per run; the
+# doubled braces leave {vdd} for the corner's header
+SUPPLIES = """* supplies and controls
 Vdd     vdd    0     {{vdd}}
 Iref    vdd    iref  {iref_ua:.9g}u
 Ven     en     0     {{vdd}}
@@ -34,7 +32,13 @@ Vb3     b3     0     {b3:g}
 Vb2     b2     0     {b2:g}
 Vb1     b1     0     {b1:g}
 Vb0     b0     0     {b0:g}
+"""
 
+DECK = """start-up check of the VCO core
+{header}
+{includes}
+
+{supplies}
 * core with its tank and loads; the source finds the resonance, then kicks
 Xdut    vdd 0 la lb vtune b3 b2 b1 b0 en iref   vco_core
 Xtank   la lb 0                                 spiral_pi
@@ -77,9 +81,10 @@ write kick.raw v(la) v(lb)
 # -----------------------------------------------------------------------------
 
 
-def cycle_amplitudes(time, difference):
-    """Half the peak-to-peak of the differential voltage in each whole cycle,
-    a cycle running from one rising zero crossing to the next."""
+def waveform(time, difference):
+    """Time and V(LA) - V(LB) as float vectors, refused when they differ in
+    length, hold fewer than three points or values that are not finite, or
+    when the time does not rise."""
     time = np.asarray(time, dtype=float)
     difference = np.asarray(difference, dtype=float)
     if time.shape != difference.shape or time.ndim != 1 or time.size < 3:
@@ -88,6 +93,13 @@ def cycle_amplitudes(time, difference):
         raise FouvoError("the transient holds values that are not finite")
     if np.any(np.diff(time) <= 0):
         raise FouvoError("the transient's time does not rise")
+    return time, difference
+
+
+def cycle_amplitudes(time, difference):
+    """Half the peak-to-peak of the differential voltage in each whole cycle,
+    a cycle running from one rising zero crossing to the next."""
+    time, difference = waveform(time, difference)
     rising = np.nonzero((difference[:-1] < 0) & (difference[1:] >= 0))[0] + 1
     return np.array([(difference[a:b].max() - difference[a:b].min()) / 2 for a, b in zip(rising[:-1], rising[1:])])
 
@@ -110,14 +122,7 @@ def growth(amplitudes, cycles=CYCLES, skip=SKIP, window=WINDOW):
 def cycle_frequency(time, difference, cycles=OSCILLATION_READ):
     """Frequency in Hz over the last whole cycles of V(LA) - V(LB), from its
     rising zero crossings, each placed by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    difference = np.asarray(difference, dtype=float)
-    if time.shape != difference.shape or time.ndim != 1 or time.size < 3:
-        raise FouvoError("the transient holds no usable time and voltage vectors")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(difference))):
-        raise FouvoError("the transient holds values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise FouvoError("the transient's time does not rise")
+    time, difference = waveform(time, difference)
     rising = np.nonzero((difference[:-1] < 0) & (difference[1:] >= 0))[0]
     if rising.size < cycles + 1:
         raise FouvoError(f"the transient holds {max(rising.size - 1, 0)} whole cycles, fewer than the {cycles} read")
@@ -153,8 +158,9 @@ def _run_kick(corner, cells, iref_ua, code, vtune, kick_v, cycles, folder, names
     if not 0 <= code < 16:
         raise FouvoError(f"code {code} is not one of 0 to 15")
     levels = {f"b{bit}": corner["vdd"] * ((code >> bit) & 1) for bit in range(4)}
-    text = DECK.format(header=benches.header(corner), includes="\n".join(benches.includes(cells)), iref_ua=iref_ua,
-                       vtune=vtune, kick=kick_v, cycles=cycles, **levels)
+    supplies = SUPPLIES.format(iref_ua=iref_ua, vtune=vtune, **levels)
+    text = DECK.format(header=benches.header(corner), includes="\n".join(benches.includes(cells)), supplies=supplies,
+                       kick=kick_v, cycles=cycles)
     folder = Path(folder)
     env = ngspice.kit_folder(folder)
     raw = folder / "kick.raw"

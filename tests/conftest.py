@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# conftest.py   Kit stack and search targets shared by the tests
+# conftest.py   Kit stack, search targets and built core shared by the tests
 # -----------------------------------------------------------------------------
 
 from pathlib import Path
@@ -9,7 +9,10 @@ import pytest
 from fouvo import kit
 from fouvo.spiral import search
 
-TARGETS = Path(__file__).resolve().parents[1] / "targets" / "spiral.toml"
+ROOT = Path(__file__).resolve().parents[1]
+TARGETS = ROOT / "targets" / "spiral.toml"
+BUILT_CORE = [ROOT / "build" / "vco" / "sizes.json", ROOT / "build" / "spiral" / "spiral_pi.spice",
+              ROOT / "build" / "netlists" / "vco_core.spice"]
 
 
 @pytest.fixture(scope="module")
@@ -20,3 +23,13 @@ def stack():
 @pytest.fixture(scope="module")
 def targets():
     return search.load_targets(TARGETS)
+
+
+@pytest.fixture(scope="module")
+def built_core():
+    """The sizes.json, spiral_pi and vco_core that make wrote; a missing one
+    fails the test."""
+    missing = [str(path.relative_to(ROOT)) for path in BUILT_CORE if not path.is_file()]
+    if missing:
+        pytest.fail(f"run make first; missing {', '.join(missing)}")
+    return BUILT_CORE

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from scipy.signal import welch
 
-from fouvo import FouvoError, benches, netlist, ngspice, tank
+from fouvo import FouvoError, benches, netlist, ngspice, startup_check, tank
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -36,16 +36,7 @@ FLOOR_PERIODS = 300
 FLOOR_DB = 10.0
 
 STATIC = """static core with sized trnoise
-* supplies and controls
-Vdd     vdd    0     {{vdd}}
-Iref    vdd    iref  10u
-Ven     en     0     {{vdd}}
-Vtune   vtune  0     0.6
-Vb3     b3     0     {b3:g}
-Vb2     b2     0     {b2:g}
-Vb1     b1     0     {b1:g}
-Vb0     b0     0     {b0:g}
-
+{supplies}
 * core held off by a noiseless load across the tank, bias unchanged
 Xdut    vdd 0 la lb vtune b3 b2 b1 b0 en iref   vco_core
 {hold}
@@ -102,8 +93,11 @@ setplot $results
 """
 
 
-def _levels(code, vdd=1.2):
-    return {f"b{bit}": vdd * ((code >> bit) & 1) for bit in range(4)}
+def _supplies(code, vdd=1.2):
+    """The supplies and controls of a core deck at a code, 10 uA into IREF and
+    VTUNE 0.6 V."""
+    levels = {f"b{bit}": vdd * ((code >> bit) & 1) for bit in range(4)}
+    return startup_check.SUPPLIES.format(iref_ua=10, vtune=0.6, **levels)
 
 
 def _amplitude_lines():
@@ -132,7 +126,7 @@ def hand_noise(hand):
 
 def _static(hand, folder, hold, spiral="", transient=""):
     text = STATIC.format(hold=hold, spiral=spiral, carrier=STATIC_CARRIER, rate=1 / (20 * STATIC_STEP),
-                         amplitudes=_amplitude_lines(), transient=transient, **_levels(STATIC_CODE))
+                         amplitudes=_amplitude_lines(), transient=transient, supplies=_supplies(STATIC_CODE))
     path = folder / "static.sp"
     folder.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -219,16 +213,7 @@ def test_jitter_floor_without_noise(hand, hand_noise, record_property):
 
 
 LOSS = """tank loss of the bank and varactor
-* supplies and controls
-Vdd     vdd    0     {{vdd}}
-Iref    vdd    iref  10u
-Ven     en     0     {{vdd}}
-Vtune   vtune  0     0.6
-Vb3     b3     0     {b3:g}
-Vb2     b2     0     {b2:g}
-Vb1     b1     0     {b1:g}
-Vb0     b0     0     {b0:g}
-
+{supplies}
 * core for the common mode, bank and varactor driven balanced there
 Xdut    vdd 0 la lb vtune b3 b2 b1 b0 en iref   vco_core
 Xtank   la lb 0                                 spiral_pi
@@ -266,7 +251,7 @@ def test_leeson_at_600_khz(hand, hand_noise, record_property):
     found = hand_noise
     frequency = found["fosc_mhz"] * 1e6
     deck = hand["folder"] / "loss.sp"
-    deck.write_text(LOSS.format(frequency=frequency, upper=frequency * 1.01, **_levels(int(found["code_measured"]))))
+    deck.write_text(LOSS.format(frequency=frequency, upper=frequency * 1.01, supplies=_supplies(int(found["code_measured"]))))
     output = benches.run(deck, benches.corner("tt"), hand["cells"], hand["folder"] / "loss")
     conductance = (tank.differential_admittance(hand["values"], frequency, 27.0)[0].real
                    + benches.single(benches.printed(output), "g_core_us") * 1e-6)

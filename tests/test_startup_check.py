@@ -13,17 +13,13 @@ from fouvo import FouvoError, benches, netlist, ngspice, startup_check
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SIZES = CASES / "vco_sizes.json"
-BUILD = ROOT / "build"
 
 
 @pytest.fixture(scope="module")
-def core(tmp_path_factory):
+def core(built_core, tmp_path_factory):
     """The core that make sized and rendered, with its spiral, at the code and
     VTUNE point where the tool predicts its start-up current at tt."""
-    built = [BUILD / "vco" / "sizes.json", BUILD / "spiral" / "spiral_pi.spice", BUILD / "netlists" / "vco_core.spice"]
-    missing = [str(path.relative_to(ROOT)) for path in built if not path.is_file()]
-    if missing:
-        pytest.fail(f"run make first; missing {', '.join(missing)}")
+    built = built_core
     sizes = netlist.read_sizes(built[0])
     point = sizes["startup"]
     return {"cells": built[1:], "sizes": sizes, "corner": benches.corner(point["corner"]),

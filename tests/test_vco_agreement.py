@@ -10,7 +10,6 @@ import pytest
 from fouvo import FouvoError, benches, vco
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build"
 
 # tool against bench, ratio at each code end and resonance of each code
 RATIO_TOLERANCE     = 0.03
@@ -18,11 +17,8 @@ FREQUENCY_TOLERANCE = 0.01
 
 
 @pytest.fixture(scope="module")
-def built():
-    paths = [BUILD / "vco" / "sizes.json", BUILD / "spiral" / "spiral_pi.spice", BUILD / "netlists" / "vco_core.spice"]
-    missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
-    if missing:
-        pytest.fail(f"run make first; missing {', '.join(missing)}")
+def built(built_core):
+    paths = built_core
     return vco.load(paths[0]), paths[1:]
 
 

@@ -4,15 +4,11 @@
 
 import math
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from fouvo import FouvoError, benches, startup_check, vco
-
-ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build"
 
 # prediction against transient, finding 12
 TOLERANCE = 0.01
@@ -20,11 +16,8 @@ VTUNES = (0.3, 0.6, 0.9)
 
 
 @pytest.fixture(scope="module")
-def built():
-    paths = [BUILD / "vco" / "sizes.json", BUILD / "spiral" / "spiral_pi.spice", BUILD / "netlists" / "vco_core.spice"]
-    missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
-    if missing:
-        pytest.fail(f"run make first; missing {', '.join(missing)}")
+def built(built_core):
+    paths = built_core
     return vco.load(paths[0]), paths[1:]
 
 

@@ -3,15 +3,12 @@
 # -----------------------------------------------------------------------------
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from fouvo import FouvoError, benches, netlist
 
-ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build"
 # the benches pick codes against 424 MHz shifted down by the oscillation's rise
 WINDOW = (424.0 / 1.03, 442.0)
 
@@ -327,11 +324,8 @@ def test_enable_bench_undecided_fails(tmp_path, g1):
 # -----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def built():
-    paths = [BUILD / "vco" / "sizes.json", BUILD / "spiral" / "spiral_pi.spice", BUILD / "netlists" / "vco_core.spice"]
-    missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
-    if missing:
-        pytest.fail(f"run make first; missing {', '.join(missing)}")
+def built(built_core):
+    paths = built_core
     return {"sizes": netlist.read_sizes(paths[0]), "cells": paths[1:]}
 
 
