@@ -138,7 +138,7 @@ Before the VCO core is sized, the Release 2 plan was read against the Release 1 
      - The plan put the CI time of Release 1 at 20 minutes, where the landed CI took about 4 minutes on eight cores. The budget table's 48 minutes exceeded the 40 minutes given to signoff, DRC, LVS, extraction and the fault rebuilds were missing, and 2,900 steps at 150 us is 0.44 s, not 3 s.
      - high, held in part
      - The budget is redone with the measured 116 steps a cycle and the missing rows, about 43 CPU minutes in all.
-     - CI time of each landing on two cores (taskset -c 0,1 bash .ci/run) against the budget table, and the extracted step time in Release 3 when the core is drawn. The clean clone of the landing of Release 2 on the schematic took 16 min 7 s (make 218 s, make test 317 s, signoff run 431 s), within the 60 minutes and within the 10 minutes for the build and the tests; doc/budget.rst counts the bench runs from the codes used.
+     - CI time of each landing on two cores (taskset -c 0,1 bash .ci/run) against the budget table, and the extracted step time in Release 3 when the core is drawn. The clean clone of commit 6bfa350, the last of Release 2 on the schematic, took 13 min 41 s (make 130 s, make test 256 s, signoff run 435 s), within the 60 minutes and within the 10 minutes for the build and the tests; doc/budget.rst counts the bench runs from the codes used.
    * - 16
      - The MIM corners move the frequency by about 3.7 % each way, so a bank sized only for overlap can leave six or seven codes inside 424 MHz to 442 MHz at a corner, which is 147 tuning runs in place of 84.
      - medium

@@ -24,7 +24,7 @@ make
 make test
 ```
 
-On a clean clone pinned to two cores, `make` took about 3 min 40 s (the virtual environment included) and `make test` about 5 min 20 s, and the whole CI run (.ci/run) 16 min. The tests run as two pytest processes at once, the long transient benches in one and the rest in the other. The first search of a fresh clone also compiles the search's generation step with numba, which takes about 10 s and is cached in `__pycache__`.
+On a clean clone of commit 6bfa350 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), `make` took 130 s (the virtual environment included), `make test` 256 s and the whole CI run 13 min 41 s, of which the sign-off run took 435 s. The tests run as two pytest processes at once, the long transient benches in one and the rest in the other. The first search of a fresh clone also compiles the search's generation step with numba, which takes about 10 s and is cached in `__pycache__`.
 
 All the field libraries are served by PyPI here, so none is replaced. matplotlib is the `plot` extra, which `make` installs. `fouvo tank` draws tank.png with it and stops with an error, before it writes anything, when it is missing.
 
