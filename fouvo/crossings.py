@@ -19,14 +19,10 @@ KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 # -----------------------------------------------------------------------------
 
 
-def _toml(path, what):
-    return files.read_toml(path, what)
-
-
 def load(targets=TARGETS):
     """Crossing runs of the targets file, each a corner as benches.header takes
     it. An entry that gives a name alone takes the [[crossing]] of that name."""
-    table = _toml(targets, "targets file")
+    table = files.read_toml(targets, "targets file")
     known = {entry.get("name"): entry for entry in table.get("crossing", [])}
     runs = table.get("crossing_run", [])
     if not runs:
@@ -63,7 +59,7 @@ def load(targets=TARGETS):
 
 def rows(limits=LIMITS):
     """Rows of the locked limits as {bench: [(row, figure, min, max, stretch)]}."""
-    table = _toml(limits, "limits file")
+    table = files.read_toml(limits, "limits file")
     found = {}
     for spec in table.get("spec", []):
         bench, _, figure = spec.get("figure", "").partition(".")

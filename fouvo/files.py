@@ -167,6 +167,10 @@ def read_toml(path, what):
     if not path.is_file():
         raise FouvoError(f"{what} {path} is missing")
     try:
-        return tomllib.loads(path.read_text())
+        text = path.read_text()
+    except OSError as error:
+        raise FouvoError(f"{what} {path} cannot be read: {error}") from None
+    try:
+        return tomllib.loads(text)
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise FouvoError(f"{what} {path} is not TOML: {error}") from None

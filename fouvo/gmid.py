@@ -43,10 +43,6 @@ _LOGARITHMIC = ("id", "gds")
 # -----------------------------------------------------------------------------
 
 
-def _toml(path, what):
-    return files.read_toml(path, what)
-
-
 def _corner(entry, where, kind):
     missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
     if missing:
@@ -65,10 +61,12 @@ def _corner(entry, where, kind):
 
 def corners(limits, targets):
     """Corners of the locked limits, then the crossings of the targets file."""
-    found = [_corner(entry, limits, "corner") for entry in _toml(limits, "limits file").get("corner", [])]
+    limit_entries = files.read_toml(limits, "limits file").get("corner", [])
+    found = [_corner(entry, limits, "corner") for entry in limit_entries]
     if not found:
         raise FouvoError(f"{limits}: no [[corner]] entries")
-    found += [_corner(entry, targets, "crossing") for entry in _toml(targets, "targets file").get("crossing", [])]
+    crossing_entries = files.read_toml(targets, "targets file").get("crossing", [])
+    found += [_corner(entry, targets, "crossing") for entry in crossing_entries]
     names = [corner["name"] for corner in found]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
@@ -87,7 +85,7 @@ def _numbers(value, key, where, count=None):
 
 def load_grid(targets):
     """Sweep grid and reference device of the [gmid] table of the targets file."""
-    section = _toml(targets, "targets file").get("gmid")
+    section = files.read_toml(targets, "targets file").get("gmid")
     if not isinstance(section, dict):
         raise FouvoError(f"{targets}: no [gmid] table")
     keys = ("width_um", "fingers", "l_um", "vds_v", "vgs_v", "vgs_points", "frequency_mhz")

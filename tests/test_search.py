@@ -345,7 +345,7 @@ def test_garbled_targets_file_is_an_error(tmp_path):
     garbled = tmp_path / "spiral.toml"
     garbled.write_text("frequency_mhz = = 433.0\n[window\n")
 
-    with pytest.raises(FouvoError, match="cannot read"):
+    with pytest.raises(FouvoError, match="is not TOML"):
         search.load_targets(garbled)
 
 

@@ -5,12 +5,11 @@
 import json
 import math
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from fouvo import FouvoError
+from fouvo import FouvoError, files
 from fouvo.spiral import geometry, kernel, model
 
 PARENTS  = kernel.PARENTS
@@ -171,14 +170,7 @@ def check_targets(targets, where="targets"):
 
 
 def load_targets(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FouvoError(f"targets file {path} is missing")
-    try:
-        targets = tomllib.loads(path.read_text())
-    except (ValueError, OSError) as error:
-        raise FouvoError(f"{path}: cannot read the targets ({error})") from None
-    return check_targets(targets, str(path))
+    return check_targets(files.read_toml(path, "targets file"), str(path))
 
 
 def _space(targets, shape):

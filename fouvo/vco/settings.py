@@ -6,7 +6,7 @@ import json
 import math
 from pathlib import Path
 
-from fouvo import FouvoError, gmid, kit
+from fouvo import FouvoError, files, gmid, kit
 
 CAP_CORNERS = ("typ", "wcs", "bcs")
 
@@ -68,7 +68,7 @@ def _check(value, kind, where):
 def load(targets, limits):
     """Settings of the [vco] tables of the targets file, checked, and the corners
     and crossings with their supply, temperature and MIM and resistor extremes."""
-    text = gmid._toml(targets, "targets file")
+    text = files.read_toml(targets, "targets file")
     found = {}
     for name, keys in SCHEMA.items():
         section = text.get("vco", {}) if name == "vco" else text.get("vco", {}).get(name)
@@ -101,7 +101,7 @@ def load(targets, limits):
         raise FouvoError(f"{targets}: [vco.large] amplitudes_v must hold three or more rising amplitudes")
 
     everything = gmid.corners(limits, targets)
-    entries = {entry["name"]: entry for entry in gmid._toml(limits, "limits file").get("corner", [])}
+    entries = {entry["name"]: entry for entry in files.read_toml(limits, "limits file").get("corner", [])}
     entries.update({entry["name"]: entry for entry in text.get("crossing", [])})
     for corner in everything:
         entry = entries[corner["name"]]
@@ -123,7 +123,7 @@ def load(targets, limits):
 
 def spec_limit(limits, name, key):
     """One limit of a [[spec]] row of the locked limits file."""
-    for entry in gmid._toml(limits, "limits file").get("spec", []):
+    for entry in files.read_toml(limits, "limits file").get("spec", []):
         if entry.get("name") == name:
             value = entry.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)):
