@@ -19,6 +19,8 @@ PLOT   = $(BUILD)/spiral/tank.png
 GMID   = $(BUILD)/gmid/index.json
 VCO    = $(SIZES) $(BUILD)/vco/verdict.json
 GDS    = $(BUILD)/gds/spiral.gds
+GDS_GM = $(BUILD)/gds/vco_gm.gds
+TECH   = $(wildcard tech/sg13g2/*)
 NETS   = $(BUILD)/netlists/spiral.spice $(BUILD)/extracted/spiral.spice $(BUILD)/netlists/vco_core.spice
 SOURCE = $(wildcard fouvo/*.py fouvo/*/*.py)
 
@@ -74,12 +76,16 @@ netlists: $(NETS)
 $(NETS) &: $(TANK) $(SIZES) $(wildcard templates/*.j2)
 	$(PYTHON) -m fouvo netlists --tank $(TANK) --sizes $(SIZES) --out $(BUILD)
 
-layout: $(GDS)
+layout: $(GDS) $(GDS_GM)
 $(GDS): $(TANK)
 	$(PYTHON) -m fouvo layout --tank $< --stack $(STACK) --out $@
 
-check: $(GDS)
+$(GDS_GM): $(SIZES) $(TECH) $(wildcard fouvo/layout/*.py)
+	$(PYTHON) -m fouvo layout --cell vco_gm --sizes $(SIZES) --out $@
+
+check: $(GDS) $(GDS_GM)
 	$(PYTHON) -m fouvo check-geometry $(GDS) --tank $(TANK) --stack $(STACK)
+	$(PYTHON) -m fouvo check-ring $(GDS_GM)
 
 # -----------------------------------------------------------------------------
 # Study and benchmark, outside CI (make -j2 study runs one shape a core)

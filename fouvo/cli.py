@@ -11,7 +11,8 @@ from fouvo import FouvoError, files, kit
 from fouvo.spiral.geometry import SHAPES
 from fouvo.spiral.search import GOALS, VCO
 
-SPIRAL = ("d_um", "w_um", "s_um", "n")
+SPIRAL       = ("d_um", "w_um", "s_um", "n")
+LAYOUT_CELLS = ("spiral", "vco_gm")
 
 # -----------------------------------------------------------------------------
 # Option values
@@ -183,11 +184,15 @@ def cmd_tank(args):
 
 
 def cmd_layout(args):
-    from fouvo.layout import spiral
-    tank = _spiral(args.tank, "'fouvo tank'")
-    files.target(args.out, "--out")
-    stack = _stack(args)
-    path = spiral.write(tank, stack, args.out)
+    out = args.out or f"build/gds/{args.cell}.gds"
+    files.target(out, "--out")
+    if args.cell == "spiral":
+        from fouvo.layout import spiral
+        tank = _spiral(args.tank, "'fouvo tank'")
+        path = spiral.write(tank, _stack(args), out)
+    else:
+        from fouvo.layout import gm
+        path = gm.write(args.sizes, out)
     print(f"wrote {path}")
     return 0
 
@@ -221,6 +226,15 @@ def cmd_check_geometry(args):
     for line in report["lines"]:
         print(line)
     print("GEOMETRY PASS" if report["pass"] else "GEOMETRY FAIL")
+    return 0 if report["pass"] else 1
+
+
+def cmd_check_ring(args):
+    from fouvo.checks import ring
+    report = ring.check(args.gds, cell=args.cell)
+    for line in report["lines"]:
+        print(line)
+    print("RING PASS" if report["pass"] else "RING FAIL")
     return 0 if report["pass"] else 1
 
 
@@ -427,9 +441,12 @@ def parser():
     one.add_argument("--out", default="build/spiral", help="folder of spiral_pi.spice, inductor2.spice, tank.json")
     _stack_options(one)
 
-    one = command("layout", "draw the chosen spiral", cmd_layout)
-    one.add_argument("--tank", default="build/spiral/tank.json", help="tank.json written by 'fouvo tank'")
-    one.add_argument("--out", default="build/gds/spiral.gds", help="GDS file written")
+    one = command("layout", "draw the chosen spiral or a cell of the VCO core", cmd_layout)
+    one.add_argument("--cell", default="spiral", choices=LAYOUT_CELLS, help="cell drawn")
+    one.add_argument("--tank", default="build/spiral/tank.json", help="tank.json written by 'fouvo tank' (spiral)")
+    one.add_argument("--sizes", default="build/vco/sizes.json",
+                     help="sizes.json written by 'fouvo size-vco' (cells of the core)")
+    one.add_argument("--out", help="GDS file written (default: build/gds/CELL.gds)")
     _stack_options(one)
 
     one = command("netlists", "render the spiral's and the VCO core's netlists", cmd_netlists)
@@ -445,6 +462,10 @@ def parser():
     one.add_argument("--tank", default="build/spiral/tank.json", help="tank.json written by 'fouvo tank'")
     one.add_argument("--cell", default="spiral", help="cell that holds the spiral")
     _stack_options(one)
+
+    one = command("check-ring", "hold the guard rings around the cross-coupled pairs", cmd_check_ring)
+    one.add_argument("gds", help="GDS file written by 'fouvo layout'")
+    one.add_argument("--cell", default="vco_gm", help="cell that holds both pairs")
 
     one = command("y11", "Leff, Q and SRF from Y11 of a two-port subcircuit or Touchstone file", cmd_y11)
     one.add_argument("file", help="SPICE file with the subcircuit, or a .s2p Touchstone file")

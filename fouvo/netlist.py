@@ -64,6 +64,21 @@ CORE_DEVICES = {
 }
 BITS = 4
 
+# Each vco_gm device as the template connects it, given as the dummy prefix,
+# the row count, the source and the drain. A pair's rows end on its source at
+# both sides, so it names no drain.
+GM_ROWS = {
+    "pair_n":          ("XDN",  2, "TAIL", None),
+    "pair_p":          ("XDP",  2, "VDD",  None),
+    "tail":            ("XDT",  1, "VSS",  "TAIL"),
+    "reference":       ("XDR",  1, "VSS",  "REF"),
+    "enable":          ("XDE",  1, "REF",  "IREF"),
+    "enable_pulldown": ("XDD",  1, "VSS",  "REF"),
+    "inverter_p":      ("XDIP", 1, "VDD",  "ENB"),
+    "inverter_n":      ("XDIN", 1, "VSS",  "ENB"),
+}
+RAILS = {NMOS: "VSS", PMOS: "VDD"}
+
 # the kit's thin-oxide MOS models hold from L 0.13 um and a finger of 0.15 um
 MOS_L_MIN_UM = 0.13
 MOS_FINGER_MIN_UM = 0.15
@@ -146,6 +161,12 @@ def _checked(sizes):
     devices = _table(sizes, "devices", "")
     found = {name: _mos(devices, name, "devices", model) for name, model in CORE_DEVICES.items()}
 
+    # half of a pair's fingers go in each of its two rows
+    for name in ("pair_n", "pair_p"):
+        if found[name]["ng"] % 2:
+            raise FouvoError(f"devices.{name}.ng is {found[name]['ng']}, but a pair drawn in two rows needs an "
+                             f"even count")
+
     # the tail is ratio copies of the reference unit
     tail, unit = found["tail"], found["reference"]
     if not (math.isclose(tail["w_um"], ratio * unit["w_um"], rel_tol=1e-6) and tail["ng"] == ratio * unit["ng"]
@@ -196,6 +217,22 @@ def _checked(sizes):
     return found
 
 
+def gm_dummies(found):
+    """One dummy finger at each end of every MOS row of vco_gm, its gate and
+    bulk on the rail and both diffusions on the net of the end it shares."""
+    dummies = []
+    for name, (prefix, rows, source, drain) in GM_ROWS.items():
+        device, model = found[name], CORE_DEVICES[name]
+
+        # the leftmost diffusion is a source, and they alternate from there
+        right = drain if drain and device["ng"] % 2 else source
+        finger = _shown({"w_um": device["w_um"] / device["ng"], "l_um": device["l_um"]})
+        dummies += [{"name": f"{prefix}{k}", "drain": net, "gate": RAILS[model], "source": net,
+                     "bulk": RAILS[model], "model": model, **finger}
+                    for k, net in enumerate([source, right] * rows, 1)]
+    return dummies
+
+
 def core_values(sizes, source="sizes.json"):
     """Template values of vco_core from the checked sizes of read_sizes()."""
     found = sizes["checked"]
@@ -210,7 +247,7 @@ def core_values(sizes, source="sizes.json"):
         fixed.update(_shown(bank["fixed"]))
     values = {name: _shown(found[name]) for name in CORE_DEVICES}
     values.update(
-        source=source, ratio=sizes["ratio"], bits=bits,
+        source=source, ratio=sizes["ratio"], bits=bits, dummies=gm_dummies(found),
         bank={"unit": _shown(bank["unit"]), "pullup": _shown(bank["pullup"]), "fixed": fixed},
         varactor={"device": _shown(found["varactor"]["device"]), "coupling": _shown(found["varactor"]["coupling"]),
                   "bias": {**_shown(found["varactor"]["bias"]), "b": str(found["varactor"]["bias"]["b"])},

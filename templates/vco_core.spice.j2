@@ -1,7 +1,32 @@
-* vco_core: complementary cross-coupled VCO core, bank and varactor
+* vco_core: complementary cross-coupled VCO core and its leaves vco_gm, vco_bank and vco_varactor
 * Rendered by fouvo netlists from templates/vco_core.spice.j2 and {{ source }}; do not edit.
+* vco_gm lists the dummy finger that the layout draws at each end of every MOS
+* row, because LVS drops only devices whose drain, gate and source share one net.
 * Bit k of the bank repeats one unit capacitor 2^k times on each side, so the
 * binary ratio holds exactly, and its switch is 2^k unit switches wide.
+
+.subckt vco_gm VDD VSS LA LB EN IREF
+* cross-coupled pairs
+XN1   LA    LB    TAIL  VSS  sg13_lv_nmos  w={{ pair_n.w }} l={{ pair_n.l }} ng={{ pair_n.ng }}
+XN2   LB    LA    TAIL  VSS  sg13_lv_nmos  w={{ pair_n.w }} l={{ pair_n.l }} ng={{ pair_n.ng }}
+XP1   LA    LB    VDD   VDD  sg13_lv_pmos  w={{ pair_p.w }} l={{ pair_p.l }} ng={{ pair_p.ng }}
+XP2   LB    LA    VDD   VDD  sg13_lv_pmos  w={{ pair_p.w }} l={{ pair_p.l }} ng={{ pair_p.ng }}
+
+* tail, {{ ratio }} times the reference
+XT    TAIL  REF   VSS   VSS  sg13_lv_nmos  w={{ tail.w }} l={{ tail.l }} ng={{ tail.ng }}
+XR    REF   REF   VSS   VSS  sg13_lv_nmos  w={{ reference.w }} l={{ reference.l }} ng={{ reference.ng }}
+
+* enable
+XE    IREF  EN    REF   VSS  sg13_lv_nmos  w={{ enable.w }} l={{ enable.l }} ng={{ enable.ng }}
+XD    REF   ENB   VSS   VSS  sg13_lv_nmos  w={{ enable_pulldown.w }} l={{ enable_pulldown.l }} ng={{ enable_pulldown.ng }}
+XIP   ENB   EN    VDD   VDD  sg13_lv_pmos  w={{ inverter_p.w }} l={{ inverter_p.l }} ng={{ inverter_p.ng }}
+XIN   ENB   EN    VSS   VSS  sg13_lv_nmos  w={{ inverter_n.w }} l={{ inverter_n.l }} ng={{ inverter_n.ng }}
+
+* dummy fingers at the row ends
+{%- for dummy in dummies %}
+{{ "%-5s %-5s %-5s %-5s %-4s"|format(dummy.name, dummy.drain, dummy.gate, dummy.source, dummy.bulk) }} {{ dummy.model }}  w={{ dummy.w }} l={{ dummy.l }} ng=1
+{%- endfor %}
+.ends vco_gm
 
 .subckt vco_bank LA LB B3 B2 B1 B0 VDD VSS
 {%- for bit in bits %}
@@ -43,23 +68,7 @@ XCB{{ k }}  VB  VSS  cap_cmim  w={{ varactor.decoupling.w }} l={{ varactor.decou
 .ends vco_varactor
 
 .subckt vco_core VDD VSS LA LB VTUNE B3 B2 B1 B0 EN IREF
-* cross-coupled pairs
-XN1   LA    LB    TAIL  VSS  sg13_lv_nmos  w={{ pair_n.w }} l={{ pair_n.l }} ng={{ pair_n.ng }}
-XN2   LB    LA    TAIL  VSS  sg13_lv_nmos  w={{ pair_n.w }} l={{ pair_n.l }} ng={{ pair_n.ng }}
-XP1   LA    LB    VDD   VDD  sg13_lv_pmos  w={{ pair_p.w }} l={{ pair_p.l }} ng={{ pair_p.ng }}
-XP2   LB    LA    VDD   VDD  sg13_lv_pmos  w={{ pair_p.w }} l={{ pair_p.l }} ng={{ pair_p.ng }}
-
-* tail, {{ ratio }} times the reference
-XT    TAIL  REF   VSS   VSS  sg13_lv_nmos  w={{ tail.w }} l={{ tail.l }} ng={{ tail.ng }}
-XR    REF   REF   VSS   VSS  sg13_lv_nmos  w={{ reference.w }} l={{ reference.l }} ng={{ reference.ng }}
-
-* enable
-XE    IREF  EN    REF   VSS  sg13_lv_nmos  w={{ enable.w }} l={{ enable.l }} ng={{ enable.ng }}
-XD    REF   ENB   VSS   VSS  sg13_lv_nmos  w={{ enable_pulldown.w }} l={{ enable_pulldown.l }} ng={{ enable_pulldown.ng }}
-XIP   ENB   EN    VDD   VDD  sg13_lv_pmos  w={{ inverter_p.w }} l={{ inverter_p.l }} ng={{ inverter_p.ng }}
-XIN   ENB   EN    VSS   VSS  sg13_lv_nmos  w={{ inverter_n.w }} l={{ inverter_n.l }} ng={{ inverter_n.ng }}
-
-* band and tuning
-XBANK LA LB B3 B2 B1 B0 VDD VSS  vco_bank
-XVAR  LA LB VTUNE VDD VSS        vco_varactor
+XGM   VDD VSS LA LB EN IREF          vco_gm
+XBANK LA LB B3 B2 B1 B0 VDD VSS      vco_bank
+XVAR  LA LB VTUNE VDD VSS            vco_varactor
 .ends vco_core

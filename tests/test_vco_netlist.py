@@ -17,6 +17,7 @@ SIZES = CASES / "vco_sizes.json"
 CHOSEN = CASES / "chosen_spiral.json"
 
 PORTS = {
+    "vco_gm":       "VDD VSS LA LB EN IREF",
     "vco_core":     "VDD VSS LA LB VTUNE B3 B2 B1 B0 EN IREF",
     "vco_bank":     "LA LB B3 B2 B1 B0 VDD VSS",
     "vco_varactor": "LA LB VTUNE VDD VSS",
@@ -82,11 +83,14 @@ def test_binary_bank_and_device_counts(rendered):
     assert _instances(varactor, "XVA")[0][1:6] == ["VTUNE", "GA", "VTUNE", "VDD", "sg13_lv_pmos"]
     assert _instances(varactor, "XRBB")[0][1:5] == ["GB", "VSS", "VSS", "rppd"]
 
-    core = found["vco_core"]["lines"]
-    assert sorted(line[0] for line in core) == sorted(["XN1", "XN2", "XP1", "XP2", "XT", "XR", "XE", "XD", "XIP",
-                                                       "XIN", "XBANK", "XVAR"])
+    assert found["vco_core"]["lines"] == [
+        ["XGM", "VDD", "VSS", "LA", "LB", "EN", "IREF", "vco_gm"],
+        ["XBANK", "LA", "LB", "B3", "B2", "B1", "B0", "VDD", "VSS", "vco_bank"],
+        ["XVAR", "LA", "LB", "VTUNE", "VDD", "VSS", "vco_varactor"],
+    ]
+    gm = found["vco_gm"]["lines"]
     ratio = sizes["ratio"]
-    [tail], [reference] = _instances(core, "XT"), _instances(core, "XR")
+    [tail], [reference] = _instances(gm, "XT"), _instances(gm, "XR")
     assert float(_value(tail, "w").rstrip("u")) == pytest.approx(ratio * float(_value(reference, "w").rstrip("u")))
     assert reference[1:3] == ["REF", "REF"] and tail[2] == "REF"
 
@@ -141,7 +145,7 @@ def test_kit_devices_only_and_no_multiplier(rendered):
         for line in cell["lines"]:
             assert line[0][0] == "X", f"{name}: {line[0]} is not a subcircuit instance"
             model = [part for part in line[1:] if "=" not in part][-1]
-            assert model in kit | {"vco_bank", "vco_varactor"}, f"{name}: {line[0]} is a {model}"
+            assert model in kit | {"vco_gm", "vco_bank", "vco_varactor"}, f"{name}: {line[0]} is a {model}"
 
 
 def test_netlist_loads_in_ngspice(rendered, tmp_path, stack):
@@ -166,6 +170,122 @@ def test_netlist_loads_in_ngspice(rendered, tmp_path, stack):
 
 
 # -----------------------------------------------------------------------------
+# vco_gm and its dummies
+# -----------------------------------------------------------------------------
+
+GM_DEVICES = [
+    ["XN1", "LA",   "LB",  "TAIL", "VSS", "sg13_lv_nmos"],
+    ["XN2", "LB",   "LA",  "TAIL", "VSS", "sg13_lv_nmos"],
+    ["XP1", "LA",   "LB",  "VDD",  "VDD", "sg13_lv_pmos"],
+    ["XP2", "LB",   "LA",  "VDD",  "VDD", "sg13_lv_pmos"],
+    ["XT",  "TAIL", "REF", "VSS",  "VSS", "sg13_lv_nmos"],
+    ["XR",  "REF",  "REF", "VSS",  "VSS", "sg13_lv_nmos"],
+    ["XE",  "IREF", "EN",  "REF",  "VSS", "sg13_lv_nmos"],
+    ["XD",  "REF",  "ENB", "VSS",  "VSS", "sg13_lv_nmos"],
+    ["XIP", "ENB",  "EN",  "VDD",  "VDD", "sg13_lv_pmos"],
+    ["XIN", "ENB",  "EN",  "VSS",  "VSS", "sg13_lv_nmos"],
+]
+
+# dummy prefix of each device row; the pairs are drawn in two rows each
+ROWS = {"XN1": ("XDN", 2), "XP1": ("XDP", 2), "XT": ("XDT", 1), "XR": ("XDR", 1), "XE": ("XDE", 1),
+        "XD": ("XDD", 1), "XIP": ("XDIP", 1), "XIN": ("XDIN", 1)}
+
+# dummies of the test case, each as name, drain, gate, source, bulk, model, w and l
+CASE_DUMMIES = [
+    ["XDN1",  "TAIL", "VSS", "TAIL", "VSS", "sg13_lv_nmos", "w=2u",   "l=0.15u"],
+    ["XDN2",  "TAIL", "VSS", "TAIL", "VSS", "sg13_lv_nmos", "w=2u",   "l=0.15u"],
+    ["XDN3",  "TAIL", "VSS", "TAIL", "VSS", "sg13_lv_nmos", "w=2u",   "l=0.15u"],
+    ["XDN4",  "TAIL", "VSS", "TAIL", "VSS", "sg13_lv_nmos", "w=2u",   "l=0.15u"],
+    ["XDP1",  "VDD",  "VDD", "VDD",  "VDD", "sg13_lv_pmos", "w=2.5u", "l=0.15u"],
+    ["XDP2",  "VDD",  "VDD", "VDD",  "VDD", "sg13_lv_pmos", "w=2.5u", "l=0.15u"],
+    ["XDP3",  "VDD",  "VDD", "VDD",  "VDD", "sg13_lv_pmos", "w=2.5u", "l=0.15u"],
+    ["XDP4",  "VDD",  "VDD", "VDD",  "VDD", "sg13_lv_pmos", "w=2.5u", "l=0.15u"],
+    ["XDT1",  "VSS",  "VSS", "VSS",  "VSS", "sg13_lv_nmos", "w=2u",   "l=0.5u"],
+    ["XDT2",  "VSS",  "VSS", "VSS",  "VSS", "sg13_lv_nmos", "w=2u",   "l=0.5u"],
+    ["XDR1",  "VSS",  "VSS", "VSS",  "VSS", "sg13_lv_nmos", "w=2u",   "l=0.5u"],
+    ["XDR2",  "REF",  "VSS", "REF",  "VSS", "sg13_lv_nmos", "w=2u",   "l=0.5u"],
+    ["XDE1",  "REF",  "VSS", "REF",  "VSS", "sg13_lv_nmos", "w=2u",   "l=0.13u"],
+    ["XDE2",  "IREF", "VSS", "IREF", "VSS", "sg13_lv_nmos", "w=2u",   "l=0.13u"],
+    ["XDD1",  "VSS",  "VSS", "VSS",  "VSS", "sg13_lv_nmos", "w=1u",   "l=0.13u"],
+    ["XDD2",  "REF",  "VSS", "REF",  "VSS", "sg13_lv_nmos", "w=1u",   "l=0.13u"],
+    ["XDIP1", "VDD",  "VDD", "VDD",  "VDD", "sg13_lv_pmos", "w=1u",   "l=0.13u"],
+    ["XDIP2", "ENB",  "VDD", "ENB",  "VDD", "sg13_lv_pmos", "w=1u",   "l=0.13u"],
+    ["XDIN1", "VSS",  "VSS", "VSS",  "VSS", "sg13_lv_nmos", "w=0.5u", "l=0.13u"],
+    ["XDIN2", "ENB",  "VSS", "ENB",  "VSS", "sg13_lv_nmos", "w=0.5u", "l=0.13u"],
+]
+
+
+def _dummies(lines):
+    return [line for line in lines if line[0] not in {device[0] for device in GM_DEVICES}]
+
+
+def _expected_dummies(lines):
+    """Dummies that the rendered device lines call for: both diffusions on the
+    source at the left end, and at the right end on the source after an even
+    finger count and on the drain after an odd one; a pair's four on its source."""
+    expected = []
+    for line in lines:
+        if line[0] not in ROWS:
+            continue
+        prefix, rows = ROWS[line[0]]
+        drain, source, model = line[1], line[3], line[5]
+        fingers = int(_value(line, "ng"))
+        rail = "VSS" if model == "sg13_lv_nmos" else "VDD"
+        right = source if rows == 2 or fingers % 2 == 0 else drain
+        width = f"w={float(_value(line, 'w').rstrip('u')) / fingers:.6g}u"
+        for k, net in enumerate([source, right] * rows, 1):
+            expected.append([f"{prefix}{k}", net, rail, net, rail, model, width, f"l={_value(line, 'l')}", "ng=1"])
+    return expected
+
+
+def test_gm_holds_the_devices_and_the_case_dummies(rendered):
+    """The ten device lines as vco_core held them flat, then the dummies of
+    the test case in the same order, each one finger with no multiplier."""
+    _, found = rendered
+    gm = found["vco_gm"]["lines"]
+    sizes = json.loads(SIZES.read_text())["devices"]
+    assert [line[:6] for line in gm[:len(GM_DEVICES)]] == GM_DEVICES
+    for line, name in zip(gm, ["pair_n"] * 2 + ["pair_p"] * 2 + ["tail", "reference", "enable", "enable_pulldown",
+                                                                   "inverter_p", "inverter_n"]):
+        assert float(_value(line, "w").rstrip("u")) == pytest.approx(sizes[name]["w_um"])
+        assert int(_value(line, "ng")) == sizes[name]["ng"]
+    assert _dummies(gm) == [[*line, "ng=1"] for line in CASE_DUMMIES]
+    assert len(gm) == len(GM_DEVICES) + len(CASE_DUMMIES)
+
+
+def test_dummies_of_the_built_sizes(built_core, tmp_path):
+    """The sizes that make built give the dummies that their own device lines
+    call for: 4 on each pair's source, 2 on every other device."""
+    path = netlist.write_core(netlist.read_sizes(built_core[0]), tmp_path, source="the built sizes")
+    text = path.read_text()
+    gm = _subcircuits(text)["vco_gm"]["lines"]
+    assert [line[:6] for line in gm[:len(GM_DEVICES)]] == GM_DEVICES
+    assert _dummies(gm) == _expected_dummies(gm)
+    assert len(_dummies(gm)) == 2 * 4 + 6 * 2
+    assert not re.search(r"\bm\s*=", text, re.I)
+
+
+def test_odd_and_even_finger_counts(tmp_path):
+    """The enable switch at 2 fingers ends on its source at both sides, and the
+    PMOS inverter at 3 ends on ENB at the right, with fingers of w/3 shown to
+    six digits."""
+    sizes = json.loads(SIZES.read_text())
+    sizes["devices"]["enable"].update(ng=2)
+    sizes["devices"]["inverter_p"].update(w_um=1.0, ng=3)
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(sizes))
+    text = netlist.write_core(netlist.read_sizes(path), tmp_path, source="the test case").read_text()
+    gm = _subcircuits(text)["vco_gm"]["lines"]
+    assert _dummies(gm) == _expected_dummies(gm)
+    dummies = {line[0]: line for line in _dummies(gm)}
+    assert dummies["XDE1"][1:5] == ["REF", "VSS", "REF", "VSS"] and _value(dummies["XDE1"], "w") == "1u"
+    assert dummies["XDE2"][1:5] == ["REF", "VSS", "REF", "VSS"]
+    assert dummies["XDIP1"][1:5] == ["VDD", "VDD", "VDD", "VDD"]
+    assert dummies["XDIP2"][1:5] == ["ENB", "VDD", "ENB", "VDD"] and _value(dummies["XDIP2"], "w") == "0.333333u"
+    assert not re.search(r"\bm\s*=", text, re.I)
+
+
+# -----------------------------------------------------------------------------
 # Bad sizes.json
 # -----------------------------------------------------------------------------
 
@@ -186,6 +306,7 @@ BAD = {
     "negative":    _changed(lambda sizes: sizes["bank"]["unit"].update(w_um=-8.9)),
     "short":       _changed(lambda sizes: sizes["devices"]["pair_n"].update(l_um=0.1)),
     "fingers":     _changed(lambda sizes: sizes["devices"]["pair_n"].update(ng=2.5)),
+    "odd-pair":    _changed(lambda sizes: sizes["devices"]["pair_p"].update(ng=95)),
     "thin-finger": _changed(lambda sizes: sizes["devices"]["inverter_n"].update(ng=8)),
     "bits":        _changed(lambda sizes: sizes["bank"].update(bits=3)),
     "ratio":       _changed(lambda sizes: sizes.update(ratio=25)),
@@ -228,6 +349,9 @@ def test_read_sizes_names_the_key(tmp_path):
         netlist.read_sizes(sizes)
     sizes.write_text(BAD["ratio"])
     with pytest.raises(FouvoError, match="not ratio 25 times the reference"):
+        netlist.read_sizes(sizes)
+    sizes.write_text(BAD["odd-pair"])
+    with pytest.raises(FouvoError, match=r": devices\.pair_p\.ng is 95, but a pair drawn in two rows needs an even"):
         netlist.read_sizes(sizes)
 
 

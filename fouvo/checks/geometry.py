@@ -37,7 +37,7 @@ def _model(tank):
     return values
 
 
-def _read_layout(path):
+def read_layout(path):
     path = Path(path)
     if not path.is_file():
         raise FouvoError(f"GDS {path} is missing")
@@ -52,7 +52,7 @@ def _read_layout(path):
     return layout
 
 
-def _cell(layout, name, path):
+def named_cell(layout, name, path):
     cell = layout.cell(name)
     if cell is None:
         names = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
@@ -212,8 +212,8 @@ def check(gds_path, tank, cell="spiral", grid_um=None, layers=None):
     model = _model(tank)
     grid_um = kit.read_stack()["grid_um"] if grid_um is None else grid_um
     layers = layers or tech.read_layers()
-    layout = _read_layout(gds_path)
-    top = _cell(layout, cell, gds_path)
+    layout = read_layout(gds_path)
+    top = named_cell(layout, cell, gds_path)
 
     dbu = layout.dbu
     step = grid_um / dbu

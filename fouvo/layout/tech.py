@@ -29,8 +29,8 @@ def layer_file(kit="ihp-sg13g2", pdk_root=None):
     return Path(root) / kit / LAYER_FILE
 
 
-def read_layers(path=None):
-    """{"TopMetal2.drawing": (134, 0), ...} from the kit's KLayout layer properties."""
+def read_table(path=None):
+    """{"TopMetal2.drawing": (134, 0), ...}: every layer of the kit's KLayout layer properties."""
     path = Path(path or layer_file())
     if not path.is_file():
         raise FouvoError(f"layer table {path} is missing")
@@ -39,6 +39,13 @@ def read_layers(path=None):
         found = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", source)
         if found:
             table[name.strip()] = (int(found.group(1)), int(found.group(2)))
+    return table
+
+
+def read_layers(path=None):
+    """The layers that the spiral generator and its check use."""
+    path = Path(path or layer_file())
+    table = read_table(path)
     missing = [name for name in USED if name not in table]
     if missing:
         raise FouvoError(f"{path}: no layer {', '.join(missing)}")
