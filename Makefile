@@ -24,7 +24,7 @@ TECH   = $(wildcard tech/sg13g2/*)
 NETS   = $(BUILD)/netlists/spiral.spice $(BUILD)/extracted/spiral.spice $(BUILD)/netlists/vco_core.spice
 SOURCE = $(wildcard fouvo/*.py fouvo/*/*.py)
 
-.PHONY: all venv stack search tank gmid size-vco netlists layout check test test-benches test-tool signoff study benchmark crossings clean
+.PHONY: all venv stack search tank gmid size-vco netlists layout check test test-benches test-tool signoff study benchmark figures crossings clean
 
 # A recipe that fails leaves no target behind with a new time stamp.
 .DELETE_ON_ERROR:
@@ -96,6 +96,10 @@ study: $(BUILD)/study/square/study.json $(BUILD)/study/octagon/study.json
 $(BUILD)/study/%/study.json: $(STACK) targets/spiral.toml
 	$(PYTHON) -m fouvo study --shape $* --generations $(STUDY_GENERATIONS) --seed $(SEED) \
 	    --stack $(STACK) --out $(BUILD)/study --figures doc/figures
+
+# pictures of the layouts for the documents
+figures: $(GDS_GM)
+	$(PYTHON) -m fouvo picture $(GDS_GM) --out doc/figures/vco_gm.png
 
 # crossing runs of the benches, one ngspice thread a run
 crossings: $(NETS)

@@ -203,3 +203,100 @@ Four changes to the plan were made while Release 2 was built: the benches pick t
      - the reviewer's supply-ramp and EN decks on the clone of commit 7ebab49, which are not part of the project; no bench holds the frequency's settling
 
 Cases that were worked and hold: the oscillation rose 0.17 % to 2.52 % over the small-signal resonance at every corner and crossing, inside the benches' 3 %, so no code used was missed; cover_pct cannot pass over a gap, because every band is continuous in VTUNE and 50-cycle transients read within 0.11 % of 400-cycle runs; the Monte Carlo, enable and noise benches' middle code was the middle of the codes used at tt, ss and ff; VB, the gates' leakage, the bias path's loss (1.4 % to 2.1 % of the spiral's) and its noise (about 19 dB under the stretch row) hold at the corners; and the search's pick held across 200 seeds at 2,000 generations, within 0.03 % of Rp, with the diameter weight of -0.4 costing no current against a weight near zero.
+
+5 Release 3 review
+------------------
+
+Before the core is drawn, the Release 3 plan was read against the project at Release 2 (every row met on the schematic), with small KLayout and ngspice runs of the reading's own. Five findings came back, numbered on from the review of the changes to Release 2, and each is now fixed in the plan. The table below gives each finding with its failing case, its severity, the fix in the plan and the test, run or step of Release 3 that covers it. Only the first step of Release 3 (the laygo2 technology and vco_gm) is built, so four rows name a later step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - Magic writes one device a finger, so the extracted core grows from 28 MOS instances to about 330. A schematic copy split finger by finger ran 9 times slower a step and 8.5 to 15 times slower a deck, and every deck scans all 16 codes before its transients, so today's 14 CPU minutes of benches would become 120 to 210 and break the 60-minute CI.
+     - high
+     - Every deck scans only the judged codes and their neighbours, the tuning bench runs the two VTUNE ends, the Monte Carlo transient is the shortest that agrees with a 200-cycle run, the noise run scales its sources and the enable run is shortened. The step time is measured on a stand-in (the extracted vco_gm with the schematic leaves) as soon as vco_gm is drawn.
+     - Release 3, in the step that cuts the benches for the extracted core (not built yet). vco_gm is drawn in this landing, and the drc, lvs and pex times of vco_gm in the sign-off run of .ci/run are its first measured layout figures; CI time of each landing
+   * - 22
+     - The kit's deck codes LU.b as N+ Activ that does not touch a tie grown by 20 um, so a 60 um N+ strip with a tap 2 um from one end gave no marker although 38 um of it lie beyond 20 um.
+     - medium
+     - An own LU.b check runs on every layout: N+ Activ outside NWell, less every pSD tie grown by 20 um, must leave nothing.
+     - Release 3, in the step that draws vco_bank and vco_varactor (not built yet); the row fouvo:layout:rule_latchup of signoff/pending stays open until then
+   * - 23
+     - Extracted devices carry pre_layout=0, which drops the model's own junction estimate. That change alone moved code 7 at VTUNE 0.3 V and tt from 433.7 MHz to 458.8 MHz, and a wiring total cannot correct it, because vco_core.wiring_fF sums every wiring capacitor of the cell.
+     - medium
+     - The sizing is re-centred from the extracted start-up bench's resonance of each code against its own prediction, and the drawn diffusion may be modelled in the device tables.
+     - Release 3, in the step that assembles vco_core (not built yet): a test holding the tool's resonance of the middle code at tt to the extracted start-up bench's within 0.5 %
+   * - 24
+     - pair_half_width names spec:startup_margin/schematic and rebuilds only the sizing and the netlists. Once the core has a layout no /schematic item is emitted, and the copy keeps the full-width GDS, so only LVS fails.
+     - medium
+     - With the core's layout the fault names spec:startup_margin and its build runs fouvo layout as well.
+     - Release 3, in the step that assembles vco_core (not built yet): the fault caught on the extracted core in CI. Until then the fault is caught on the schematic in the sign-off run of .ci/run
+   * - 25
+     - The Verilog-A table was to come from a sign-off run, but make builds the views before signoff run, a committed table cannot be held to a fresh build, and OpenVAF has no $table_model.
+     - medium
+     - The model's table is the tool's own prediction at tt from sizes.json, written out as code by its generator and compiled at make. The comparison with the extracted tuning figures runs after signoff run.
+     - Release 3, in its last step (the Verilog-A model and the datasheet, not built yet): the three-point comparison within 1 % in CI
+
+6 Review of the vco_gm layout
+-----------------------------
+
+The layout scheme of vco_gm (the laygo2 technology, the pairs in two ABBA and BAAB rows inside their rings, the bias block and the ring check) was read by a reviewer who had no part in it. The reviewer drew vco_gm from copies of sizes.json with one device changed, ran the sizing with changed settings, and ran drc, lvs and pex of each case in a scratch sign-off project of the reviewer's own. Eight findings came back, numbered on from the Release 3 review. The table below gives each with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - With pair_n at 80 um in 16 fingers the middle unit of each row has three inner sources, so its one gate strap was placed on the axis, where the TAIL strap runs down on Metal3. lvs failed with TAIL joined to LB, while drc and the ring check passed.
+     - high
+     - The middle unit always takes two gate straps, at a quarter and three quarters of its inner sources, which are symmetric about the axis. The shipped drawing is unchanged (an XOR of every layer gave nothing). The 16-finger case and a 16-finger PMOS pair then passed drc, lvs and pex in the reviewer's scratch project.
+     - tests/test_gm_layout.py::test_sixteen_finger_pair_keeps_tail_apart, which fails on the old placement
+   * - 27
+     - The sizing rounds each pair to an even finger count, the layout needs a multiple of 8. Sizing runs with iref_ua = 15, margin = 2.6 and margin = 3.0 gave pair_p 50, pair_n 46 and pair_n 34 fingers, and the last also a reference of 2 fingers, which the bias row does not draw. Each was refused with one clear line, but a new sizing should give a new layout without a hand edit.
+     - high
+     - None yet. Rounding the pairs to a multiple of 8 in the sizing was tried and changed the shipped design (pair_p 48 to 56 fingers, mirror ratio 22 to 21, no fixed bank capacitor), so it was taken back. The layout will learn other finger counts, or the sizing will take the layout's grouping, when the sizing is re-centred on the extracted core in Release 3.
+     - tests/test_gm_layout.py::test_sized_pairs_can_be_drawn, a listed miss in tests/misses.md
+   * - 28
+     - A pair of 8 fingers passed the multiple-of-8 test and crashed the generator with an IndexError (exit 1, a traceback).
+     - medium
+     - A pair needs at least 16 fingers, and fewer are refused with one line.
+     - tests/test_gm_layout.py::test_eight_finger_pair_is_refused (pair_n and pair_p)
+   * - 29
+     - Pair fingers of 2.25 um and 2.5 um put the gates' Metal2 segment 0.095 um and 0.14 um from the D_A track (12 M2.b errors each). At 2.7 um and 3.0 um drc passed, but the reviewer's own measure found 0.5 um lines 0.22 um to 0.23 um apart over more than 1 um, under the 0.24 um of Mn.e. The tail's tracks were spaced by Mn.b. On a small GDS of two such Metal2 lines the kit deck reported no M2.e marker; that was seen by the reviewer and not repeated here.
+     - medium
+     - The generator refuses a gate segment or the tail's gate contact row closer than Mn.e to a Metal2 track, and spaces the tail's tracks by Mn.e. The shipped 5 um pair and 3 um tail fingers hold both. The own measure of the wide-line spacing rules is still to be written (row fouvo:layout:rule_wide_spacing of signoff/pending).
+     - tests/test_gm_layout.py::test_narrow_pair_fingers_are_refused; the own wide-spacing measure in Release 3, in the step that draws vco_bank and vco_varactor (not built yet)
+   * - 30
+     - Bias fingers under 0.30 um were drawn with contacts that do not fit their Activ (Cnt.g at 0.15 um, Cnt.c at 0.29 um).
+     - medium
+     - The MOS row template refuses a finger narrower than a contact with its Activ enclosure on both sides (0.30 um), and the generator reports it in one line.
+     - tests/test_gm_layout.py::test_bias_finger_holds_a_contact (0.29 um refused, 0.30 um drawn)
+   * - 31
+     - The ring check found each contact's net through the ring's diffusion, so the NMOS ring's Metal1 cut into 18 floating islands still gave RING PASS with 162 contacts on VSS, and drc and lvs passed too.
+     - medium
+     - A contact counts only when the Metal1 over it reaches the ring's net through metal and vias. The islands case now fails with 90 contacts and a gap of 16.76 um, and the drawn cell still passes with 182 and 228 contacts.
+     - tests/test_ring_check.py::test_floating_metal1_islands_fail (NMOS and PMOS) and test_islands_strapped_on_metal2_pass
+   * - 32
+     - With the guard_ring_deleted patch lvs fails too, because the NMOS dummies' gates reach VSS only through the ring's Metal1. The patch's header and signoff/vco.toml said that drc and lvs could not see a deleted ring.
+     - low
+     - Both now say that lvs fails as well, and that the ring check is the fault's command because an open ring or a lone tap strip passes drc and lvs.
+     - tests/test_gm_layout.py::test_deleted_guard_ring_fails_the_ring_check, and the fault run of the sign-off run of .ci/run
+   * - 33
+     - The architecture puts both diffusions of a dummy on the source net. The layout and the schematic put the right dummy of a row of an odd finger count on the drain, as in every bias device and an odd tail.
+     - low
+     - The code stands, because a dummy shares the diffusion at the row's end and lvs agrees with it. The rule is written in the README's layout section.
+     - tests/test_gm_layout.py::test_gates_match_the_schematic and the lvs check of vco_gm in the sign-off run of .ci/run
+
+Cases that were worked and hold: A and B each have half their fingers in every row with their centroids on the axis (shipped, 40 fingers and L 0.13 um); pex puts the wiring of LA and LB within 0.15 % to 0.31 % of each other in every drawn case (95.6 fF and 95.4 fF shipped); odd tails of ratio 21 and 27, IREF 12 uA, a 10 um reference finger and pairs of L 0.13 um pass drc and lvs; the reviewer's own LU.b measure is clean on every drawn case; and a missing, empty, cut or wrong-cell GDS is refused by the ring check with one line.

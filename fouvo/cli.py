@@ -185,11 +185,10 @@ def cmd_tank(args):
 
 def cmd_layout(args):
     out = args.out or f"build/gds/{args.cell}.gds"
-    files.target(out, "--out")
     if args.cell == "spiral":
         from fouvo.layout import spiral
-        tank = _spiral(args.tank, "'fouvo tank'")
-        path = spiral.write(tank, _stack(args), out)
+        tank, stack = _spiral(args.tank, "'fouvo tank'"), _stack(args)
+        path = spiral.write(tank, stack, files.target(out, "--out"))
     else:
         from fouvo.layout import gm
         path = gm.write(args.sizes, out)
@@ -236,6 +235,12 @@ def cmd_check_ring(args):
         print(line)
     print("RING PASS" if report["pass"] else "RING FAIL")
     return 0 if report["pass"] else 1
+
+
+def cmd_picture(args):
+    from fouvo.layout import picture
+    print(f"wrote {picture.render(args.gds, args.out, cell=args.cell, width=args.width)}")
+    return 0
 
 
 def cmd_y11(args):
@@ -466,6 +471,12 @@ def parser():
     one = command("check-ring", "hold the guard rings around the cross-coupled pairs", cmd_check_ring)
     one.add_argument("gds", help="GDS file written by 'fouvo layout'")
     one.add_argument("--cell", default="vco_gm", help="cell that holds both pairs")
+
+    one = command("picture", "PNG of a layout in the kit's layer colours", cmd_picture)
+    one.add_argument("gds", help="GDS file written by 'fouvo layout'")
+    one.add_argument("--out", required=True, help="PNG file written")
+    one.add_argument("--cell", help="cell drawn (default: the top cell)")
+    one.add_argument("--width", type=COUNT, default=1600, help="picture width, pixels")
 
     one = command("y11", "Leff, Q and SRF from Y11 of a two-port subcircuit or Touchstone file", cmd_y11)
     one.add_argument("file", help="SPICE file with the subcircuit, or a .s2p Touchstone file")

@@ -7,8 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 REVIEW = ROOT / "doc" / "design_review.rst"
-FINDINGS = 11
+FINDINGS           = 11
 RELEASE_2_FINDINGS = 16
+RELEASE_3_FINDINGS = 25
+LAYOUT_FINDINGS    = 33
 
 
 def _rows(section):
@@ -61,3 +63,21 @@ def test_named_test_files_exist():
 def test_second_review_cases_are_entered():
     rows = _rows("2 Second review")
     assert [row[0] for row in rows] == ["1", "2", "3", "4", "5"]
+
+
+def test_release_3_findings_are_entered():
+    rows = _rows("5 Release 3 review")
+    assert [row[0] for row in rows] == [str(number) for number in range(21, RELEASE_3_FINDINGS + 1)]
+    for row in rows:
+        assert len(row) == 5 and all(row)
+        assert row[2] in ("high", "medium", "low")
+        assert re.search(r"tests/\w+\.py|Release \d|CI time", row[4]), row[0]
+
+
+def test_layout_review_findings_are_entered():
+    rows = _rows("6 Review of the vco_gm layout")
+    assert [row[0] for row in rows] == [str(number) for number in range(RELEASE_3_FINDINGS + 1, LAYOUT_FINDINGS + 1)]
+    for row in rows:
+        assert len(row) == 5 and all(row)
+        assert row[2] in ("high", "medium", "low")
+        assert re.search(r"tests/\w+\.py", row[4]), row[0]

@@ -92,8 +92,11 @@ class _Drawing:
             self.label("Metal1.text", "LA", x, 1.45)
 
     def ring(self, inner, pmos, width, label, shape="closed", contacts="all", gap=None, foreign=False,
-             upper=None):
-        """Tap band of width around the inner box (um), contacted on its centre line."""
+             upper=None, corner=None, islands=None):
+        """Tap band of width around the inner box (um), contacted on its centre line. A
+        corner (place, short) stops the contacts of both sides short of that corner.
+        Islands cut the Metal1 of the top side into pieces, left floating or strapped
+        to the corner by Metal2."""
         left, bottom, right, top = inner
         outer = (left - width, bottom - width, right + width, top + width)
         middle = (left - width / 2, bottom - width / 2, right + width / 2, top + width / 2)
@@ -104,19 +107,31 @@ class _Drawing:
         if shape == "open":
             cut = db.Region(_box(right - 0.2, 0.2, outer[2] + 0.2, 0.8))
 
-        # contacts side by side: left, bottom, right, top
+        # contact rows, trimmed at one corner
         x0, y0, x1, y1 = middle
+        ends = {"left": [y0, y1], "right": [y0, y1], "bottom": [x0, x1], "top": [x0, x1]}
+        if corner is not None:
+            place, short = corner
+            level, side = place.split()
+            trim = CONTACT / 2 + short
+            end = 1 if level == "top" else 0
+            ends[side][end] += -trim if end else trim
+            end = 1 if side == "right" else 0
+            ends[level][end] += -trim if end else trim
+
+        # contacts side by side: left, bottom, right, top
         centres = []
         if contacts != "none":
+            low, high = ends["left"]
             if gap is None:
-                centres += [(x0, y) for y in _row(y0, y1)]
+                centres += [(x0, y) for y in _row(low, high)]
             else:
-                split = y0 + 2.0
-                centres += [(x0, y) for y in _row(y0, split) + _row(split + CONTACT + gap, y1)]
+                split = low + 2.0
+                centres += [(x0, y) for y in _row(low, split) + _row(split + CONTACT + gap, high)]
             if shape != "strip":
-                centres += [(x, y0) for x in _row(x0, x1)] + [(x, y1) for x in _row(x0, x1)]
+                centres += [(x, y0) for x in _row(*ends["bottom"])] + [(x, y1) for x in _row(*ends["top"])]
                 if contacts != "three sides":
-                    centres += [(x1, y) for y in _row(y0, y1)]
+                    centres += [(x1, y) for y in _row(*ends["right"])]
         squares = db.Region()
         for x, y in centres:
             squares.insert(_square(x, y))
@@ -127,6 +142,18 @@ class _Drawing:
             metal -= db.Region(_box(right - 0.2, top - 0.4, outer[2] + 0.2, top - 0.2))
             metal -= db.Region(_box(right - 0.2, bottom + 0.2, outer[2] + 0.2, bottom + 0.4))
             self.label("Metal1.text", "X", x1, (y0 + y1) / 2)
+
+        # top side cut between contacts, clear of both corners
+        if islands is not None:
+            tops = sorted({x for x, y in centres if y == y1})
+            spaces = [(a + b) / 2 for a, b in zip(tops, tops[1:])]
+            slots = [spaces[k] for k in sorted(set(range(2, len(spaces) - 2, 3)) | {len(spaces) - 3})]
+            for x in slots:
+                metal -= db.Region(_box(x - 0.05, top, x + 0.05, outer[3]))
+            if islands == "strapped":
+                self.add("Metal2.drawing", _box(outer[0], top, outer[2], outer[3]))
+                for x in [x0] + [(a + b) / 2 for a, b in zip(slots, slots[1:])]:
+                    self.add("Via1.drawing", _square(x, y1, 0.19))
         for name, region in (("Activ.drawing", band - cut), ("Metal1.drawing", metal),
                              ("Cont.drawing", contact_region)):
             self.add(name, region)
@@ -149,9 +176,20 @@ class _Drawing:
 
 
 def _draw(table, tmp_path, nmos=GOOD_N, pmos=GOOD_P, outside=None, nested=None, gates=("nmos", "pmos"),
-          labels=True):
-    """NMOS pair at the origin inside its p+ ring, PMOS pair to the right in NWell inside its n-tap ring."""
+          labels=True, beside=None, spur=None):
+    """NMOS pair at the origin inside its p+ ring, PMOS pair to the right in NWell inside its n-tap ring.
+    A second p+ ring can stand beside the NMOS ring, and a spur (box, um) of p+ tap can join it."""
     drawing = _Drawing(table)
+
+    # second p+ ring to the left, joined by Metal1 only
+    if beside is not None:
+        right = -1.5 - beside - GOOD_N["width"]
+        drawing.ring((right - 3.0, -1.8, right, 2.8), False, **dict(GOOD_N, label=None))
+        drawing.add("Metal1.drawing", _box(right, 0.2, -1.25, 0.6))
+    if spur is not None:
+        drawing.add("Activ.drawing", _box(*spur))
+        drawing.add("pSD.drawing", _box(*spur).enlarged(_nm(0.1)))
+
     for x0, kind, options in ((0.0, "nmos", nmos), (PMOS_X, "pmos", pmos)):
         pmos_side = kind == "pmos"
         drawing.pair(x0, pmos_side, gates=kind in gates, labels=labels, outside=outside == kind)
@@ -243,6 +281,63 @@ def test_broken_ring_fails(pair, options, failing, table, tmp_path):
     assert _failed(report) == {(pair, measure) for measure in failing}, "\n".join(report["lines"])
 
 
+# -----------------------------------------------------------------------------
+# Gaps around a corner
+# -----------------------------------------------------------------------------
+
+CORNERS = [
+    # pair    width   short   passes
+    ("nmos",  0.5,    0.8,    False),
+    ("nmos",  0.5,    0.7,    False),
+    ("nmos",  0.5,    0.3,    True),
+    ("nmos",  1.0,    0.8,    False),
+    ("nmos",  1.0,    0.3,    True),
+    ("pmos",  1.0,    0.8,    False),
+    ("pmos",  1.0,    0.3,    True),
+    ("pmos",  0.5,    0.8,    False),
+    ("pmos",  0.5,    0.7,    False),
+    ("pmos",  0.5,    0.3,    True),
+]
+CORNER_IDS = [f"{pair[0]}-band-{width}-short-{short}" for pair, width, short, _ in CORNERS]
+
+
+@pytest.mark.parametrize("pair, width, short, passes", CORNERS, ids=CORNER_IDS)
+def test_gap_around_a_corner(pair, width, short, passes, table, tmp_path):
+    """Contacts stop short of the top right corner on both sides, so twice that
+    much of the centre line has no contact."""
+    rings = {"nmos": GOOD_N, "pmos": GOOD_P}
+    rings[pair] = dict(rings[pair], width=width, corner=("top right", short))
+    report = ring.check(_draw(table, tmp_path, **rings))
+    assert report["pass"] is passes, "\n".join(report["lines"])
+    if not passes:
+        assert _failed(report) == {(pair, "contacts every 1 um")}
+
+
+@pytest.mark.parametrize("place", ["bottom left", "bottom right", "top right", "top left"])
+@pytest.mark.parametrize("width", [0.5, 1.0])
+@pytest.mark.parametrize("short, passes", [(0.505, False), (0.495, True)], ids=["1.01", "0.99"])
+def test_corner_gap_just_past_and_inside(short, passes, width, place, table, tmp_path):
+    report = ring.check(_draw(table, tmp_path, nmos=dict(GOOD_N, width=width, corner=(place, short))))
+    assert report["pass"] is passes, "\n".join(report["lines"])
+    assert report["measured"]["nmos"]["gap"] == pytest.approx(2 * short, abs=0.001)
+
+
+@pytest.mark.parametrize("gap, short", [(1.01, 0.3), (0.6, 0.505)], ids=["side-wider", "corner-wider"])
+def test_largest_gap_is_judged(gap, short, table, tmp_path):
+    report = ring.check(_draw(table, tmp_path, nmos=dict(GOOD_N, gap=gap, corner=("top left", short))))
+    assert _failed(report) == {("nmos", "contacts every 1 um")}, "\n".join(report["lines"])
+    assert report["measured"]["nmos"]["gap"] == pytest.approx(1.01, abs=0.001)
+
+
+def test_largest_gap_by_hand(table, tmp_path):
+    """The p+ ring's contacts step 5.0 um / 14 along x and 5.1 um / 15 along y,
+    so the widest space is 0.357 - 0.16 = 0.197 um. The n-tap ring's contacts
+    step 5.5 um / 16 and 5.6 um / 16, so 0.35 - 0.16 = 0.19 um."""
+    report = ring.check(_draw(table, tmp_path))
+    assert report["measured"]["nmos"]["gap"] == pytest.approx(5.0 / 14 - CONTACT, abs=0.001)
+    assert report["measured"]["pmos"]["gap"] == pytest.approx(5.6 / 16 - CONTACT, abs=0.001)
+
+
 @pytest.mark.parametrize("pair", ["nmos", "pmos"])
 def test_contact_gap_just_inside_passes(pair, table, tmp_path):
     rings = {"nmos": GOOD_N, "pmos": GOOD_P}
@@ -308,6 +403,29 @@ def test_devices_in_a_subcell(moved, passes, table, tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Floating Metal1 over the band
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pair, counted", [("nmos", 58 - 9), ("pmos", 64 - 11)])
+def test_floating_metal1_islands_fail(pair, counted, table, tmp_path):
+    """The tap band still joins the islands' contacts to the rail, but their
+    Metal1 does not, so the 9 (NMOS) or 11 (PMOS) contacts under the islands
+    are not counted."""
+    rings = {"nmos": GOOD_N, "pmos": GOOD_P}
+    rings[pair] = dict(rings[pair], islands="floating")
+    report = ring.check(_draw(table, tmp_path, **rings))
+    assert _failed(report) == {(pair, "contacts every 1 um")}, "\n".join(report["lines"])
+    assert report["measured"][pair]["contacts"] == counted
+    assert report["measured"][pair]["nets"] == rings[pair]["label"]
+
+
+def test_islands_strapped_on_metal2_pass(table, tmp_path):
+    report = ring.check(_draw(table, tmp_path, nmos=dict(GOOD_N, islands="strapped")))
+    assert report["pass"], "\n".join(report["lines"])
+    assert report["measured"]["nmos"]["contacts"] == 58
+
+
+# -----------------------------------------------------------------------------
 # One ring against the other
 # -----------------------------------------------------------------------------
 
@@ -319,6 +437,23 @@ def test_failing_pair_is_not_hidden(nmos, pmos, failing, table, tmp_path):
     report = ring.check(_draw(table, tmp_path, nmos=nmos, pmos=pmos))
     assert not report["pass"]
     assert {pair for pair, _ in _failed(report)} == {failing}
+
+
+def test_ring_beside_another_passes(table, tmp_path):
+    report = ring.check(_draw(table, tmp_path, beside=1.0))
+    assert report["pass"], "\n".join(report["lines"])
+    assert report["measured"]["nmos"]["contacts"] == 58
+
+
+@pytest.mark.parametrize("options", [dict(beside=0.0), dict(spur=(0.5, -3.3, 1.0, -2.3)),
+                                     dict(spur=(1.0, -1.8, 1.5, -1.2))],
+                         ids=["rings-merged", "spur-outside", "spur-inside"])
+def test_band_of_other_shape_is_refused(options, table, tmp_path, capsys):
+    path = _draw(table, tmp_path, **options)
+    with pytest.raises(FouvoError, match="NMOS ring: the band .* is not one rectangle with one rectangular hole"):
+        ring.check(path)
+    assert cli.main(["check-ring", str(path)]) == 2
+    assert "RING PASS" not in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("inner, outer, passes", [
@@ -349,19 +484,27 @@ def _bad_input(kind, table, tmp_path):
         _draw(table, tmp_path, gates=("pmos",))
     elif kind == "no pmos gates":
         _draw(table, tmp_path, gates=("nmos",))
+    elif kind == "slanted contact":
+        drawing = _Drawing(table)
+        drawing.layout.read(str(_draw(table, tmp_path)))
+        drawing.cell = drawing.layout.cell("vco_gm")
+        corners = [(-1.25, -1.94), (-1.19, -1.88), (-1.25, -1.82), (-1.31, -1.88)]
+        drawing.add("Cont.drawing", db.Polygon([db.Point(_nm(x), _nm(y)) for x, y in corners]))
+        drawing.write(path)
     elif kind != "missing":
         _draw(table, tmp_path)
     return path, "vco_core" if kind == "wrong cell" else "vco_gm"
 
 
 BAD = [
-    ("missing",        "is missing"),
-    ("random bytes",   "not a GDS stream"),
-    ("garbled",        "cannot be read"),
-    ("wrong cell",     "no cell 'vco_core'"),
-    ("no labels",      "no NMOS pair found; .*no label LA or LB"),
-    ("no nmos gates",  "no NMOS pair found; no NMOS gate"),
-    ("no pmos gates",  "no PMOS pair found; no PMOS gate"),
+    ("missing",          "is missing"),
+    ("random bytes",     "not a GDS stream"),
+    ("garbled",          "cannot be read"),
+    ("wrong cell",       "no cell 'vco_core'"),
+    ("no labels",        "no NMOS pair found; .*no label LA or LB"),
+    ("no nmos gates",    "no NMOS pair found; no NMOS gate"),
+    ("no pmos gates",    "no PMOS pair found; no PMOS gate"),
+    ("slanted contact",  "NMOS ring: the contact at .* is not rectangular"),
 ]
 
 

@@ -2,14 +2,16 @@
 # ring.py   Guard rings around the cross-coupled pairs
 # -----------------------------------------------------------------------------
 
+from fractions import Fraction
+
 import klayout.db as db
 
 from fouvo import FouvoError
 from fouvo.checks.geometry import named_cell, read_layout
 from fouvo.layout import tech
 
-PORTS         = ("LA", "LB")
-CONTACT_REACH = 0.5      # um each side of a ring contact, so contacts more than 1 um apart leave a gap
+PORTS     = ("LA", "LB")
+GAP_LIMIT = 1.0      # um of centre line between neighbouring contacts, edge to edge
 
 METALS = (
     ("Metal1",    "Via1"),
@@ -72,42 +74,59 @@ def _inside_point(polygon):
 # Connectivity
 # -----------------------------------------------------------------------------
 
+def _stack(extractor, layer):
+    """Metal1 up to TopMetal2 joined through the vias, pins counted as metal."""
+    metals, below = {}, None
+    for metal, via in METALS:
+        conductor = layer(extractor, f"{metal}.drawing") + layer(extractor, f"{metal}.pin")
+        extractor.register(conductor, metal)
+        metals[metal] = conductor
+        extractor.connect(conductor)
+        if below is not None:
+            extractor.connect(below, conductor)
+        if via:
+            below = layer(extractor, f"{via}.drawing")
+            extractor.connect(below)
+            extractor.connect(conductor, below)
+    return metals
+
+
+def _named(extractor, metals, labels):
+    names = {}
+    for metal, text, point in labels:
+        net = extractor.probe_net(metals[metal], point)
+        if net is not None:
+            names.setdefault(net.cluster_id, set()).add(text)
+    return names
+
+
 class _Nets:
     """Flat nets of the cell from poly and diffusion up to TopMetal2, named by
-    the cell's own labels."""
+    the cell's own labels, and the nets of the metal stack alone."""
 
     def __init__(self, layout, cell, table, labels):
-        self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.flat = {}
 
-        def layer(name):
+        def layer(extractor, name):
             index = layout.layer(*table[name])
-            self.flat[name] = db.Region(cell.begin_shapes_rec(index)).merged()
-            return self.extractor.make_layer(index, name)
+            if name not in self.flat:
+                self.flat[name] = db.Region(cell.begin_shapes_rec(index)).merged()
+            return extractor.make_layer(index, name)
 
         # devices
-        activ, poly, contact = layer("Activ.drawing"), layer("GatPoly.drawing"), layer("Cont.drawing")
+        self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        activ, poly, contact = (layer(self.extractor, name)
+                                for name in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing"))
         diffusion = activ - poly
         self.extractor.register(diffusion, "diffusion")
         self.poly, self.contact = poly, contact
         for name in ("pSD.drawing", "NWell.drawing"):
-            layer(name)
+            layer(self.extractor, name)
 
-        # metal stack, pins counted as metal
-        self.metal = {}
-        below = None
-        for metal, via in METALS:
-            conductor = layer(f"{metal}.drawing") + layer(f"{metal}.pin")
-            self.extractor.register(conductor, metal)
-            self.metal[metal] = conductor
+        # metal stack
+        self.metal = _stack(self.extractor, layer)
+        for metal, _ in METALS:
             self.flat[metal] = self.flat[f"{metal}.drawing"] + self.flat[f"{metal}.pin"]
-            self.extractor.connect(conductor)
-            if below is not None:
-                self.extractor.connect(below, conductor)
-            if via:
-                below = layer(f"{via}.drawing")
-                self.extractor.connect(below)
-                self.extractor.connect(conductor, below)
 
         for one in (diffusion, poly, contact):
             self.extractor.connect(one)
@@ -115,13 +134,14 @@ class _Nets:
         self.extractor.connect(contact, poly)
         self.extractor.connect(contact, self.metal["Metal1"])
         self.extractor.extract_netlist()
+        self.names = _named(self.extractor, self.metal, labels)
 
-        # names from labels on metal
-        self.names = {}
-        for metal, text, point in labels:
-            net = self.extractor.probe_net(self.metal[metal], point)
-            if net is not None:
-                self.names.setdefault(net.cluster_id, set()).add(text)
+        # The tap band joins every contact on it, so the Metal1 over a ring
+        # contact is traced again through metal and vias only.
+        self.wiring = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.wiring_metal = _stack(self.wiring, layer)
+        self.wiring.extract_netlist()
+        self.wiring_names = _named(self.wiring, self.wiring_metal, labels)
 
     def _net(self, layer, polygon):
         return self.extractor.probe_net(layer, _inside_point(polygon))
@@ -134,6 +154,11 @@ class _Nets:
 
     def on_contact(self, polygon):
         return self._net(self.contact, polygon)
+
+    def on_metal(self, polygon):
+        """Labels of the Metal1 over a contact, through metal and vias only."""
+        net = self.wiring.probe_net(self.wiring_metal["Metal1"], _inside_point(polygon))
+        return set() if net is None else self.wiring_names.get(net.cluster_id, set())
 
 
 # -----------------------------------------------------------------------------
@@ -153,6 +178,78 @@ def _held(region, gates):
 
 
 # -----------------------------------------------------------------------------
+# Centre line
+# -----------------------------------------------------------------------------
+
+# bottom, right, top and left side turned onto the bottom, counter-clockwise
+TURNS = (db.Trans.R0, db.Trans.R270, db.Trans.R180, db.Trans.R90)
+
+
+def _frame(polygon):
+    """Outer and inner box of a band that is one rectangle with one rectangular hole, else None."""
+    if polygon.holes() != 1:
+        return None
+    outer = db.Polygon(list(polygon.each_point_hull()))
+    inner = db.Polygon(list(polygon.each_point_hole(0)))
+    if not (outer.is_box() and inner.is_box()):
+        return None
+    outer, inner = outer.bbox(), inner.bbox()
+    if not (outer.left < inner.left and outer.bottom < inner.bottom and inner.right < outer.right
+            and inner.top < outer.top):
+        return None
+    return outer, inner
+
+
+def _boxes(contacts, dbu, where):
+    boxes = []
+    for contact in contacts.each():
+        for piece in contact.decompose_trapezoids():
+            if not piece.is_box():
+                centre = piece.bbox().center()
+                raise FouvoError(f"{where}: the contact at ({centre.x * dbu:g}, {centre.y * dbu:g}) um is not "
+                                 f"rectangular, so its place on the ring cannot be measured")
+            boxes.append(piece.bbox())
+    return boxes
+
+
+def _under(outer, inner, box):
+    """x extent of box within the band's lower side, which the mitres from the
+    outer to the inner corners bound, or None."""
+    bottom = max(box.bottom, outer.bottom)
+    if bottom >= min(box.top, inner.bottom):
+        return None
+    rise = Fraction(bottom - outer.bottom, inner.bottom - outer.bottom)
+    left = max(box.left, outer.left + rise * (inner.left - outer.left))
+    right = min(box.right, outer.right - rise * (outer.right - inner.right))
+    return (left, right) if left < right else None
+
+
+def _largest_gap(outer, inner, boxes):
+    """Longest stretch of the centre line (dbu) between neighbouring contacts, edge to edge."""
+    spans, start = [], Fraction(0)
+    for rotate in TURNS:
+        big, small = rotate * outer, rotate * inner
+        first, last = Fraction(big.left + small.left, 2), Fraction(big.right + small.right, 2)
+        for box in boxes:
+            extent = _under(big, small, rotate * box)
+            if extent is not None:
+                low, high = (min(max(end, first), last) - first + start for end in extent)
+                spans.append((low, high))
+        start += last - first
+    if not spans:
+        return start
+
+    # sorted spans, wrapping around
+    spans.sort()
+    gaps, reach = [], spans[0][1]
+    for low, high in spans[1:]:
+        gaps.append(low - reach)
+        reach = max(reach, high)
+    gaps.append(spans[0][0] + start - reach)
+    return max(max(gaps), Fraction(0))
+
+
+# -----------------------------------------------------------------------------
 # One ring
 # -----------------------------------------------------------------------------
 
@@ -163,8 +260,16 @@ def _net_text(nets, found):
     return ", ".join(sorted(texts))
 
 
-def _judge(nets, band, gates, rail, reach):
+def _judge(nets, band, rail, dbu, where):
     """Contact and net verdicts of one closed band around the gates."""
+    frame = _frame(band)
+    if frame is None:
+        box = band.bbox().to_dtype(dbu)
+        raise FouvoError(f"{where}: the band from ({box.left:g}, {box.bottom:g}) to ({box.right:g}, "
+                         f"{box.top:g}) um around the pair is not one rectangle with one rectangular hole "
+                         f"({band.holes()} holes, {band.num_points_hull()} outer corners), "
+                         f"so the gaps between its contacts cannot be measured")
+    band = db.Region(band)
     contacts = nets.flat["Cont.drawing"].inside(band)
     covered = contacts.inside(nets.flat["Metal1"])
     found, counted = {}, db.Region()
@@ -172,17 +277,17 @@ def _judge(nets, band, gates, rail, reach):
         net = nets.on_contact(contact)
         if net is not None:
             found[net.cluster_id] = net
-        if nets.labels(net) == {rail}:
+        if nets.labels(net) == {rail} and rail in nets.on_metal(contact):
             counted.insert(contact)
-    loop = (counted.sized(reach) & band).merged()
-    contacted = _held(loop, gates) == gates.count()
+    gap = _largest_gap(*frame, _boxes(counted, dbu, where))
+    contacted = not counted.is_empty() and gap <= round(GAP_LIMIT / dbu)
     found = [found[key] for key in sorted(found)]
     on_rail = len(found) == 1 and nets.labels(found[0]) == {rail}
-    return {"contacted": contacted, "contacts": counted.count(), "nets": _net_text(nets, found),
-            "on_rail": on_rail}
+    return {"contacted": contacted, "contacts": counted.count(), "gap": float(gap) * dbu,
+            "nets": _net_text(nets, found), "on_rail": on_rail}
 
 
-def _ring(nets, pair, tap, rail, gates, band, reach):
+def _ring(nets, pair, tap, rail, gates, band, dbu, where):
     rows, measured = [], {"gates": gates.count()}
     rows.append((f"{pair} pair", "gates", str(gates.count()), True))
 
@@ -197,11 +302,11 @@ def _ring(nets, pair, tap, rail, gates, band, reach):
         rows.append((f"{pair} ring", "closed", text, False))
         rows.append((f"{pair} ring", "contacts every 1 um", "no, no closed ring", False))
         rows.append((f"{pair} ring", "net", "none, no closed ring", False))
-        measured.update(contacted=False, contacts=0, nets="none", on_rail=False)
+        measured.update(contacted=False, contacts=0, gap=None, nets="none", on_rail=False)
         return rows, measured
 
     # Nested rings are allowed, so the ring with the most verdicts met is judged.
-    judged = [_judge(nets, db.Region(polygon), gates, rail, reach) for polygon in candidates]
+    judged = [_judge(nets, polygon, rail, dbu, where) for polygon in candidates]
     areas = [polygon.area() for polygon in candidates]
     order = sorted(range(len(judged)),
                    key=lambda index: (-(judged[index]["contacted"] + judged[index]["on_rail"]), areas[index]))
@@ -209,8 +314,8 @@ def _ring(nets, pair, tap, rail, gates, band, reach):
     measured.update(best)
     rows.append((f"{pair} ring", "closed", "yes", True))
     rows.append((f"{pair} ring", "contacts every 1 um",
-                 f"{'yes' if best['contacted'] else 'no'}, {best['contacts']} contacts on {rail}",
-                 best["contacted"]))
+                 f"{'yes' if best['contacted'] else 'no'}, {best['contacts']} contacts on {rail}, "
+                 f"gaps up to {best['gap']:.3f} um", best["contacted"]))
     rows.append((f"{pair} ring", "net", best["nets"], best["on_rail"]))
     return rows, measured
 
@@ -252,7 +357,6 @@ def check(gds_path, cell="vco_gm", table=None):
     }
     sides = {"nmos": gates - nwell, "pmos": gates & nwell}
     named = set().union(*nets.names.values())
-    reach = round(CONTACT_REACH / layout.dbu)
 
     rows, measured = [], {}
     for pair, tap, rail in RINGS:
@@ -264,7 +368,8 @@ def check(gds_path, cell="vco_gm", table=None):
             why = (f"cell {cell} has no label {' or '.join(PORTS)} on metal" if not named & set(PORTS)
                    else f"no {pair.upper()} gate in cell {cell} has its poly on {' or '.join(PORTS)}")
             raise FouvoError(f"{gds_path}: no {pair.upper()} pair found; {why}")
-        found, measured[pair] = _ring(nets, pair, tap, rail, pair_gates.merged(), bands[tap], reach)
+        where = f"{gds_path}: {pair.upper()} ring"
+        found, measured[pair] = _ring(nets, pair, tap, rail, pair_gates.merged(), bands[tap], layout.dbu, where)
         rows += found
 
     return {

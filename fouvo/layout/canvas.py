@@ -170,13 +170,15 @@ class Canvas:
 
     def row(self, kind, params, x, y, transform="R0", name=None):
         """A MOS row placed with its bounding box's lower left at (x, y)."""
+        bbox, info = self.row_size(kind, params)
         self.place(kind, params, x, y, transform, name)
-        rules = self.rules
-        _, _, bbox, info = self.tech.templates.mos_row(params, rules, kind)
         return Row(info, bbox, (x, y), transform)
 
     def row_size(self, kind, params):
-        _, _, bbox, info = self.tech.templates.mos_row(params, self.rules, kind)
+        try:
+            _, _, bbox, info = self.tech.templates.mos_row(params, self.rules, kind)
+        except ValueError as error:
+            raise FouvoError(f"{kind} row: {error}") from None
         return bbox, info
 
     def pin(self, net, layer, x0, y0, x1, y1):

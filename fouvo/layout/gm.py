@@ -63,6 +63,13 @@ def _tracks(active, names, width, spacing):
     return {name: _down(low + pitch * (index + 0.5)) for index, name in enumerate(names)}
 
 
+def _clear(y, track, width, spacing, what):
+    """Refuse a Metal2 line at y whose space to the track at track is short."""
+    if abs(y - track) - width < spacing:
+        raise FouvoError(f"{what} is {(abs(y - track) - width) / 1000:g} um from a Metal2 track, under the "
+                         f"{spacing / 1000:g} um that wide Metal2 needs; the fingers are too narrow")
+
+
 # -----------------------------------------------------------------------------
 # Pairs
 # -----------------------------------------------------------------------------
@@ -77,9 +84,9 @@ class Pair:
 
     def __init__(self, canvas, kind, device, name, centre_y):
         width, length = _finger(device, name)
-        if device["ng"] % 8:
+        if device["ng"] % 8 or device["ng"] < 16:
             raise FouvoError(f"devices.{name}.ng is {device['ng']}, but two ABBA rows that share their sources "
-                             f"need a multiple of 8")
+                             f"need a multiple of 8, at least 16")
         quarter = device["ng"] // 4
         self.kind, self.canvas = kind, canvas
         self.first = {"w": width, "l": length, "units": [["A", quarter], ["B", 2 * quarter], ["A", quarter]]}
@@ -108,8 +115,12 @@ class Pair:
         self.outer = (self.hole[0] + int(low[0]), self.hole[1] + int(low[1]),
                       self.hole[2] - int(low[0]), self.hole[3] - int(low[1]))
 
-        self.tracks = _tracks(self.top.active, ["S", "D_B", "D_A"], canvas.width("routing_23", "horizontal"),
-                              canvas.rules.nm("Mn_e"))
+        wire = canvas.width("routing_23", "horizontal")
+        self.tracks = _tracks(self.top.active, ["S", "D_B", "D_A"], wire, canvas.rules.nm("Mn_e"))
+
+        # the gates' Metal2 segment runs beside the D_A track over the whole row
+        self.gate_y = (self.top.gate_span[0] + self.top.gate_span[1]) // 2
+        _clear(self.gate_y, self.tracks["D_A"], wire, canvas.rules.nm("Mn_e"), f"the gate segment of {name}")
 
     def wire(self, source, strap_x):
         """Row wiring, drawn for the first row and again turned for the second.
@@ -140,7 +151,7 @@ class Pair:
                 canvas.via("via_1_2", x, tracks["S"])
 
         # gates: vias up to a Metal2 segment, a Metal3 strap to the other half's drain track
-        middle = (top.gate_span[0] + top.gate_span[1]) // 2
+        middle = self.gate_y
         for index, unit in enumerate(top.units):
             other = "D_B" if unit.owner == "A" else "D_A"
             vias = unit.fingers[1:-1:2] or [unit.fingers[len(unit.fingers) // 2]]
@@ -149,8 +160,9 @@ class Pair:
             canvas.route("routing_23", vias[0], middle, vias[-1], middle)
             sources = [x for x, role in top.straps if role == "S" and unit.fingers[0] < x < unit.fingers[-1]]
             middle_unit = 0 < index < len(top.units) - 1
-            picks = [sources[len(sources) // 4], sources[(3 * len(sources)) // 4]] if middle_unit and \
-                len(sources) > 3 else [sources[len(sources) // 2]]
+            # The middle unit's straps stay off the axis, where TAIL runs down on Metal3.
+            picks = [sources[len(sources) // 4], sources[(3 * len(sources)) // 4]] if middle_unit \
+                else [sources[len(sources) // 2]]
             for x in picks:
                 canvas.route("routing_23", x, middle, x, tracks[other])
                 canvas.via("via_2_3", x, middle, endcaps=("x", "y"))
@@ -243,8 +255,12 @@ class Bias:
         left_band, right_band = hole[0] - band // 2, hole[2] + band // 2
 
         # tail tracks, sources out to the ring's sides
-        tracks = _tracks(tail.active, ["S", "D_T"], canvas.width("routing_23", "horizontal"), canvas.rules.nm("Mn_b"))
+        wire = canvas.width("routing_23", "horizontal")
+        tracks = _tracks(tail.active, ["S", "D_T"], wire, canvas.rules.nm("Mn_e"))
         self.tail_tracks = tracks
+        gate = tail.units[0]
+        gate_y = (gate.metal[1] + gate.metal[3]) // 2
+        _clear(gate_y, tracks["S"], wire, canvas.rules.nm("Mn_e"), "the tail's gate contact row")
         for x, role in tail.straps:
             canvas.via("via_1_2", x, tracks[role], endcaps=("y", "x"))
         canvas.route("routing_23", left_band, tracks["S"], right_band, tracks["S"])
@@ -270,11 +286,9 @@ class Bias:
                         canvas.via("via_1_3", x, y)
 
         # tail gate down to the REF bus, right of the bias devices
-        gate = tail.units[0]
         picks = [x for x in gate.fingers if x > self.right + DEVICE_GAP][1::4][:3]
         if not picks:
             raise FouvoError("the tail row is too short to reach the REF bus right of the bias devices")
-        gate_y = (gate.metal[1] + gate.metal[3]) // 2
         for x in picks:
             canvas.via("via_1_2", x, gate_y, endcaps=("x", "y"))
             canvas.wire("Metal2", x, gate_y, x, self.upper["REF"], STUB_WIDTH)

@@ -196,6 +196,8 @@ def mos_row(params, rules, kind):
 
     contact, to_gate = rules.nm("Cnt_a"), rules.nm("Cnt_f")
     to_edge = rules.nm("Cnt_c")
+    if width < contact + 2 * to_edge:
+        raise ValueError(f"finger {width} nm is narrower than a contact in its Activ ({contact + 2 * to_edge} nm)")
     pitch = length + 2 * to_gate + contact
     owners = ["dummy"] * dummies + [name for name, count in units for _ in range(count)] + ["dummy"] * dummies
     fingers = len(owners)

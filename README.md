@@ -1,6 +1,6 @@
 # Fouvo
 
-Fouvo is a Python sizing tool for the 433 MHz LC VCO of an implant telemetry chip on IHP SG13G2 with 1.2 V devices. Release 1, the spiral inductor, is built, and Release 2, the VCO core, is built and met on its schematic. The tool searches spiral inductors by the guided random search of "Power Minimization of a 433-MHz LC VCO for an Implantable Neural Recording System" (Section III), writes the chosen spiral as a two-section pi model (`spiral_pi`) and as the kit's `inductor2` sign-off view, and draws it as a symmetric octagon on the top metals. The metal stack and rule values are read from the kit under `$PDK_ROOT/ihp-sg13g2`. The tool then sizes the complementary cross-coupled VCO core around that spiral (`fouvo size-vco`), renders its netlist from a Jinja2 template, and signs off its schematic with seven benches at tt, ss and ff. The core's layout and the PLL charge pump beside it are planned (Section 7).
+Fouvo is a Python sizing tool for the 433 MHz LC VCO of an implant telemetry chip on IHP SG13G2 with 1.2 V devices. Release 1, the spiral inductor, is built, and Release 2, the VCO core, is built and met on its schematic. The tool searches spiral inductors by the guided random search of "Power Minimization of a 433-MHz LC VCO for an Implantable Neural Recording System" (Section III), writes the chosen spiral as a two-section pi model (`spiral_pi`) and as the kit's `inductor2` sign-off view, and draws it as a symmetric octagon on the top metals. The metal stack and rule values are read from the kit under `$PDK_ROOT/ihp-sg13g2`. The tool then sizes the complementary cross-coupled VCO core around that spiral (`fouvo size-vco`), renders its netlist from a Jinja2 template, and signs off its schematic with seven benches at tt, ss and ff. Release 3 has begun with the project's laygo2 technology for SG13G2 and the core's central cell `vco_gm`, drawn from the sizing and signed off in drc, lvs and pex. The rest of the core's layout and the PLL charge pump beside it are planned (Section 7).
 
 ## 1 Set-up
 
@@ -14,10 +14,11 @@ The machine needs the tools and access listed below. `make` installs everything 
 | magic on PATH | the tests' extraction of the spiral's plate capacitance, and sign-off |
 | klayout on PATH | sign-off, whose LVS of the spiral runs the kit's KLayout deck |
 | `$PDK_ROOT` holding `ihp-sg13g2` | metal stack, rule values and device models |
-| access to PyPI | numpy, numba, scipy, jinja2, scikit-rf and klayout, with pytest (extra `test`) and matplotlib (extra `plot`) |
+| g++ and the Python headers (python3-dev) | gdspy 1.6.13, which laygo2 writes GDS through and which PyPI serves only as source |
+| access to PyPI | numpy, numba, scipy, jinja2, scikit-rf, klayout, laygo2 0.6.9, gdspy and PyYAML, with pytest (extra `test`) and matplotlib (extra `plot`) |
 | the `signoff` command on PATH | sign-off only (Section 4) |
 
-Two commands do everything on a fresh clone. The first runs the main job (kit stack, spiral search, tank model and plot, device tables, VCO sizing, netlists, spiral layout and its geometric check) and the second runs the tests.
+Two commands do everything on a fresh clone. The first runs the main job (kit stack, spiral search, tank model and plot, device tables, VCO sizing, netlists, the layouts of the spiral and of vco_gm, and their own checks) and the second runs the tests.
 
 ```sh
 make
@@ -49,12 +50,13 @@ Each step is a make target that writes under `build/` and reads only what the st
 | `gmid` | `fouvo gmid` | build/gmid/CORNER.npz at each corner and crossing, index.json |
 | `size-vco` | `fouvo size-vco` | build/vco/sizes.json, verdict.json |
 | `netlists` | `fouvo netlists` | build/netlists/spiral.spice, build/netlists/vco_core.spice, build/extracted/spiral.spice |
-| `layout` | `fouvo layout` | build/gds/spiral.gds |
-| `check` | `fouvo check-geometry build/gds/spiral.gds` | no file, but prints each measure and GEOMETRY PASS or FAIL |
+| `layout` | `fouvo layout`, `fouvo layout --cell vco_gm` | build/gds/spiral.gds, build/gds/vco_gm.gds |
+| `check` | `fouvo check-geometry build/gds/spiral.gds`, `fouvo check-ring build/gds/vco_gm.gds` | no file, but prints each measure and GEOMETRY PASS or FAIL, RING PASS or FAIL |
 | `test` | two `pytest -q` processes, after `make` | nothing under build/ |
 | `signoff` | `signoff run signoff/vco.toml`, after `make` | build/signoff/vco/ (report.json and each tool's logs) |
 | `study` | `fouvo study` | build/study/SHAPE/study.json, doc/figures/study_SHAPE.png |
 | `benchmark` | `fouvo benchmark` | no file, but prints children a second and the time of a search of 100,000 generations |
+| `figures` | `fouvo picture build/gds/vco_gm.gds` | doc/figures/vco_gm.png, outside CI |
 | `crossings` | `fouvo crossings` | build/crossings/crossings.json, the shortest benches at the crossings, outside CI |
 | `clean` | | removes build/ |
 
@@ -65,6 +67,22 @@ The search runs four restarts on sub-seeds of one seed, shares the generations a
 tank.png plots L and Q of `spiral_pi` against frequency at 27 C, driven balanced and with LB grounded, with 433 MHz and both self-resonances marked.
 
 `fouvo size-vco` reads tank.json, the device tables and the settings of targets/vco.toml, each of which carries its reason there. It characterises the bank and varactor cells by ngspice AC runs at every corner, solves each code's resonance on the balanced admittance of `spiral_pi` at the corner's temperature, and picks the pairs' gm/Id, the tail and the mirror ratio for the least current that holds the start-up margin. verdict.json lists the rows the design must meet (`pass`) and, apart from them, the aims it is measured against (`aims`). The command exits 0 with a failing verdict, and exits 2 with one line on a missing or garbled input.
+
+### 2.1 Layout
+
+The core's cells are drawn with laygo2 0.6.9 on the project's own SG13G2 technology in tech/sg13g2. Its YAML file holds the kit's rule values that the templates use (a test holds each to the kit's rule file), the project's drawing choices and the grids. templates.py defines user-defined templates for MOS rows (fingers of one width with a dummy finger at each end), p and n taps, closed tap rings and via stacks from Metal1 to TopMetal2, and grids.py the placement and routing grids, all on the kit's 5 nm grid. sg13g2.layermap is written from the kit's layer table by tech/sg13g2/layermap.py. laygo2 writes its GDS through gdspy, which `make` builds from source with g++. The export is 1000 times too large and carries every label on layer 0/0, so a klayout.db post-step (fouvo/layout/post.py) scales it by 0.001 and moves each label onto the text layer of the metal under it.
+
+`fouvo layout --cell vco_gm` draws the core's central cell from build/vco/sizes.json, in the steps below. No size is typed into the generator.
+
+1. The NMOS pair is drawn in two rows, ABBA above and BAAB below, a quarter of each device's fingers to a unit, with a dummy finger at each row end. The lower row and its wiring are the upper row turned half a turn about the pair's centre with A and B swapped, so LA and LB carry the same shapes. Each row has three Metal2 tracks over its Activ (sources, then the drains of each half), each unit's gates go up to a Metal2 segment and down a Metal3 strap to the other half's drain track, and the dummies' gates run out to the ring.
+2. A closed p+ ring on VSS, contacted every 0.36 um, surrounds the NMOS pair. The PMOS pair is drawn in the same way above it, inside an n-well ring on VDD, with its sources and dummies joined to the ring.
+3. Metal3 straps left and right of the rings join the LA tracks and the LB tracks of all four rows. The pair's sources reach the tail on a Metal3 strap down the cell's axis.
+4. The tail row, the reference, the enable switch, the pull-down and the inverter sit in a second p+ ring below, with two rows of Metal3 buses (VSS, REF, IREF, ENB and REF, EN, ENB, VSS). The inverter's PMOS has an n-well ring of its own, fed from the PMOS pair's ring on Metal4.
+5. VDD and VSS are Metal2 rails over the top and bottom rings, LA and LB are labelled on their Metal3 straps, and EN and IREF on Metal3 bus ends left of the cell.
+
+The schematic of the same cell is the subcircuit `vco_gm` of build/netlists/vco_core.spice, which lists every dummy finger that the layout draws. A dummy's gate is on its rail and both its diffusions on the net of the end that it shares, the source, or the drain at the right end of a row of an odd finger count. signoff judges `vco_gm` by drc, lvs and pex. `fouvo check-ring` holds each pair inside a closed tap band of one polygon, contacted with at most 1 um of band between contacts along its centre line, under Metal1 on VSS (NMOS) or VDD (PMOS), because a ring that is missing, open or on the wrong net passes both drc and lvs. doc/figures/vco_gm.png shows the drawn cell (`make figures`).
+
+The generator draws each pair in a multiple of 8 fingers, 16 or more, and each bias device in one finger. It refuses, in one line and before anything is written, a finger narrower than a contact with its Activ enclosure (0.30 um), pair or tail fingers so narrow that a gate's Metal2 lies closer than 0.24 um to a Metal2 track, and a tail too short to reach past the bias devices. The sizing rounds each pair only to an even finger count, so another sizing than the shipped one can give a pair that is refused (tests/misses.md).
 
 ## 3 Design figures
 
@@ -89,7 +107,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC and 
 make signoff
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of signoff/pending. The run ends in `SIGNOFF OPEN`. The spiral's items (DRC, LVS, extraction and the SRF row at tt, ss and ff) pass, every row of the core is met on its schematic at tt, ss and ff (the items ROW/schematic), and the core's own items stay open until it is laid out in Release 3. The fault pair_half_width is caught by startup_margin/schematic. The fault spiral_narrow_turns is not caught (tests/misses.md) and is planted only by `signoff run --release`, which therefore fails, as no release may be cut while it stands. `signoff sim signoff/vco.toml tank --corner ss` prints every figure of the tank bench, `srf_single_mhz` included. The project's own cases that fail are listed in tests/misses.md.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of signoff/pending. The run ends in `SIGNOFF OPEN`. The spiral's items (DRC, LVS, extraction and the SRF row at tt, ss and ff) pass, drc, lvs and pex of `vco_gm` pass, every row of the core is met on its schematic at tt, ss and ff (the items ROW/schematic), and the core's own items stay open until it is laid out in Release 3. The fault pair_half_width is caught by startup_margin/schematic, and guard_ring_deleted by the ring check (`fouvo check-ring`), which is its command because an open ring or a lone tap strip passes drc and lvs. The fault spiral_narrow_turns is not caught (tests/misses.md) and is planted only by `signoff run --release`, which therefore fails, as no release may be cut while it stands. `signoff sim signoff/vco.toml tank --corner ss` prints every figure of the tank bench, `srf_single_mhz` included. The project's own cases that fail are listed in tests/misses.md.
 
 ### 4.1 VCO core benches
 
@@ -154,13 +172,13 @@ The commands below run outside the main job. The study's figures go to doc/figur
 
 ## 7 Built and planned
 
-The releases below follow the specification. Releases 1 and 2 are built, Release 2 on the core's schematic.
+The releases below follow the specification. Releases 1 and 2 are built, Release 2 on the core's schematic, and Release 3 has begun.
 
 | Release | Contents | State |
 |---|---|---|
 | 1 | spiral search, pi model and sign-off view, Y11 and ngspice cross-checks, max-Rp against max-Q study, spiral layout and its sign-off | built |
 | 2 | sizing of the complementary cross-coupled VCO core around `spiral_pi`, its netlists and benches, sign-off of its schematic at tt, ss and ff, crossing runs | built |
-| 3 | layout of the core and of the whole VCO, extracted sign-off, LEF, Verilog-A model and datasheet | planned |
+| 3 | layout of the core and of the whole VCO, extracted sign-off, LEF, Verilog-A model and datasheet | begun: the laygo2 technology and `vco_gm`, with the ring check |
 | 4 | the PLL charge pump, sized from Pelgrom coefficients fitted to the kit's Monte Carlo | planned |
 
 signoff/pending lists every row and item that is still open.
@@ -174,8 +192,9 @@ The tree follows the flow.
 | fouvo/ | the package: kit stack reader, spiral geometry, model and search, tank views and plot, device tables, netlists, bench runs and the start-up check, layout and own checks |
 | targets/ | targets and design space of the spiral search |
 | templates/ | Jinja2 SPICE templates |
+| tech/sg13g2/ | the project's laygo2 technology: rule values and grids (YAML), templates, grids and the layer map with its generator |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | vco.toml, the copies of the locked limits, and the open items |
-| tests/ | pytest tests, the inputs that the project writes (cases/) and the listed misses (misses.md) |
-| doc/ | design review table, the study of the search, the crossing runs and the run budget |
+| tests/ | pytest tests, the inputs that the project writes (cases/), the planted faults (faults/) and the listed misses (misses.md) |
+| doc/ | design review table, the study of the search, the crossing runs, the run budget and the figures (figures/) |
 | .ci/run | installs everything and runs the test and sign-off commands |
