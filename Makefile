@@ -71,9 +71,10 @@ $(VCO) &: $(TANK) $(GMID) targets/vco.toml signoff/vco.limits.toml $(wildcard fo
 	$(PYTHON) -m fouvo size-vco --tank $(TANK) --gmid $(dir $(GMID)) --targets targets/vco.toml \
 	    --limits signoff/vco.limits.toml --workers $(VCO_WORKERS) --out $(dir $(firstword $(VCO)))
 
-# one run writes every netlist, so they are one grouped target
+# One run writes every netlist, so they are one grouped target. It reads
+# verdict.json beside sizes.json, so a damaged verdict.json is caught here.
 netlists: $(NETS)
-$(NETS) &: $(TANK) $(SIZES) $(wildcard templates/*.j2)
+$(NETS) &: $(TANK) $(VCO) $(wildcard templates/*.j2)
 	$(PYTHON) -m fouvo netlists --tank $(TANK) --sizes $(SIZES) --out $(BUILD)
 
 layout: $(GDS) $(GDS_GM)

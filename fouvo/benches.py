@@ -7,13 +7,15 @@ import re
 from pathlib import Path
 
 from fouvo import FouvoError, files, ngspice
+from fouvo import corners as corner_entries
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-EXTREMES = ("typ", "wcs", "bcs")
+PROCESSES = corner_entries.PROCESSES
+EXTREMES  = corner_entries.EXTREMES
+CORNER    = ("name", "process", "vdd", "temp", "res", "cap")
 
 # 'name = number' as the benches print them; names may repeat
 _PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -26,30 +28,13 @@ _CODE = re.compile(r"^(fr_v0[39]_mhz|ratio_v0[39])_c(\d+)$")
 
 
 def corners(limits=LIMITS):
-    """Corners of the locked limits, with the MIM, resistor and HBT extremes
-    that signoff loads with each."""
-    path = Path(limits)
-    entries = files.read_toml(path, "limits file").get("corner", [])
-    found = {}
-    for entry in entries:
-        name = entry.get("name")
-        missing = [key for key in ("name", "process", "vdd", "temp", "res", "cap") if key not in entry]
-        if missing:
-            raise FouvoError(f"{path}: corner {name!r} has no {', '.join(missing)}")
-        if entry["process"] not in PROCESSES:
-            raise FouvoError(f"{path}: corner {name!r} has process {entry['process']!r}")
-        bad = [key for key in ("res", "cap", "hbt") if entry.get(key, "typ") not in EXTREMES]
-        if bad:
-            raise FouvoError(f"{path}: corner {name!r} has {bad[0]} {entry[bad[0]]!r}, not one of "
-                             f"{', '.join(EXTREMES)}")
-        for key in ("vdd", "temp"):
-            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
-                raise FouvoError(f"{path}: corner {name!r} has {key} {entry[key]!r}, not a number")
-        found[name] = {"name": name, "process": entry["process"], "vdd": float(entry["vdd"]),
-                       "temp": float(entry["temp"]), "res": entry["res"], "cap": entry["cap"]}
+    """Corners of the locked limits, with the MIM and resistor extremes that
+    signoff loads with each."""
+    found = corner_entries.read(limits, "limits file", needed=(*corner_entries.REQUIRED, "res", "cap"))
     if not found:
-        raise FouvoError(f"{path}: no [[corner]] entries")
-    return found
+        raise FouvoError(f"{limits}: no [[corner]] entries")
+    corner_entries.once(found, limits)
+    return {entry["name"]: {key: entry[key] for key in CORNER} for entry in found}
 
 
 def corner(name, limits=LIMITS):
@@ -59,13 +44,19 @@ def corner(name, limits=LIMITS):
     return found[name]
 
 
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
 
 
 def header(corner):
-    """Model sections, temperature and supply of a corner, as signoff sets them."""
+    """Model sections, temperature and supply of a corner, as signoff sets them.
+    The corner is checked again, because a caller may build it by hand."""
+    corner = corner_entries.check(corner, "bench header", needed=CORNER)
     return "\n".join([
         f"* run at {corner['name']}, {corner['vdd']:g} V, {corner['temp']:g} C, res {corner['res']}, "
         f"cap {corner['cap']}",
@@ -114,9 +105,10 @@ def run(bench, corner, cells, folder, name=None, replace=()):
     return ngspice.run(deck(bench, corner, cells, replace), folder, name or Path(bench).stem, env=env)
 
 
-def printed(output):
-    """Every 'name = number' line of a run, as lists of values by name."""
-    found = {}
+def lines(output):
+    """Every 'name = number' line of a run, as (name, value) pairs in the
+    order printed."""
+    found = []
     for line in output.splitlines():
         match = _PRINTED.match(line)
         if not match:
@@ -124,7 +116,15 @@ def printed(output):
         name, text = match.groups()
         if not _NUMBER.match(text):
             raise FouvoError(f"the bench printed {name} = {text!r}, which is not a number")
-        found.setdefault(name, []).append(float(text))
+        found.append((name, float(text)))
+    return found
+
+
+def printed(output):
+    """Every 'name = number' line of a run, as lists of values by name."""
+    found = {}
+    for name, value in lines(output):
+        found.setdefault(name, []).append(value)
     return found
 
 
@@ -199,7 +199,11 @@ def cover(bands, centre=CENTRE_MHZ):
     nearer side, with the lowest and highest frequency of that reach. bands
     holds (low, top) pairs in MHz; bands that overlap or touch join. A centre
     outside every band gives 0 and no reach."""
+    if not _finite(centre):
+        raise FouvoError(f"the centre of the cover is {centre!r} MHz, not a finite number")
     bands = [(float(low), float(top)) for low, top in bands]
+    if not all(math.isfinite(low) and math.isfinite(top) for low, top in bands):
+        raise FouvoError(f"a band has an end that is not a finite number: {bands}")
     if any(not (low <= top) for low, top in bands):
         raise FouvoError(f"a band's low end lies above its top: {bands}")
     if not any(low <= centre <= top for low, top in bands):
@@ -292,8 +296,8 @@ ASYMMETRY_TOLERANCE_PCT = 1e-3
 
 def asymmetry(swing_p, swing_n):
     """200 (A_P - A_N) / (A_P + A_N) in percent, of the single-ended swings."""
-    if not (swing_p > 0 and swing_n > 0):
-        raise FouvoError(f"swings of {swing_p:g} and {swing_n:g} leave no asymmetry to take")
+    if not (_finite(swing_p) and _finite(swing_n) and swing_p > 0 and swing_n > 0):
+        raise FouvoError(f"swings of {swing_p!r} and {swing_n!r} leave no asymmetry to take")
     return 200.0 * (swing_p - swing_n) / (swing_p + swing_n)
 
 
@@ -338,9 +342,79 @@ def leeson_dbc(frequency, offset, q, noise_factor, power, temperature):
     tank's loss and T in C."""
     values = {"frequency": frequency, "offset": offset, "Q": q, "noise factor": noise_factor, "power": power}
     for name, value in values.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or value == float("inf"):
+        if not _finite(value) or not value > 0:
             raise FouvoError(f"Leeson's expression needs a finite {name} above zero, not {value!r}")
+    if not _finite(temperature) or not temperature + 273.15 > 0:
+        raise FouvoError(f"Leeson's expression needs a finite temperature above absolute zero, not {temperature!r} C")
     kelvin = temperature + 273.15
-    if not kelvin > 0:
-        raise FouvoError(f"Leeson's expression needs a temperature above absolute zero, not {temperature!r} C")
     return 10 * math.log10(2 * noise_factor * BOLTZMANN * kelvin / power * (frequency / (2 * q * offset)) ** 2)
+
+
+# -----------------------------------------------------------------------------
+# Benches by name
+# -----------------------------------------------------------------------------
+
+# netlists under the build folder, as make writes them
+CELLS = {
+    "inductor2": Path("spiral") / "inductor2.spice",
+    "extracted": Path("extracted") / "spiral.spice",
+    "spiral_pi": Path("spiral") / "spiral_pi.spice",
+    "vco_core":  Path("netlists") / "vco_core.spice",
+}
+
+# benches whose figures are held to each other by a reader of their own
+READERS = {"startup": startup_figures, "tuning": tuning_figures, "montecarlo": montecarlo_figures,
+           "enable": enable_figures, "noise": noise_figures}
+
+
+def names():
+    """Benches that a run can name, one a deck in benches/."""
+    return sorted(path.stem for path in BENCHES.glob("*.sp"))
+
+
+def needs(bench):
+    """Keys of CELLS that a bench takes."""
+    return ("inductor2", "extracted") if bench == "tank" else ("spiral_pi", "vco_core")
+
+
+def cells(build, needed=tuple(CELLS)):
+    """Paths of the netlists needed under a build folder, each of which must exist."""
+    paths = {key: Path(build) / CELLS[key] for key in needed}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    if missing:
+        raise FouvoError(f"run make first; missing {', '.join(missing)}")
+    return paths
+
+
+def spiral_view(paths, folder):
+    """The spiral cell as signoff places it: the inductor2 view, and the own
+    extraction with its kit device line turned into an instance of that view."""
+    device = re.sub(r"^L1\b", "XL1", paths["extracted"].read_text(), flags=re.M)
+    view = Path(folder) / "spiral_view.spice"
+    files.write_text(view, paths["inductor2"].read_text() + device)
+    return view
+
+
+def netlists(bench, paths, folder):
+    """The netlists that one bench includes, the tank's view written into folder."""
+    if bench == "tank":
+        return [spiral_view(paths, folder)]
+    return [paths["spiral_pi"], paths["vco_core"]]
+
+
+def bench(name, corner, build, folder):
+    """Run one bench by name at a corner on the netlists of a build folder and
+    return what it printed, as (name, value) pairs in order. A bench with a
+    reader of its own has its figures checked by it."""
+    if name not in names():
+        raise FouvoError(f"no bench {name!r} in {BENCHES}; known: {', '.join(names())}")
+    header(corner)
+    paths = cells(build, needs(name))
+    folder = files.folder(folder, "bench run folder")
+    output = run(BENCHES / f"{name}.sp", corner, netlists(name, paths, folder), folder)
+    if name in READERS:
+        READERS[name](output)
+    found = lines(output)
+    if not found:
+        raise FouvoError(f"the {name} bench printed no figures; see {folder / name}.out")
+    return found

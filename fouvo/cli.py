@@ -199,21 +199,23 @@ def cmd_layout(args):
 def cmd_netlists(args):
     from fouvo import netlist
     tank = _spiral(args.tank, "'fouvo tank'", numbers=("w_um", "s_um", "d_in_um", "n", "cox_ff"))
-    sizes = netlist.read_sizes(args.sizes) if Path(args.sizes).exists() else None
-    files.folder(args.out, "--out")
-    for path in netlist.write_spiral(tank, args.out):
-        print(f"wrote {path}")
+    sizes = netlist.read_run(args.sizes, args.tank) if Path(args.sizes).exists() else None
 
-    # The spiral's netlists do not need the sizing, so a missing sizes.json
-    # is reported and not refused; sign-off fails on the missing schematic.
-    core = Path(args.out) / "netlists" / "vco_core.spice"
-    if sizes is None:
-        stale = core.is_file()
-        core.unlink(missing_ok=True)
-        print(f"vco_core not rendered: {args.sizes} is missing; run 'fouvo size-vco' first"
-              + (f" (the old {core} was removed)" if stale else ""))
-        return 0
-    print(f"wrote {netlist.write_core(sizes, args.out, source=args.sizes)}")
+    # the folder is held only once the inputs pass, so a refused run makes none
+    with files.lock(args.out, "--out", "fouvo netlists"):
+        for path in netlist.write_spiral(tank, args.out):
+            print(f"wrote {path}")
+
+        # The spiral's netlists do not need the sizing, so a missing sizes.json
+        # is reported and not refused; sign-off fails on the missing schematic.
+        core = Path(args.out) / "netlists" / "vco_core.spice"
+        if sizes is None:
+            stale = core.is_file()
+            core.unlink(missing_ok=True)
+            print(f"vco_core not rendered: {args.sizes} is missing; run 'fouvo size-vco' first"
+                  + (f" (the old {core} was removed)" if stale else ""))
+            return 0
+        print(f"wrote {netlist.write_core(sizes, args.out, source=args.sizes)}")
     return 0
 
 
@@ -313,11 +315,27 @@ def cmd_benchmark(args):
     return 0
 
 
+def cmd_bench(args):
+    from fouvo import benches
+    corner = benches.corner(args.corner, args.limits)
+    out = args.out or Path(args.build) / "bench" / args.name / args.corner
+    with files.lock(out, "--out", "fouvo bench"):
+        found = benches.bench(args.name, corner, args.build, out)
+    for name, value in found:
+        print(f"{name} = {value:.10g}")
+    print(f"wrote {Path(out) / args.name}.out")
+    return 0
+
+
 def cmd_crossings(args):
     from fouvo import crossings
     runs = crossings.load(args.targets)
+    crossings.rows(args.limits)
     paths = crossings.cells(args.build)
-    results = crossings.run(runs, paths, args.out, workers=args.workers, limits=args.limits)
+    jobs = sum(len(run["bench"]) for run in runs)
+    print(f"{jobs} bench runs at {len(runs)} crossings on {args.workers} workers", flush=True)
+    results = crossings.run(runs, paths, args.out, workers=args.workers, limits=args.limits,
+                            progress=lambda line: print(line, flush=True))
     lines = crossings.report(results, runs)
     for line in lines:
         print(line)
@@ -373,18 +391,23 @@ def cmd_size_vco(args):
     print(f"pairs   n {devices['pair_n']['w_um']:g}/{devices['pair_n']['l_um']:g} um in {devices['pair_n']['ng']}, "
           f"p {devices['pair_p']['w_um']:g}/{devices['pair_p']['l_um']:g} um in {devices['pair_p']['ng']}; "
           f"tail {devices['tail']['w_um']:g}/{devices['tail']['l_um']:g} um, mirror ratio {sizes['ratio']}")
-    print(f"{'corner':<8} {'tail uA':>8} {'core mA':>8} {'ratio':>7} {'CM V':>7} {'headroom mV':>12}  codes used")
+    # one column a figure, the corner column as wide as the longest name
+    width = max(len("corner"), *(len(name) for name in sizes["corners"]))
+    print(f"{'corner':<{width}}  {'tail current (uA)':>17}  {'core current (mA)':>17}  {'least ratio':>11}  "
+          f"{'common mode (V)':>15}  {'headroom (mV)':>13}  codes used")
     for name, found in sizes["corners"].items():
-        print(f"{name:<8} {found['tail_ua']:8.1f} {found['core_ua'] / 1e3:8.4f} {found['ratio']:7.3f} "
-              f"{found['common_mode_v']:7.3f} {found['headroom_mv']:12.1f}  {found['codes_used']}")
+        used = ", ".join(str(code) for code in found["codes_used"]) or "none"
+        print(f"{name:<{width}}  {found['tail_ua']:17.1f}  {found['core_ua'] / 1e3:17.4f}  {found['ratio']:11.3f}  "
+              f"{found['common_mode_v']:15.3f}  {found['headroom_mv']:13.1f}  {used}")
     print(f"start-up tail current at tt {sizes['startup_ua']:.1f} uA")
     for label, rows in (("missed", verdict["rows"]), ("aim missed", verdict["aims"])):
         for row in rows:
             if not row["pass"]:
-                print(f"  {label}: {row['name']} at {row['corner']}: {row['value']} {row['unit']} against "
-                      f"{row['kind']} {row['limit']}")
+                print(f"  {label}: {row['name']} at {row['corner']}: " + row.get(
+                    "why", f"{row['value']} {row['unit']} against {row['kind']} {row['limit']}"))
     for path in paths:
         print(f"wrote {path}")
+    print(f"run {sizes['run']['id']} on {sizes['run']['tank']['path']}")
     print(f"size-vco took {time.process_time() - started[0]:.1f} s of CPU in this process and "
           f"{time.monotonic() - started[1]:.1f} s of wall time")
     print("SIZING PASS" if verdict["pass"] else "SIZING FAIL")
@@ -487,6 +510,15 @@ def parser():
     one.add_argument("--points", type=COUNT, default=200, help="points a decade of the ngspice sweep")
     one.add_argument("--json", action="store_true", help="print the figures as JSON")
 
+    from fouvo import benches
+    one = command("bench", "run one bench deck at a corner and print its figures", cmd_bench)
+    one.add_argument("name", choices=benches.names(), metavar="NAME",
+                     help=f"bench deck in benches/, one of {', '.join(benches.names())}")
+    one.add_argument("--corner", required=True, help="corner of the limits file")
+    one.add_argument("--limits", default="signoff/vco.limits.toml", help="locked limits with the corners")
+    one.add_argument("--build", default="build", help="build folder that make filled")
+    one.add_argument("--out", help="folder of the run (default: BUILD/bench/NAME/CORNER)")
+
     one = command("crossings", "shortest benches of each block at the crossings, outside CI", cmd_crossings)
     one.add_argument("--targets", default="targets/vco.toml", help="crossing runs and the benches they take")
     one.add_argument("--limits", default="signoff/vco.limits.toml", help="locked limits whose rows are judged")
@@ -514,10 +546,18 @@ def parser():
     return top
 
 
+# commands that hold their --out folder for the whole run; netlists holds its
+# own once its inputs are checked
+HOLDS_OUT = ("gmid", "size-vco", "crossings")
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        return args.run(args)
+        if args.command not in HOLDS_OUT:
+            return args.run(args)
+        with files.lock(args.out, "--out", f"fouvo {args.command}"):
+            return args.run(args)
     except FouvoError as error:
         print(f"fouvo {args.command}: {error}", file=sys.stderr)
         return 2

@@ -2,11 +2,14 @@
 # crossings.py   Shortest benches of each block at the crossings
 # -----------------------------------------------------------------------------
 
-import re
+import math
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from fouvo import FouvoError, benches, files
+from fouvo import corners as corner_entries
 
 ROOT = benches.ROOT
 LIMITS = benches.LIMITS
@@ -23,32 +26,26 @@ def load(targets=TARGETS):
     """Crossing runs of the targets file, each a corner as benches.header takes
     it. An entry that gives a name alone takes the [[crossing]] of that name."""
     table = files.read_toml(targets, "targets file")
-    known = {entry.get("name"): entry for entry in table.get("crossing", [])}
+    listed = table.get("crossing", [])
+    if not isinstance(listed, list):
+        raise FouvoError(f"{targets}: crossing is {listed!r}, not a list of [[crossing]] tables")
+    known = {entry["name"]: entry for entry in listed if isinstance(entry, dict) and isinstance(entry.get("name"), str)}
     runs = table.get("crossing_run", [])
-    if not runs:
+    if not isinstance(runs, list) or not runs:
         raise FouvoError(f"{targets}: no [[crossing_run]] entries")
-    names = table.get("crossings", {}).get("benches")
+    section = table.get("crossings", {})
+    names = section.get("benches") if isinstance(section, dict) else None
     if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
         raise FouvoError(f"{targets}: [crossings] benches is not a list of bench names")
     found = []
     for entry in runs:
-        if set(entry) == {"name"}:
+        kind = "crossing run"
+        if isinstance(entry, dict) and set(entry) == {"name"}:
             if entry["name"] not in known:
                 raise FouvoError(f"{targets}: crossing run {entry['name']!r} names no [[crossing]]")
-            entry = known[entry["name"]]
-        missing = [key for key in KEYS if key not in entry]
-        if missing:
-            raise FouvoError(f"{targets}: crossing run {entry.get('name')!r} has no {', '.join(missing)}")
-        corner = {key: entry[key] for key in KEYS}
-        if corner["process"] not in benches.PROCESSES:
-            raise FouvoError(f"{targets}: crossing run {corner['name']!r} has process {corner['process']!r}")
-        for key in ("res", "cap"):
-            if corner[key] not in benches.EXTREMES:
-                raise FouvoError(f"{targets}: crossing run {corner['name']!r} has {key} {corner[key]!r}")
-        for key in ("vdd", "temp"):
-            if isinstance(corner[key], bool) or not isinstance(corner[key], (int, float)):
-                raise FouvoError(f"{targets}: crossing run {corner['name']!r} has {key} {corner[key]!r}")
-            corner[key] = float(corner[key])
+            entry, kind = known[entry["name"]], "crossing"
+        corner = corner_entries.check(entry, targets, kind, needed=KEYS)
+        corner = {key: corner[key] for key in KEYS}
         corner["bench"] = list(names)
         found.append(corner)
     names = [corner["name"] for corner in found]
@@ -58,15 +55,36 @@ def load(targets=TARGETS):
 
 
 def rows(limits=LIMITS):
-    """Rows of the locked limits as {bench: [(row, figure, min, max, stretch)]}."""
+    """Rows of the locked limits as {bench: [(row, figure, min, max, stretch)]},
+    each checked before any bench runs."""
     table = files.read_toml(limits, "limits file")
+    specs = table.get("spec", [])
+    if not isinstance(specs, list):
+        raise FouvoError(f"{limits}: spec is {specs!r}, not a list of [[spec]] tables")
     found = {}
-    for spec in table.get("spec", []):
-        bench, _, figure = spec.get("figure", "").partition(".")
-        if not bench or not figure:
-            raise FouvoError(f"{limits}: row {spec.get('name')!r} has no figure BENCH.NAME")
-        found.setdefault(bench, []).append((spec["name"], figure, spec.get("min"), spec.get("max"),
-                                            bool(spec.get("stretch", False))))
+    for spec in specs:
+        name = spec.get("name") if isinstance(spec, dict) else None
+        if not isinstance(name, str) or not name:
+            raise FouvoError(f"{limits}: a [[spec]] row has name {name!r}, not a name")
+        figure = spec.get("figure", "")
+        bench, _, short = figure.partition(".") if isinstance(figure, str) else ("", "", "")
+        if not bench or not short:
+            raise FouvoError(f"{limits}: row {name!r} has figure {figure!r}, not BENCH.NAME")
+        bounds = {}
+        for key in ("min", "max"):
+            value = spec.get(key)
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                      or not math.isfinite(value)):
+                raise FouvoError(f"{limits}: row {name!r} has {key} {value!r}, not a finite number")
+            bounds[key] = None if value is None else float(value)
+        if bounds["min"] is None and bounds["max"] is None:
+            raise FouvoError(f"{limits}: row {name!r} has neither min nor max")
+        if bounds["min"] is not None and bounds["max"] is not None and bounds["min"] > bounds["max"]:
+            raise FouvoError(f"{limits}: row {name!r} has min {bounds['min']:g} above max {bounds['max']:g}")
+        stretch = spec.get("stretch", False)
+        if not isinstance(stretch, bool):
+            raise FouvoError(f"{limits}: row {name!r} has stretch {stretch!r}, not true or false")
+        found.setdefault(bench, []).append((name, short, bounds["min"], bounds["max"], stretch))
     return found
 
 
@@ -112,38 +130,19 @@ def judge(printed, bench_rows):
 
 def cells(build):
     """Netlists the benches take: the spiral's sign-off view, spiral_pi and the core."""
-    build = Path(build)
-    paths = {"inductor2": build / "spiral" / "inductor2.spice", "extracted": build / "extracted" / "spiral.spice",
-             "spiral_pi": build / "spiral" / "spiral_pi.spice", "vco_core": build / "netlists" / "vco_core.spice"}
-    missing = [str(path) for path in paths.values() if not path.is_file()]
-    if missing:
-        raise FouvoError(f"run make first; missing {', '.join(missing)}")
-    return paths
-
-
-def _spiral_view(paths, folder):
-    """The spiral cell as signoff places it: the inductor2 view, and the own
-    extraction with its kit device line turned into an instance of that view."""
-    device = re.sub(r"^L1\b", "XL1", paths["extracted"].read_text(), flags=re.M)
-    view = Path(folder) / "spiral_view.spice"
-    files.write_text(view, paths["inductor2"].read_text() + device)
-    return view
+    return benches.cells(build)
 
 
 def run_one(corner, bench, paths, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if bench == "tank":
-        netlists = [_spiral_view(paths, folder)]
-    else:
-        netlists = [paths["spiral_pi"], paths["vco_core"]]
-    output = benches.run(benches.BENCHES / f"{bench}.sp", corner, netlists, folder)
+    folder = files.folder(folder, "crossing run folder")
+    output = benches.run(benches.BENCHES / f"{bench}.sp", corner, benches.netlists(bench, paths, folder), folder)
     return benches.printed(output)
 
 
-def run(crossings, paths, folder, workers=2, limits=LIMITS):
+def run(crossings, paths, folder, workers=2, limits=LIMITS, progress=None):
     """Every bench of every crossing run, one ngspice thread a run, and the
-    rows of the locked limits judged on each."""
+    rows of the locked limits judged on each. progress, if given, takes a
+    line as each run ends."""
     table = rows(limits)
     jobs = [(corner, bench) for corner in crossings for bench in corner["bench"]]
     if not jobs:
@@ -152,11 +151,21 @@ def run(crossings, paths, folder, workers=2, limits=LIMITS):
     if unknown:
         raise FouvoError(f"no bench deck for {', '.join(unknown)}")
 
+    done, started = [0], time.monotonic()
+    guard = threading.Lock()
+
     def one(job):
         corner, bench = job
         printed = run_one(corner, bench, paths, Path(folder) / corner["name"] / bench)
-        return {"crossing": corner["name"], "bench": bench, "judged": judge(printed, table.get(bench, [])),
-                "printed": printed}
+        judged = judge(printed, table.get(bench, []))
+        if progress:
+            missed = sum(1 for row in judged if not row["pass"])
+            with guard:
+                done[0] += 1
+                progress(f"run {done[0]} of {len(jobs)}: {bench} at {corner['name']}, "
+                         f"{len(judged) - missed} of {len(judged)} rows met, "
+                         f"{time.monotonic() - started:.0f} s")
+        return {"crossing": corner["name"], "bench": bench, "judged": judged, "printed": printed}
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, jobs))

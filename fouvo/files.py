@@ -1,8 +1,10 @@
 # -----------------------------------------------------------------------------
-# files.py   Atomic output files and checked JSON inputs
+# files.py   Output files, checked inputs, run identity and folder locks
 # -----------------------------------------------------------------------------
 
 import contextlib
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -174,3 +176,111 @@ def read_toml(path, what):
         return tomllib.loads(text)
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise FouvoError(f"{what} {path} is not TOML: {error}") from None
+
+
+# -----------------------------------------------------------------------------
+# Run identity
+# -----------------------------------------------------------------------------
+
+TANK_FIGURES      = ("shape", "d_um", "w_um", "s_um", "n")
+EFFECTIVE_FIGURES = ("l_diff_nh", "rp_diff_ohm", "q_diff")
+RUN_KEYS          = ("id", "inputs", "tank")
+
+
+def digest(paths):
+    """SHA-256 of one file's bytes, or of the names and digests of several files."""
+    if isinstance(paths, (str, os.PathLike)):
+        try:
+            return hashlib.sha256(Path(paths).read_bytes()).hexdigest()
+        except OSError as error:
+            raise FouvoError(f"{paths} cannot be read ({error.strerror or error})") from None
+    text = "".join(f"{Path(path).name} {digest(path)}\n" for path in paths)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def run_identity(tank, **inputs):
+    """Identity of a run: the digest of each input file, an id made of those
+    digests alone, and the key figures of the tank.
+
+    Paths stay out of the id, so the same inputs in another folder give the
+    same id.
+    """
+    hashes = {"tank": digest(tank), **{name: digest(paths) for name, paths in inputs.items()}}
+    text = "".join(f"{name} {hashes[name]}\n" for name in sorted(hashes))
+    found = read_json(tank, "'fouvo tank'")
+    effective = found.get("effective") if isinstance(found.get("effective"), dict) else {}
+    figures = {key: found.get(key) for key in TANK_FIGURES}
+    figures.update({key: effective.get(key) for key in EFFECTIVE_FIGURES})
+    return {"id": hashlib.sha256(text.encode()).hexdigest()[:16], "inputs": hashes,
+            "tank": {"path": str(tank), **figures}}
+
+
+# -----------------------------------------------------------------------------
+# Folder locks
+# -----------------------------------------------------------------------------
+
+LOCK_NAME  = ".fouvo.lock"
+LOCK_TRIES = 3
+
+
+def _made(path):
+    """The folders of path, leaf first, that do not exist yet."""
+    return [part for part in (path, *path.parents) if not part.exists()]
+
+
+@contextlib.contextmanager
+def lock(path, what, holder):
+    """Hold the folder for the length of the block, or refuse at once if
+    another run holds it.
+
+    The lock is the kernel's flock on path/.fouvo.lock, so a run that dies
+    lets go of it and leaves no stale lock. The file names its holder for the
+    refusal. A folder that this run made and left empty is removed again
+    before the lock is let go, so a run refused on its inputs leaves nothing.
+    """
+    path = Path(path)
+    made = _made(path)
+    for _ in range(LOCK_TRIES):
+        folder(path, what)
+        name = path / LOCK_NAME
+        try:
+            handle = os.open(name, os.O_RDWR | os.O_CREAT, 0o666)
+        except FileNotFoundError:
+            continue
+        except OSError as error:
+            raise FouvoError(f"{what} {path} cannot be locked ({error.strerror})") from None
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            shown = os.read(handle, 200).decode(errors="replace").strip().splitlines()
+            os.close(handle)
+            who = f" ({shown[0]})" if shown else ""
+            raise FouvoError(f"another run{who} holds {what} {path}; wait for it to end or give another "
+                             f"folder") from None
+        except OSError as error:
+            os.close(handle)
+            raise FouvoError(f"{what} {path} cannot be locked ({error.strerror})") from None
+
+        # a run that removed its empty folder as this one opened the file leaves the lock on a lost file
+        try:
+            same = os.path.samestat(os.fstat(handle), os.stat(name))
+        except FileNotFoundError:
+            same = False
+        if same:
+            break
+        os.close(handle)
+    else:
+        raise FouvoError(f"{what} {path} cannot be locked; it was removed {LOCK_TRIES} times while it was taken")
+    try:
+        os.ftruncate(handle, 0)
+        os.write(handle, f"{holder}, pid {os.getpid()}\n".encode())
+        yield path
+    finally:
+        try:
+            if made and [entry.name for entry in path.iterdir()] == [LOCK_NAME]:
+                name.unlink()
+                for part in made:
+                    part.rmdir()
+        except OSError:
+            pass
+        os.close(handle)

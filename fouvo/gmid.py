@@ -14,9 +14,10 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from fouvo import FouvoError, files, ngspice
+from fouvo import corners as corner_entries
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PROCESSES = corner_entries.PROCESSES
 
 # stored quantities, per um of width where a unit says so
 UNITS = {
@@ -42,82 +43,101 @@ _LOGARITHMIC = ("id", "gds")
 # Settings
 # -----------------------------------------------------------------------------
 
-
-def _corner(entry, where, kind):
-    missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
-    if missing:
-        raise FouvoError(f"{where}: a {kind} has no {', '.join(missing)}")
-    if entry["process"] not in PROCESSES:
-        raise FouvoError(f"{where}: {kind} {entry['name']!r} has process {entry['process']!r}, "
-                         f"not one of {', '.join(PROCESSES)}")
-    for key in ("vdd", "temp"):
-        if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
-            raise FouvoError(f"{where}: {kind} {entry['name']!r} has {key} {entry[key]!r}, not a number")
-    if not 0.5 <= entry["vdd"] <= 2.0:
-        raise FouvoError(f"{where}: {kind} {entry['name']!r} has vdd {entry['vdd']} V, outside 0.5 V to 2 V")
-    return {"name": str(entry["name"]), "process": entry["process"], "vdd": float(entry["vdd"]),
-            "temp": float(entry["temp"]), "kind": kind}
+# Kind and bounds of each [gmid] key, in the key's own unit. The lengths and
+# the width of a finger are the models' own range, and the capacitances are
+# read at a frequency low enough to be quasi-static at the longest length.
+# The bounds also catch a value in the wrong unit (a width in nm, a voltage
+# in mV, a frequency in Hz).
+GRID = {
+    "width_um":      ("number", 0.15,  1000.0, "um"),
+    "fingers":       ("count",  1,     100,    ""),
+    "l_um":          ("points", 0.13,  10.0,   "um"),
+    "vds_v":         ("points", 0.0,   2.0,    "V"),
+    "vgs_v":         ("pair",   0.0,   2.0,    "V"),
+    "vgs_points":    ("count",  2,     1000,   ""),
+    "frequency_mhz": ("number", 0.001, 10.0,   "MHz"),
+    "nmos_vsb_v":    ("body",   0.0,   1.0,    "V"),
+}
+FINGER_UM = (0.15, 10.0)
 
 
 def corners(limits, targets):
-    """Corners of the locked limits, then the crossings of the targets file."""
-    limit_entries = files.read_toml(limits, "limits file").get("corner", [])
-    found = [_corner(entry, limits, "corner") for entry in limit_entries]
+    """Corners of the locked limits, then the crossings of the targets file,
+    each with its name, process, vdd, temp and kind."""
+    found = [dict(entry, kind="corner") for entry in corner_entries.read(limits, "limits file")]
     if not found:
         raise FouvoError(f"{limits}: no [[corner]] entries")
-    crossing_entries = files.read_toml(targets, "targets file").get("crossing", [])
-    found += [_corner(entry, targets, "crossing") for entry in crossing_entries]
+    found += [dict(entry, kind="crossing")
+              for entry in corner_entries.read(targets, "targets file", key="crossing", kind="crossing")]
     names = [corner["name"] for corner in found]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise FouvoError(f"corner names given twice: {', '.join(twice)}")
-    return found
+    return [{key: corner[key] for key in ("name", "process", "vdd", "temp", "kind")} for corner in found]
 
 
-def _numbers(value, key, where, count=None):
-    if not isinstance(value, list) or not value or \
-            not all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in value):
-        raise FouvoError(f"{where}: [gmid] {key} is not a list of numbers")
-    if count is not None and len(value) != count:
-        raise FouvoError(f"{where}: [gmid] {key} holds {len(value)} numbers, not {count}")
-    return [float(item) for item in value]
+def _bounded(value, title, low, high, unit, verb="is"):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FouvoError(f"{title} {verb} {value!r}, not a number")
+    if not math.isfinite(value):
+        raise FouvoError(f"{title} {verb} {value!r}, not a finite number")
+    if not low <= value <= high:
+        raise FouvoError(f"{title} {verb} {value!r}, outside {low:g}{unit} to {high:g}{unit}")
+    return value
+
+
+def _grid_value(section, key, where):
+    kind, low, high, unit = GRID[key]
+    value = section[key]
+    title = f"{where}: [gmid] {key}"
+    unit = f" {unit}" if unit else ""
+    if kind == "count":
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise FouvoError(f"{title} is {value!r}, not a whole number")
+        return _bounded(value, title, low, high, unit)
+    if kind == "number":
+        return float(_bounded(value, title, low, high, unit))
+    if not isinstance(value, list) or not value:
+        raise FouvoError(f"{title} is {value!r}, not a list of numbers")
+    points = [float(_bounded(item, title, low, high, unit, verb="holds")) for item in value]
+    if kind == "pair" and len(points) != 2:
+        raise FouvoError(f"{title} is {value!r}, not a start and a stop")
+    if kind == "points" and len(points) < 2:
+        raise FouvoError(f"{title} is {value!r}, not two points or more")
+    if np.any(np.diff(points) <= 0):
+        raise FouvoError(f"{title} {value!r} does not rise strictly")
+    return points
 
 
 def load_grid(targets):
-    """Sweep grid and reference device of the [gmid] table of the targets file."""
+    """Sweep grid and reference device of the [gmid] table of the targets file,
+    each key held to its bounds in GRID."""
     section = files.read_toml(targets, "targets file").get("gmid")
     if not isinstance(section, dict):
         raise FouvoError(f"{targets}: no [gmid] table")
-    keys = ("width_um", "fingers", "l_um", "vds_v", "vgs_v", "vgs_points", "frequency_mhz")
-    missing = [key for key in keys if key not in section]
+    missing = [key for key in GRID if key not in section and key != "nmos_vsb_v"]
     if missing:
         raise FouvoError(f"{targets}: [gmid] has no {', '.join(missing)}")
-    start, stop = _numbers(section["vgs_v"], "vgs_v", targets, count=2)
-    grid = {
-        "width_um":      float(section["width_um"]),
-        "fingers":       int(section["fingers"]),
-        "l_um":          _numbers(section["l_um"], "l_um", targets),
-        "vds_v":         _numbers(section["vds_v"], "vds_v", targets),
-        "vgs_v":         [float(value) for value in np.linspace(start, stop, int(section["vgs_points"]))],
-        "frequency_mhz": float(section["frequency_mhz"]),
-    }
-    for key in ("l_um", "vds_v", "vgs_v"):
-        values = grid[key]
-        if len(values) < 2 or np.any(np.diff(values) <= 0) or values[0] < 0:
-            raise FouvoError(f"{targets}: [gmid] {key} must rise strictly from 0 or above, with two points or more")
-    if grid["l_um"][0] < 0.13 or grid["l_um"][-1] > 10.0:
-        raise FouvoError(f"{targets}: [gmid] l_um must lie within the models' 0.13 um to 10 um")
-    if grid["fingers"] < 1 or grid["width_um"] / grid["fingers"] < 0.15 or grid["width_um"] / grid["fingers"] > 10:
-        raise FouvoError(f"{targets}: [gmid] width_um over fingers must lie within the models' 0.15 um to 10 um")
-    if grid["frequency_mhz"] <= 0:
-        raise FouvoError(f"{targets}: [gmid] frequency_mhz must be above zero")
+    found = {key: _grid_value({"nmos_vsb_v": [0.0], **section}, key, targets) for key in GRID}
 
-    # source-bulk points, NMOS only
-    body = _numbers(section.get("nmos_vsb_v", [0.0]), "nmos_vsb_v", targets)
-    if body[0] != 0 or np.any(np.diff(body) <= 0) or body[-1] > 1.0:
-        raise FouvoError(f"{targets}: [gmid] nmos_vsb_v must start at 0, rise strictly and stay within 1 V")
-    grid["vsb_v"] = {"nmos": body, "pmos": [0.0]}
-    return grid
+    per_finger = found["width_um"] / found["fingers"]
+    if not FINGER_UM[0] <= per_finger <= FINGER_UM[1]:
+        raise FouvoError(f"{targets}: [gmid] width_um {found['width_um']:g} over fingers {found['fingers']} gives "
+                         f"{per_finger:g} um a finger, outside the models' {FINGER_UM[0]:g} um to "
+                         f"{FINGER_UM[1]:g} um")
+    body = found["nmos_vsb_v"]
+    if body[0] != 0:
+        raise FouvoError(f"{targets}: [gmid] nmos_vsb_v starts at {body[0]:g} V, not at 0 V")
+    start, stop = found["vgs_v"]
+    return {
+        "width_um":      found["width_um"],
+        "fingers":       found["fingers"],
+        "l_um":          found["l_um"],
+        "vds_v":         found["vds_v"],
+        "vgs_v":         [float(value) for value in np.linspace(start, stop, found["vgs_points"])],
+        "frequency_mhz": found["frequency_mhz"],
+        "vsb_v":         {"nmos": body, "pmos": [0.0]},
+    }
 
 
 # -----------------------------------------------------------------------------

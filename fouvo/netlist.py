@@ -144,17 +144,19 @@ def _shown(device):
     return shown
 
 
-def read_sizes(path):
-    """sizes.json of 'fouvo size-vco', with every value that vco_core needs checked."""
+def read_sizes(path, complete=False):
+    """sizes.json of 'fouvo size-vco', with every value that vco_core needs
+    checked. complete asks for every block of the template, the gate bias
+    divider too, where a hand-made case may leave it out."""
     sizes = files.read_json(path, SIZES_WRITER)
     try:
-        checked = _checked(sizes)
+        checked = _checked(sizes, complete)
     except FouvoError as error:
         raise FouvoError(f"{path}: {error}") from None
     return {**sizes, "ratio": int(sizes["ratio"]), "checked": checked}
 
 
-def _checked(sizes):
+def _checked(sizes, complete=False):
     for key in ("iref_ua", "tail_ua", "startup_ua"):
         _positive(sizes, key, "")
     ratio = _whole(sizes, "ratio", "", 1)
@@ -198,7 +200,11 @@ def _checked(sizes):
         "divider":  None,
     }
 
-    # a gate bias divider is optional; without one the gates are held at VSS
+    # The sizing always writes the divider, with no units when the gates are
+    # held at VSS. Only a hand-made case may leave it out.
+    if complete and "divider" not in varactor:
+        raise FouvoError("varactor.divider is missing, and vco_core needs it to bias the varactor gates "
+                         "(0 upper and 0 lower units hold them at VSS)")
     if "divider" in varactor:
         table = _table(varactor, "divider", "varactor")
         upper = _whole(table, "upper", "varactor.divider", 0)
@@ -215,6 +221,106 @@ def _checked(sizes):
             found["varactor"]["decoupling"] = {"count": count,
                                                **(_plate(varactor, "decoupling", "varactor") if count else {})}
     return found
+
+
+# -----------------------------------------------------------------------------
+# Run of the sizing
+# -----------------------------------------------------------------------------
+
+VERDICT_KINDS = ("min", "max", "above", "within")
+HEX = set("0123456789abcdef")
+
+
+def _hex(value, length):
+    return isinstance(value, str) and len(value) == length and set(value) <= HEX
+
+
+def _identity(run, path):
+    """The run identity that size-vco writes into sizes.json and verdict.json."""
+    if not isinstance(run, dict) or not _hex(run.get("id"), 16):
+        raise FouvoError(f"{path} carries no run identity (key run.id), so it cannot be matched to its run; "
+                         f"run {SIZES_WRITER} again")
+    inputs = run.get("inputs")
+    if not isinstance(inputs, dict) or not _hex(inputs.get("tank"), 64) or not isinstance(run.get("tank"), dict):
+        raise FouvoError(f"{path}: key run.inputs.tank or run.tank is missing or garbled; run {SIZES_WRITER} again")
+    return run
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _judged_row(row, where):
+    if not isinstance(row, dict):
+        raise FouvoError(f"{where} is not an object")
+    for key in ("name", "corner", "unit"):
+        if not isinstance(row.get(key), str):
+            raise FouvoError(f"{where}.{key} is missing or not a name")
+    kind = row.get("kind")
+    if kind not in VERDICT_KINDS:
+        raise FouvoError(f"{where}.kind is {kind!r}, not one of {', '.join(VERDICT_KINDS)}")
+    if not isinstance(row.get("pass"), bool):
+        raise FouvoError(f"{where}.pass is missing or not true or false")
+    missing = [key for key in ("value", "limit") if key not in row]
+    if missing:
+        raise FouvoError(f"{where}.{missing[0]} is missing")
+    value, limit = row["value"], row["limit"]
+    if value is not None and not _number(value):
+        raise FouvoError(f"{where}.value is {value!r}, not a number or null")
+    bound = (isinstance(limit, list) and len(limit) == 2 and all(_number(end) for end in limit)) if kind == "within" \
+        else _number(limit)
+    if limit is not None and not bound:
+        raise FouvoError(f"{where}.limit is {limit!r}, not the bound of a {kind} row")
+
+
+def _judged(verdict):
+    """verdict.json's rows and aims, each row whole, and pass as the rows give it."""
+    rows, aims = verdict.get("rows"), verdict.get("aims")
+    if not isinstance(verdict.get("pass"), bool):
+        raise FouvoError("key pass is missing or not true or false")
+    if not isinstance(rows, list) or not rows:
+        raise FouvoError("key rows is missing or empty, and a sizing judges every corner")
+    if not isinstance(aims, list):
+        raise FouvoError("key aims is missing or not a list")
+    for label, found in (("rows", rows), ("aims", aims)):
+        for index, row in enumerate(found):
+            _judged_row(row, f"{label}[{index}]")
+    failed = sum(not row["pass"] for row in rows)
+    if verdict["pass"] != (failed == 0):
+        raise FouvoError(f"pass is {str(verdict['pass']).lower()}, but {failed} of {len(rows)} rows fail")
+
+
+def _inductance(figures):
+    value = figures.get("l_diff_nh") if isinstance(figures, dict) else None
+    return f"L {value:.2f} nH" if _number(value) else "no differential L"
+
+
+def read_run(sizes_path, tank_path):
+    """sizes.json for vco_core, with every block of the template, held to the
+    verdict.json beside it and to the tank.json that it was sized for."""
+    sizes = read_sizes(sizes_path, complete=True)
+    run = _identity(sizes.get("run"), sizes_path)
+
+    # verdict.json of the same run
+    verdict_path = Path(sizes_path).with_name("verdict.json")
+    verdict = files.read_json(verdict_path, SIZES_WRITER)
+    try:
+        _judged(verdict)
+    except FouvoError as error:
+        raise FouvoError(f"{verdict_path}: {error}; run {SIZES_WRITER} again") from None
+    other = _identity(verdict.get("run"), verdict_path)
+    if other["id"] != run["id"]:
+        raise FouvoError(f"{verdict_path} is of run {other['id']}, but {sizes_path} is of run {run['id']}; "
+                         f"run {SIZES_WRITER} again")
+
+    # the tank that was sized
+    if files.digest(tank_path) != run["inputs"]["tank"]:
+        given = _inductance(files.read_json(tank_path, "'fouvo tank'").get("effective"))
+        sized = _inductance(run["tank"])
+        shown = f"although both give {given}" if given == sized else f"{given} against {sized}"
+        raise FouvoError(f"{tank_path} is not the tank.json that {sizes_path} was sized for "
+                         f"({run['tank'].get('path')}), {shown}; run {SIZES_WRITER} on it first")
+    return sizes
 
 
 def gm_dummies(found):

@@ -185,12 +185,15 @@ def pyplot():
 
 def figure(tank):
     """L and Q of spiral_pi against frequency, balanced and with LB grounded,
-    with the carrier and both SRFs marked."""
+    with the carrier, both SRFs of spiral_pi, the design SRF at its
+    temperature and the balanced L and Rp at the carrier marked."""
     plt = pyplot()
     try:
         values, effective = tank["elements"], tank["effective"]
         carrier, temperature = effective["frequency_mhz"], effective["temperature_c"]
         marks = [(effective["srf_diff_mhz"], "balanced"), (effective["srf_y11_mhz"], "LB grounded")]
+        design = (tank["srf_mhz"], tank["srf_temperature_c"])
+        at_carrier = (effective["l_diff_nh"], effective["rp_diff_ohm"])
         title = (f"spiral_pi of the {tank['shape']}, d {tank['d_um']:g} um, w {tank['w_um']:g} um, "
                  f"{tank['n']:g} turns, at {temperature:g} C")
     except (KeyError, TypeError) as error:
@@ -200,7 +203,7 @@ def figure(tank):
         raise FouvoError(f"tank.json has no elements {', '.join(missing)}")
 
     # sweep to past the higher SRF, through the carrier
-    highest = max([carrier * 2] + [srf for srf, _ in marks if srf is not None])
+    highest = max([carrier * 2, design[0]] + [srf for srf, _ in marks if srf is not None])
     frequency_mhz = np.union1d(np.linspace(10.0, 1.4 * highest, 1400), [carrier])
     found = curves(values, frequency_mhz * 1e6, temperature)
 
@@ -214,6 +217,8 @@ def figure(tank):
         for (srf, name), color in zip(marks, ("tab:blue", "tab:red")):
             if srf is not None:
                 axis.axvline(srf, color=color, linestyle="--", label=f"SRF {name}, {srf:.1f} MHz")
+        axis.axvline(design[0], color="tab:green", linestyle="-.",
+                     label=f"design SRF at {design[1]:g} C, plate C at the ports, {design[0]:.1f} MHz")
         axis.set_ylabel(label)
         axis.grid(True, color="0.9")
 
@@ -223,6 +228,9 @@ def figure(tank):
     peak = max(float(np.max(found["q_diff"])), float(np.max(found["q"])), 1.0)
     lower.set_ylim(-1.5 * peak, 1.5 * peak)
     upper.legend(fontsize=8, loc="lower left")
+    upper.annotate(f"balanced at {carrier:g} MHz: L {at_carrier[0]:.2f} nH, Rp {at_carrier[1]:.0f} ohm",
+                   xy=(carrier, at_carrier[0]), xytext=(8, 8), textcoords="offset points", fontsize=8)
+    upper.plot([carrier], [at_carrier[0]], marker="o", color="tab:blue")
     lower.set_xlabel("frequency (MHz)")
     upper.set_title(title, fontsize=10)
     return drawing

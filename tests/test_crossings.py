@@ -147,7 +147,9 @@ def test_startup_bench_at_a_crossing(tmp_path):
     except FouvoError as error:
         pytest.fail(str(error))
     [corner] = [dict(one, bench=["startup"]) for one in crossings.load() if one["name"] == "ss_cold"]
-    [result] = crossings.run([corner], paths, tmp_path, workers=1)
+    lines = []
+    [result] = crossings.run([corner], paths, tmp_path, workers=1, progress=lines.append)
     [row] = result["judged"]
     assert row["row"] == "startup_margin" and row["value"] is not None
     assert row["pass"], row
+    assert len(lines) == 1 and lines[0].startswith("run 1 of 1: startup at ss_cold, 1 of 1 rows met, "), lines

@@ -137,9 +137,25 @@ def test_plot_marks_the_carrier_and_both_srfs(chosen):
     assert marks[f"SRF LB grounded, {effective['srf_y11_mhz']:.1f} MHz"] == effective["srf_y11_mhz"]
 
 
+def test_plot_marks_the_design_srf_and_rp(chosen):
+    """The design SRF is tank.json's srf_mhz at its own temperature, not
+    either SRF of spiral_pi at 27 C, and L and Rp are the balanced ones."""
+    effective = chosen["effective"]
+    drawing = tank.figure(chosen)
+    notes = [text.get_text() for axis in drawing.axes for text in axis.texts]
+    lines = _lines(drawing)
+    marks = {label: frequency[0] for (axis, label), (frequency, _) in lines.items() if axis == "L (nH)"}
+    label = f"design SRF at {chosen['srf_temperature_c']:g} C, plate C at the ports, {chosen['srf_mhz']:.1f} MHz"
+    assert marks[label] == chosen["srf_mhz"]
+    assert chosen["srf_mhz"] not in (effective["srf_diff_mhz"], effective["srf_y11_mhz"])
+    assert notes == [f"balanced at 433 MHz: L {effective['l_diff_nh']:.2f} nH, Rp {effective['rp_diff_ohm']:.0f} ohm"]
+
+
 def test_plot_refuses_a_garbled_tank(chosen, tmp_path):
     with pytest.raises(FouvoError, match="effective"):
         tank.plot({key: value for key, value in chosen.items() if key != "effective"}, tmp_path / "tank.png")
+    with pytest.raises(FouvoError, match="srf_mhz"):
+        tank.plot({key: value for key, value in chosen.items() if key != "srf_mhz"}, tmp_path / "tank.png")
     elements = {key: value for key, value in chosen["elements"].items() if key != "cox_f"}
     with pytest.raises(FouvoError, match="cox_f"):
         tank.plot({**chosen, "elements": elements}, tmp_path / "tank.png")

@@ -369,10 +369,10 @@ def test_missing_sizes_render_the_spiral_and_say_so(capsys, tmp_path, tank_json)
     assert "was removed" in printed
 
 
-def test_sizes_render_the_core(capsys, tmp_path, tank_json):
+def test_hand_made_sizes_are_not_rendered_by_the_command(capsys, tmp_path, tank_json):
+    """The command renders only the sizes of a run, with its divider, verdict
+    and tank (tests/test_run_identity.py); the hand-made case has none."""
     out = tmp_path / "out"
-    code, printed, lines = _run(capsys, "netlists", "--tank", tank_json, "--sizes", SIZES, "--out", out)
-    assert code == 0 and not lines
-    core = out / "netlists" / "vco_core.spice"
-    assert f"wrote {core}" in printed
-    assert ".subckt vco_core VDD VSS LA LB VTUNE B3 B2 B1 B0 EN IREF" in core.read_text()
+    code, _, lines = _run(capsys, "netlists", "--tank", tank_json, "--sizes", SIZES, "--out", out)
+    assert code == 2 and len(lines) == 1 and "varactor.divider is missing" in lines[0]
+    assert not out.exists()

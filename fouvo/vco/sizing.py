@@ -15,7 +15,12 @@ from fouvo.vco import cells, core, settings as vco_settings, swing
 
 NMOS, PMOS = gmid.DEVICES["nmos"], gmid.DEVICES["pmos"]
 ELEMENTS = ("l_h", "rs_ohm", "cox_f", "cacross_f", "tc1", "tnom_c")
+EFFECTIVE = ("l_diff_nh", "rp_diff_ohm")
 GRID_UM = 0.005
+
+# rounds of the choice of pairs and tail, and the choices that each round settles at most
+CHOICE_ROUNDS = 3
+CANDIDATES = 6
 
 # rounds of the large-signal placement of the middle code
 LARGE_ROUNDS = 4
@@ -53,7 +58,16 @@ def read_tank(path):
     for key in ("l_h", "rs_ohm", "cox_f", "cacross_f"):
         if not values[key] > 0:
             raise FouvoError(f"{path}: elements.{key} is {values[key]!r}, not above zero")
-    effective = found.get("effective", {})
+    effective = found.get("effective")
+    if not isinstance(effective, dict):
+        raise FouvoError(f"{path}: key effective is missing or not an object; rerun 'fouvo tank' (make tank)")
+    for key in EFFECTIVE:
+        if key not in effective:
+            raise FouvoError(f"{path}: key effective.{key} is missing; rerun 'fouvo tank' (make tank)")
+        value = effective[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or not value > 0:
+            raise FouvoError(f"{path}: effective.{key} is {value!r}, not a number above zero")
     return {key: float(values[key]) for key in ELEMENTS}, effective
 
 
@@ -497,25 +511,30 @@ def ratio_rows(spiral, corner, passives, point, config, rows):
 
 def current_for(spiral, corner, devices, passives, design, config, factor, rows, hint):
     """Ideal tail current at which the pairs' negative conductance is factor
-    times the tank loss at the worst of rows, with the sizes held."""
+    times the tank loss at the worst of rows, with the sizes held; None when
+    no current from a thirty-second to sixteen times hint gives it, or a
+    state of rows has no resonance in the characterisation band."""
     iref = config["iref_ua"] * 1e-6
 
     def short(current):
         point = core.operating_point(devices, design, iref, tail_current=current)
         return worst(ratio_rows(spiral, corner, passives, point, config, rows))["ratio"] - factor
 
-    low, high = hint / 2, hint * 2
-    for _ in range(4):
-        if short(low) < 0:
-            break
-        low /= 2
-    for _ in range(3):
-        if short(high) > 0:
-            break
-        high *= 2
-    if short(low) > 0 or short(high) < 0:
+    try:
+        low, high = hint / 2, hint * 2
+        for _ in range(4):
+            if short(low) < 0:
+                break
+            low /= 2
+        for _ in range(3):
+            if short(high) > 0:
+                break
+            high *= 2
+        if short(low) > 0 or short(high) < 0:
+            return None
+        return float(brentq(short, low, high, xtol=1e-9, rtol=1e-5))
+    except FouvoError:
         return None
-    return float(brentq(short, low, high, xtol=1e-9, rtol=1e-5))
 
 
 def evaluate(spiral, corners, devices, passives, design, config, rules, full=True, shift=0.0, scale=None):
@@ -858,13 +877,24 @@ def least_ratio(result, names):
     return min(result["corners"][name]["ratio"] for name in names)
 
 
-def settle(spiral, corners, devices, passives, choice, config, rules, progress=None, shift=0.0, scale=None):
-    """The least whole mirror ratio whose design meets the margin at every
-    ratio corner on the full evaluation, searched up from the choice's
-    estimate and down again. The ratio is never held below what the margin
-    needs; past max_ratio the last design is returned as it is."""
+def settle_bound(top):
+    """Most designs that settle() evaluates with max_ratio top."""
+    return max(1, 2 * math.ceil(math.log2(top)))
+
+
+def settle(spiral, corners, devices, passives, choice, config, rules, progress=None, shift=0.0, scale=None,
+           start=None):
+    """The least whole mirror ratio up to max_ratio whose design meets the
+    margin at every ratio corner, searched from the choice's estimate in
+    steps that double (1, 2, 4 and on) until the margin is met, or missed
+    on the way down, and then halved between the last ratio that missed and
+    the first that met it. The ratio is never held below what the margin
+    needs; a design that misses the margin at max_ratio is returned as it
+    is, with its failing ratio. At most settle_bound(max_ratio) designs are
+    evaluated. start, when given, replaces the estimate."""
     iref = config["iref_ua"] * 1e-6
-    ratio = max(1, math.ceil(choice["current"] / iref))
+    top = config["max_ratio"]
+    ratio = min(top, max(1, math.ceil(choice["current"] / iref) if start is None else start))
     tried = {}
 
     def run(ratio):
@@ -877,14 +907,42 @@ def settle(spiral, corners, devices, passives, choice, config, rules, progress=N
                 progress(f"mirror ratio {ratio}: least ratio {least:.3f}")
         return tried[ratio]
 
-    while least_ratio(run(ratio)[1], config["ratio_corners"]) < config["margin"] and ratio < config["max_ratio"]:
-        ratio += 1
-    while ratio > 1 and least_ratio(run(ratio)[1], config["ratio_corners"]) >= config["margin"]:
-        below = run(ratio - 1)
-        if least_ratio(below[1], config["ratio_corners"]) < config["margin"]:
-            break
-        ratio -= 1
-    return run(ratio)
+    def meets(ratio):
+        return least_ratio(run(ratio)[1], config["ratio_corners"]) >= config["margin"]
+
+    # bracket: low misses the margin (0 stands for none), high meets it
+    step = 1
+    if meets(ratio):
+        low, high = 0, ratio
+        while high > 1:
+            below = max(1, high - step)
+            if not meets(below):
+                low = below
+                break
+            high, step = below, step * 2
+    else:
+        low, high = ratio, None
+        while low < top:
+            above = min(top, low + step)
+            if meets(above):
+                high = above
+                break
+            low, step = above, step * 2
+        if high is None:
+            if progress:
+                progress(f"mirror ratio held at max_ratio {top}: least ratio "
+                         f"{least_ratio(run(top)[1], config['ratio_corners']):.3f} misses the margin "
+                         f"{config['margin']:g}")
+            return run(top)
+
+    # halve the bracket
+    while high - low > 1 and low:
+        middle = (low + high) // 2
+        if meets(middle):
+            high = middle
+        else:
+            low = middle
+    return run(high)
 
 
 # -----------------------------------------------------------------------------
@@ -909,8 +967,11 @@ def _provisional_losses(spiral, corners, passives, config, rules, pairs_c):
     return losses
 
 
-def _losses(result):
-    return {name: max((row["g_tank_us"] * 1e-6 for row in found["ratios"]), default=0.0)
+def _losses(result, earlier):
+    """Worst tank loss of each corner over its ratio rows; a corner where no
+    code reaches the window keeps its earlier loss, since a loss of zero
+    would ask for no current at all."""
+    return {name: max((row["g_tank_us"] * 1e-6 for row in found["ratios"]), default=earlier[name])
             for name, found in result["corners"].items()}
 
 
@@ -954,9 +1015,9 @@ def size(tank_path, gmid_folder, targets, limits, out, workers=2, kit="ihp-sg13g
     # pairs, tail and current; the losses of the chosen design steer the next round
     losses = _provisional_losses(spiral, corners, passives, config, rules, budget / 2)
     chosen, seen = None, set()
-    for _ in range(3):
+    for _ in range(CHOICE_ROUNDS):
         fits, choices = search(spiral, corners, devices, config, losses, budget)
-        candidates = fits[:6] if fits else choices[:1]
+        candidates = fits[:CANDIDATES] if fits else choices[:1]
         for choice in candidates:
             design, result = settle(spiral, corners, devices, passives, choice, config, rules, say)
             if result["fixed_needed_f"] >= 0:
@@ -969,7 +1030,10 @@ def size(tank_path, gmid_folder, targets, limits, out, workers=2, kit="ihp-sg13g
         if key in seen:
             break
         seen.add(key)
-        losses = _losses(result)
+        following = _losses(result, losses)
+        if following == losses:
+            break
+        losses = following
     choice, design, result, fitting, total = chosen
     result = evaluate(spiral, corners, devices, passives, design, config, rules)
 
@@ -990,7 +1054,8 @@ def size(tank_path, gmid_folder, targets, limits, out, workers=2, kit="ihp-sg13g
         if index == LARGE_ROUNDS - 1:
             break
         shift, scale = shift_and_scale(spiral, corners, result, records, config)
-        design, result = settle(spiral, corners, devices, passives, choice, config, rules, say, shift, scale)
+        design, result = settle(spiral, corners, devices, passives, choice, config, rules, say, shift, scale,
+                                start=design["ratio"])
         result = evaluate(spiral, corners, devices, passives, design, config, rules, shift=shift, scale=scale)
     result = settle_codes(spiral, corners, passives, result, records, config)
 
@@ -1000,10 +1065,17 @@ def size(tank_path, gmid_folder, targets, limits, out, workers=2, kit="ihp-sg13g
     startup = current_for(spiral, tt, devices["tt"], passives["tt"], design, config, config["startup_margin"],
                           middle_row, operating)
     if startup is None:
-        raise FouvoError("no tail current between a thirty-second and sixteen times the operating current "
-                         "gives the start-up ratio at tt")
+        # The design's own current stands in, so that the start-up bench
+        # still runs on it and fails; the record's ratio is then null.
+        say(f"no tail current from a thirty-second to sixteen times the operating current gives the start-up "
+            f"ratio {config['startup_margin']:g} at tt; the start-up current is the operating current")
+        startup = operating
     point = core.operating_point(devices["tt"], design, config["iref_ua"] * 1e-6, tail_current=startup)
-    startup_row = ratio_rows(spiral, tt, passives["tt"], point, config, middle_row)[0]
+    try:
+        startup_row = ratio_rows(spiral, tt, passives["tt"], point, config, middle_row)[0]
+    except FouvoError:
+        startup_row = dict.fromkeys(("frequency_mhz", "g_spiral_us", "g_bank_us", "g_varactor_us", "g_tank_us",
+                                     "g_active_us", "ratio"))
     needed = {}
     for corner in corners:
         name = corner["name"]
@@ -1014,7 +1086,11 @@ def size(tank_path, gmid_folder, targets, limits, out, workers=2, kit="ihp-sg13g
     sizes = _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design, result, passives, passes,
                    choice, budget, (startup, startup_row), needed, (fitting, total), records)
     judged = verdict(config, corners, limits, sizes)
-    sizes["run"] = {"cpu_s": round(time.process_time() - started[0], 1),
+    index = Path(gmid_folder) / "index.json"
+    read = [table.path for table in tables.values()]
+    sizes["run"] = {**files.run_identity(tank_path, device_tables=[index, *read] if index.is_file() else read,
+                                         targets=targets, limits=limits),
+                    "cpu_s": round(time.process_time() - started[0], 1),
                     "wall_s": round(time.monotonic() - started[1], 1)}
     return sizes, judged
 
@@ -1025,6 +1101,13 @@ def size(tank_path, gmid_folder, targets, limits, out, workers=2, kit="ihp-sg13g
 
 def _round(value, digits=6):
     return float(f"{value:.{digits}g}")
+
+
+def _least_share(bands_mhz):
+    """Least overlap share of neighbouring bands, null where a band has no
+    width (every state of a code held at the band's edge), which fails its row."""
+    least = min(share for _, share in overlaps(bands_mhz))
+    return _round(least) if math.isfinite(least) else None
 
 
 def _pair_record(device):
@@ -1081,7 +1164,7 @@ def _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design
             reach = spans(values, config, codes)
             scaled[f"{factor:g}"] = {"gap_mhz": _round(_uncovered(reach, config["window_mhz"])),
                                      "codes_used": codes_used(values, config, codes),
-                                     "overlap_share": _round(min(share for _, share in overlaps(reach)))}
+                                     "overlap_share": _least_share(reach)}
         conductance_drive, capacitance_drive = record["drive"]
         figures[name] = {
             "kind":            corner["kind"],
@@ -1116,8 +1199,8 @@ def _sizes(config, corners, tank_path, effective, spiral, bank, varactor, design
             "bands_mhz":       [[_round(a, 7), _round(b, 7)] for a, b in bands_large],
             "bands_small_signal_mhz": [[_round(a, 7), _round(b, 7)] for a, b in bands_small],
             "overlap_mhz":     _round(min(overlap for overlap, _ in overlaps(bands_large))),
-            "overlap_share":   _round(min(share for _, share in overlaps(bands_large))),
-            "overlap_small_signal_share": _round(min(share for _, share in overlaps(bands_small))),
+            "overlap_share":   _least_share(bands_large),
+            "overlap_small_signal_share": _least_share(bands_small),
             "window_gap_mhz":  _round(_uncovered(bands_large, config["window_mhz"])),
             "spiral_error":    scaled,
             "ratios":          [{key: (_round(value) if isinstance(value, float) else value)
@@ -1217,7 +1300,8 @@ def headroom_row(devices, design, config, corner=None):
 
 
 def codes_row(name, used, config, label="codes_used"):
-    return _row(label, name, len(used), config["max_codes"], "max")
+    """At least one code and at most max_codes reach the window."""
+    return _row(label, name, len(used), [1, config["max_codes"]], "within")
 
 
 def step_rows(name, step, config):
@@ -1270,7 +1354,38 @@ def verdict(config, corners, limits, sizes):
     where = [k for k, vtune in enumerate(middle["vtune_v"]) if abs(vtune - config["vtune_middle_v"]) < 1e-6][0]
     rows.append(_row("middle_frequency", "tt", middle["codes"][config["middle_code"]][where],
                      [config["carrier_mhz"] - tolerance, config["carrier_mhz"] + tolerance], "within", "MHz"))
+    for row in rows:
+        if not row["pass"]:
+            row["why"] = _why(row, config, sizes)
     return {"pass": all(row["pass"] for row in rows), "rows": rows, "aims": aims}
+
+
+# rows that every code used takes part in
+CODE_ROWS = ("ratio", "ratio_benched", "tail_current", "codes_used", "codes_used_small_signal", "band_overlap",
+             "window_gap", "tuning_fall", "oscillation_fall", "monotonic", "oscillation_monotonic",
+             "middle_frequency")
+
+
+def _why(row, config, sizes):
+    """One sentence on a failing row: the comparison, then the causes that
+    the sizing knows of."""
+    value, limit, unit = row["value"], row["limit"], f" {row['unit']}" if row["unit"] else ""
+    if value is None or limit is None:
+        reasons = [f"no {'value' if value is None else 'limit'} could be computed"]
+    elif row["kind"] == "within":
+        reasons = [f"{value:g}{unit} lies outside {limit[0]:g}{unit} to {limit[1]:g}{unit}"]
+    else:
+        relation = {"min": "under the least", "max": "over the most", "above": "not above"}[row["kind"]]
+        reasons = [f"{value:g}{unit} is {relation} {limit:g}{unit}"]
+
+    found = sizes["corners"].get(row["corner"], {})
+    low, high = config["window_mhz"]
+    if row["name"].split("_l")[0] in CODE_ROWS and not found.get("codes_used"):
+        reasons.append(f"no code oscillates within {low:g} MHz to {high:g} MHz at {row['corner']}")
+    if row["name"] in ("ratio", "ratio_benched", "tail_current", "core_current") \
+            and sizes["ratio"] >= config["max_ratio"]:
+        reasons.append(f"the mirror ratio is held at its bound, max_ratio = {config['max_ratio']}")
+    return "; ".join(reasons)
 
 
 def design_of(sizes):
@@ -1282,9 +1397,11 @@ def design_of(sizes):
 
 
 def write(sizes, verdict, folder):
-    """sizes.json then verdict.json, each written whole."""
+    """sizes.json then verdict.json, each written whole, and both with the
+    identity of the run, so a reader can tell that they belong together."""
     folder = files.folder(folder)
     paths = [folder / "sizes.json", folder / "verdict.json"]
+    identity = {key: sizes["run"][key] for key in files.RUN_KEYS}
     files.write_json(paths[0], sizes)
-    files.write_json(paths[1], verdict)
+    files.write_json(paths[1], {"run": identity, **verdict})
     return paths

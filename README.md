@@ -60,15 +60,61 @@ Each step is a make target that writes under `build/` and reads only what the st
 | `crossings` | `fouvo crossings` | build/crossings/crossings.json, the shortest benches at the crossings, outside CI |
 | `clean` | | removes build/ |
 
+A command that writes a build folder (`fouvo gmid`, `size-vco`, `netlists`, `crossings` and `bench`) holds a lock on it while it runs, so a second run on the same folder is refused at once with a line that names the run holding it. The lock is the kernel's lock on the file .fouvo.lock in the folder, so a run that dies leaves no stale lock behind.
+
 The search can be changed from the command line with `SHAPE`, `GENERATIONS` and `SEED` (for example `make SEED=2`), the study with `STUDY_GENERATIONS`, and the build folder with `BUILD`.
 
 The search runs four restarts on sub-seeds of one seed, shares the generations among them and ranks their best lists together, so that its pick does not hang on the seed. Seeds 1 to 4 pick the same octagon at CI's 2,000 generations (tests/test_search.py). The VCO's goal, `vco`, scores Rp with weight 1.0 and diameter with weight -0.4, as set and explained in targets/spiral.toml, because the design is power-minimised. `fouvo search --help` lists the paper's goals beside it. A generation is one compiled numba step, and a search of 100,000 generations takes about 40 s to 46 s on one core (`make benchmark`).
 
-tank.png plots L and Q of `spiral_pi` against frequency at 27 C, driven balanced and with LB grounded, with 433 MHz and both self-resonances marked.
+tank.png plots L and Q of `spiral_pi` against frequency at 27 C, driven balanced and with LB grounded, with 433 MHz and both self-resonances of `spiral_pi` marked. It also marks the design SRF (tank.json's `srf_mhz`, balanced at 85 C with the whole plate capacitance at the ports, which the search and signoff hold to 866 MHz) and the balanced L and Rp at 433 MHz.
 
-`fouvo size-vco` reads tank.json, the device tables and the settings of targets/vco.toml, each of which carries its reason there. It characterises the bank and varactor cells by ngspice AC runs at every corner, solves each code's resonance on the balanced admittance of `spiral_pi` at the corner's temperature, and picks the pairs' gm/Id, the tail and the mirror ratio for the least current that holds the start-up margin. verdict.json lists the rows the design must meet (`pass`) and, apart from them, the aims it is measured against (`aims`). The command exits 0 with a failing verdict, and exits 2 with one line on a missing or garbled input.
+The folders under build/ are listed below. Only the files named in the flow table are read by a later step; the rest are kept for inspection.
 
-### 2.1 Layout
+| Folder | Contents |
+|---|---|
+| build/kit/ | stack.json, the metal stack and rule values read from the kit |
+| build/spiral/ | best.json and generations.csv of the search, spiral_pi.spice, inductor2.spice, tank.json and tank.png |
+| build/gmid/ | the device table of each corner and crossing (CORNER.npz) and index.json |
+| build/gmid/runs/ | the ngspice deck and raw file of each sweep (CORNER_nmos_vsbK, CORNER_pmos) |
+| build/vco/ | sizes.json and verdict.json |
+| build/vco/cells/ | the AC runs that characterise the bank and varactor at each corner (CORNER/) and the sizing passes of the bank's fixed capacitor (passK/) |
+| build/vco/large/ | the large-signal drive runs of the pairs and the varactor's gate runs at each corner (CORNER/drive.sp, gate.sp), which set the predicted swing and the large-signal change of capacitance |
+| build/netlists/, build/extracted/ | the schematic netlists of the spiral and the core, and the spiral's extracted view |
+| build/gds/ | spiral.gds and vco_gm.gds |
+| build/signoff/vco/ | signoff's report.json and each tool's script, command line and log |
+| build/crossings/ | crossings.json and one folder of runs for each crossing and bench (`make crossings`) |
+| build/bench/ | the runs of `fouvo bench`, one folder for each bench and corner (NAME/CORNER/) |
+| build/study/ | study.json of each shape (`make study`) |
+
+`fouvo size-vco` reads tank.json, the device tables and the settings of targets/vco.toml, each of which carries its reason there. It characterises the bank and varactor cells by ngspice AC runs at every corner, solves each code's resonance on the balanced admittance of `spiral_pi` at the corner's temperature, and picks the pairs' gm/Id, the tail and the mirror ratio for the least current that holds the start-up margin. verdict.json lists the rows the design must meet (`pass`) and, apart from them, the aims it is measured against (`aims`). The command exits 0 with a failing verdict, and exits 2 with one line on a missing or garbled input or a setting outside the bound written beside it in targets/vco.toml. The sizing ends after at most 336 designs on any tank (21 searches of the mirror ratio, each of at most 16 designs at `max_ratio` 150). A tank whose loss no ratio up to `max_ratio` can meet gets the design at `max_ratio`, written whole, with failing rows: on tests/cases/lossy_tank.json (the shipped spiral with the model's resistance taken at TopMetal2's least width of 2 um, a balanced Q of 0.91) the sizing evaluates 15 designs in about 30 s and fails 80 of its 100 rows (tests/test_sizing_inputs.py).
+
+After the pairs' and tail's sizes, `fouvo size-vco` prints a line for each corner and crossing with the columns below, then each missed row with its reason (`missed:`), each missed aim (`aim missed:`), the files written and the run identity.
+
+| Column | Meaning |
+|---|---|
+| `corner` | corner of the locked limits or crossing of targets/vco.toml |
+| `tail current (uA)` | the tail's drain current at the corner |
+| `core current (mA)` | the VDD current as sized: tail, IREF and the varactor's bias divider |
+| `least ratio` | the least start-up ratio -G_active / G_tank over the codes used and both VTUNE ends |
+| `common mode (V)` | the common mode of LA and LB |
+| `headroom (mV)` | the tail's drain-source voltage above its saturation voltage |
+| `codes used` | the codes that oscillate within 424 MHz to 442 MHz, or none |
+
+### 2.1 Another spiral or carrier
+
+The core is sized around the spiral that the search picks. It can be sized around any other spiral by writing that spiral's tank step by hand and running the steps after it. `fouvo tank --best FILE` reads a JSON file whose object `best` holds the geometry: `shape` (octagon or square), the outer diameter `d_um`, the width `w_um`, the spacing `s_um` and the turns `n`, as best.json of the search holds them. `fouvo spiral` prints the same geometry's figures and the rules that it breaks, and should be run on it first.
+
+```sh
+echo '{"best": {"shape": "octagon", "d_um": 555.28, "w_um": 7.78, "s_um": 5.0, "n": 15}}' > myspiral.json
+.venv/bin/fouvo tank --best myspiral.json --stack build/kit/stack.json --out build/spiral
+make size-vco netlists layout check
+```
+
+A later `make` keeps that tank as long as best.json is not rebuilt, and `make search` or a change of the stack replaces it with the search's pick.
+
+The carrier is the specification's 433 MHz, with a window of 424 MHz to 442 MHz. The sizing places its codes by `carrier_mhz` and `window_mhz` of targets/vco.toml, inside the AC sweep band `band_mhz` (250 MHz to 800 MHz), and the search takes its figures at `frequency_mhz` of targets/spiral.toml with the SRF held to `srf_min_mhz`, twice the carrier. Other places hold 433 MHz itself: the balanced L and Rp that `fouvo tank` writes into tank.json, `cover` of fouvo/benches.py, the sign-off benches (benches/*.sp, which also hold the window) and the locked limits (the SRF row at 866 MHz). Changing the keys of the two targets files therefore moves the sizing and the search but not the benches or signoff, which still judge the design around 433 MHz. A sizing for another carrier has not been run.
+
+### 2.2 Layout
 
 The core's cells are drawn with laygo2 0.6.9 on the project's own SG13G2 technology in tech/sg13g2. Its YAML file holds the kit's rule values that the templates use (a test holds each to the kit's rule file), the project's drawing choices and the grids. templates.py defines user-defined templates for MOS rows (fingers of one width with a dummy finger at each end), p and n taps, closed tap rings and via stacks from Metal1 to TopMetal2, and grids.py the placement and routing grids, all on the kit's 5 nm grid. sg13g2.layermap is written from the kit's layer table by tech/sg13g2/layermap.py. laygo2 writes its GDS through gdspy, which `make` builds from source with g++. The export is 1000 times too large and carries every label on layer 0/0, so a klayout.db post-step (fouvo/layout/post.py) scales it by 0.001 and moves each label onto the text layer of the metal under it.
 
@@ -99,6 +145,55 @@ The generator draws each pair in a multiple of 8 fingers, 16 or more, and each b
 
 The tank bench (benches/tank.sp) also prints `srf_single_mhz`, the SRF of the sign-off view with LB grounded. It has no row in the specification and gates nothing. For the pick above it is 657.1 MHz at 85 C, below the 704.5 MHz of `spiral_pi`, because with LB grounded the whole plate capacitance at LA stands across the spiral.
 
+### 3.1 VCO core
+
+The core's design figures are the rows of the specification that signoff judges on the benches (Section 4.1). The sizing predicts the same quantities from the device tables and the spiral's admittance, and its predictions are design figures only where a row of verdict.json holds them. The table below gives each figure, where it is printed, and its value for the build of `make`. The bench figures are the worst over tt, ss and ff in the sign-off run of .ci/run on a clean clone of commit ae36440; the sizing figures are from build/vco/sizes.json of the same build.
+
+| Figure | Value | Printed by | Role |
+|---|---|---|---|
+| core current, mean VDD current while oscillating (`core_ma`) | 0.266 mA, at most 1.5 mA | amplitude bench, signoff item core_current | design row |
+| core current as sized, tail plus reference and divider currents at the corner's supply (`core_ua`) | 0.234 mA at tt, 0.224 mA at ss, 0.250 mA at ff | `fouvo size-vco`, column `core current (mA)`; sizes.json `corners.CORNER.core_ua`; verdict.json row core_current | prediction, held to the same 1.5 mA |
+| start-up margin, -G_active / G_tank at resonance (`gm_ratio`) | 2.240 at ss, at least 2 | start-up bench, signoff item startup_margin | design row |
+| start-up margin as sized (`ratio`) | 3.025 at tt, 2.245 at ss, 3.673 at ff | `fouvo size-vco`, column `least ratio`; verdict.json rows ratio and ratio_benched | prediction, held to 2.2 at the ratio corners and 2 elsewhere |
+| tail current (`tail_ua`) | 220 uA, 22 times IREF of 10 uA | `fouvo size-vco`, line `pairs` (mirror ratio) and column `tail current (uA)` | sizing |
+| start-up tail current (`startup_ua`) | 69.6 uA at tt | `fouvo size-vco`, line `start-up tail current` | prediction, checked by tests/test_startup_check.py |
+| differential swing (`swing_mvpp`) | 739.8 mVpp, at least 200 mVpp | amplitude bench, signoff item swing | design row |
+| tuning cover (`cover_pct`) | 4.95 %, at least 2 % | tuning bench, signoff item tuning_cover | design row |
+| amplitude asymmetry (`asym_pct`) | 0.36 %, mean and 3 sigma within 5 % | Monte Carlo bench, signoff item amplitude_asymmetry | design row |
+| phase noise at 600 kHz (`pn_600k_dbc`) | -115.9 dBc/Hz, at most -100 dBc/Hz (varies a little from run to run, trnoise) | noise bench, signoff item phase_noise | stretch row |
+| enable settling (`settle_ns`) | 94.6 ns, at most 1000 ns | enable bench, signoff item enable_settling | stretch row |
+
+### 3.2 verdict.json
+
+verdict.json holds the sizing's judgement of its own design. Its fields are listed below.
+
+| Field | Contents |
+|---|---|
+| `pass` | true when every row passes; `fouvo size-vco` prints SIZING PASS or SIZING FAIL from it |
+| `rows` | the rows that the design must meet, one for each name and corner |
+| `aims` | the aims that the design is measured against, in the same form, which never fail the sizing |
+| `run` | the run identity, the same as in sizes.json: `id`, the digest of every input (`inputs`: tank.json, targets, limits and the device tables) and the tank's geometry and balanced figures (`tank`) |
+
+Each row and aim holds `name`, `corner`, `value`, `limit`, `kind` (`min`, `max`, `above`, or `within` a two-value limit), `unit` and `pass`, and a failing row also `why`, a sentence that gives the comparison and the causes that the sizing knows of (no code in the window at that corner, the mirror ratio held at `max_ratio`). `fouvo size-vco` prints the same sentence after `missed:`. The rows are listed below. All but the last are written at every corner and crossing.
+
+| Row | Value against limit |
+|---|---|
+| ratio | the start-up ratio as sized, at least `margin` (2.2) at the corners of `ratio_corners`, else the specification's 2 |
+| ratio_benched | the ratio over the codes that the start-up bench measures, at least 2 |
+| tail_current | the tail current, at least the current that the margin needs (ratio corners only) |
+| core_current | the core current as sized, at most the specification's 1.5 mA |
+| headroom | the tail's drain-source voltage above its saturation voltage, at least `headroom_min_mv` |
+| codes_used, codes_used_small_signal | the count of codes whose band reaches the window, by oscillation and small-signal, from 1 to `max_codes` |
+| band_overlap | the overlap of neighbouring codes' bands as a share of a band, at least `overlap_min` |
+| window_gap, window_gap_lK | the widest part of 424 MHz to 442 MHz that no band reaches, with the spiral's L as drawn and scaled by K, at most 0 MHz |
+| tuning_fall, oscillation_fall, monotonic, oscillation_monotonic | the least fall of frequency from one VTUNE point to the next, over 0.3 V to 0.9 V and over 0 V to VDD, small-signal and by oscillation, above 0 MHz |
+| varactor_step_low, varactor_step_high | the VTUNE at which the varactor passes 10 % and 90 % of its step, inside 0.3 V to 0.9 V by `step_margin_v` |
+| middle_frequency | the oscillation of the middle code at VTUNE 0.6 V at tt, within `carrier_tolerance_pct` of 433 MHz |
+
+`fouvo netlists` reads verdict.json beside sizes.json and refuses, in one line, a verdict.json that is missing, cut short or without rows, whose `pass` disagrees with its rows, or whose run identity differs from that of sizes.json. It also refuses a sizes.json that lacks a block the template needs, and a `--tank` other than the tank.json that was sized.
+
+An aim is not a row. verdict.json holds `rows`, which the sizing must meet and which set SIZING PASS or FAIL, and `aims`, which the design is measured against and which never fail the sizing. The one aim, core_current_aim, is the project's own target of 0.2 mA for the core current (`core_current_aim_ma` in targets/vco.toml), well under the specification's 1.5 mA. `make` prints `aim missed: core_current_aim` at each corner where the sized current lies above 0.2 mA, which it does at every corner today, and still ends with SIZING PASS.
+
 ## 4 Sign-off
 
 The project needs the machine's `signoff` command, which runs the kit's DRC and LVS, extracts parasitics and runs the benches at the corners of the specification. It is not installed by `make`. Its configuration is signoff/vco.toml, which includes the locked limits, and it is run on what `make` has built.
@@ -107,7 +202,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC and 
 make signoff
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of signoff/pending. The run ends in `SIGNOFF OPEN`. The spiral's items (DRC, LVS, extraction and the SRF row at tt, ss and ff) pass, drc, lvs and pex of `vco_gm` pass, every row of the core is met on its schematic at tt, ss and ff (the items ROW/schematic), and the core's own items stay open until it is laid out in Release 3. The fault pair_half_width is caught by startup_margin/schematic, and guard_ring_deleted by the ring check (`fouvo check-ring`), which is its command because an open ring or a lone tap strip passes drc and lvs. The fault spiral_narrow_turns is not caught (tests/misses.md) and is planted only by `signoff run --release`, which therefore fails, as no release may be cut while it stands. `signoff sim signoff/vco.toml tank --corner ss` prints every figure of the tank bench, `srf_single_mhz` included. The project's own cases that fail are listed in tests/misses.md.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of signoff/pending. The run ends in `SIGNOFF OPEN`. The spiral's items (DRC, LVS, extraction and the SRF row at tt, ss and ff) pass, drc, lvs and pex of `vco_gm` pass, every row of the core is met on its schematic at tt, ss and ff (the items ROW/schematic), and the core's own items stay open until it is laid out in Release 3. The faults pair_half_width and spiral_least_width (the spiral's resistance taken at TopMetal2's least width) are caught by startup_margin/schematic, and guard_ring_deleted by the ring check (`fouvo check-ring`), which is its command because an open ring or a lone tap strip passes drc and lvs. The fault spiral_narrow_turns is not caught (tests/misses.md) and is planted only by `signoff run --release`, which therefore fails, as no release may be cut while it stands. `signoff sim signoff/vco.toml tank --corner ss` prints every figure of the tank bench, `srf_single_mhz` included. The project's own cases that fail are listed in tests/misses.md.
 
 ### 4.1 VCO core benches
 
@@ -139,6 +234,14 @@ The enable bench holds the core at the middle code used and VTUNE 0.6 V with no 
 
 The Monte Carlo bench runs once for each mismatch sample that signoff draws (40 at each of tt, ss and ff). signoff judges asym_pct by its mean plus and minus three standard deviations.
 
+`fouvo bench NAME --corner C` runs one bench deck on the built netlists at a corner of the locked limits, outside signoff and with the same model sections, and prints every figure that the deck prints. The start-up bench at ss takes about 4 s, and its run is written to build/bench/startup/ss/ unless `--out` names another folder.
+
+```sh
+.venv/bin/fouvo bench startup --corner ss
+```
+
+It ends with `gm_ratio = 2.24011`, the figure that signoff judges as startup_margin at ss, after the ratio and resonance of every code at both VTUNE ends. An unknown bench or corner, a corner value out of range (such as `vdd = 1200`, a supply written in mV) or a missing netlist ends with exit 2 and one line.
+
 `fouvo.benches` runs any bench at a corner of the locked limits outside signoff, with the same model sections, and `fouvo.benches.startup` returns the ratios of each code used at each VTUNE end. `fouvo.benches.tuning_figures` reads a tuning run, recomputes cover_pct and the monotonic flags from the printed frequencies and refuses a run whose own figures disagree with them. The monotonic flag has no row in the specification, and signoff's goals see only the figures of its rows, so tests/test_vco_transient_benches.py runs the tuning bench on the built core at tt, ss and ff and fails if any code used does not fall monotonically. tests/test_startup_check.py is the independent start-up check. At the typical corner, at the code and VTUNE point where the sizing predicts its start-up current (the middle code at 0.6 V), a transient with the tail at the predicted start-up current must grow from a 1 mV kick over 40 cycles and one at half of it must decay, and a bisection of six steps finds the measured threshold.
 
 ## 5 One spiral
@@ -169,6 +272,10 @@ The commands below run outside the main job. The study's figures go to doc/figur
 | `make -j2 study` | max-Rp against max-Q picks at each diameter cap, 100,000 generations a search, with the dense-grid optimum, one shape a core |
 | `make benchmark` | children a second of the compiled generation step against numpy and a per-child loop over the same children, and the time of a whole search of 100,000 generations |
 | `make crossings` | the tank, start-up, amplitude and tuning benches at the crossings of targets/vco.toml, judged against the rows of the locked limits (doc/crossings.rst) |
+
+`make crossings` prints the count of its runs first and then a line as each run ends, with the rows that it met and the time since the start. Its 28 runs at seven crossings took 470 s on two workers (`fouvo crossings --workers 2` on the build of commit ae36440), most of it in the tuning runs.
+
+targets/vco.toml holds two kinds of crossing. A `[[crossing]]` is a condition beyond the sign-off corners (process, supply, temperature and passive extremes) at which `fouvo gmid` builds a device table and the sizing checks its headroom and the varactor's step, so it shapes the design. A `[[crossing_run]]` is a run of `make crossings` only. One that gives just a name runs at the `[[crossing]]` of that name, and one that gives its own process, vdd, temp, res and cap (such as ss_passives_bcs, the passives against the transistors) is a run condition of its own, which the sizing never sees.
 
 ## 7 Built and planned
 
