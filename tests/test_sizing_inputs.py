@@ -361,9 +361,8 @@ def lossy(tmp_path_factory):
     """fouvo size-vco on tests/cases/lossy_tank.json with the device tables
     that make built. The tank is the chosen spiral of build/spiral/best.json
     written by 'fouvo tank' from a copy of the package patched with
-    tests/faults/spiral_narrow_turns.patch, its narrow = w / 2 replaced by
-    narrow = np.minimum(w, 2.0): the model's resistance sees TopMetal2's
-    least width of 2 um, and the balanced Q at 433 MHz is 0.91."""
+    tests/faults/spiral_least_width.patch: the model's resistance sees
+    TopMetal2's least width of 2 um, and the balanced Q at 433 MHz is 0.91."""
     if not (BUILD / "gmid" / "index.json").is_file():
         pytest.fail("run make first; missing build/gmid/index.json")
     folder = tmp_path_factory.mktemp("lossy")
