@@ -30,11 +30,14 @@ save la lb en vdd
 option noinit
 
 * results
+* Every corner and crossing settles within 41 cycles, and the rule below needs
+* 100 settled windows after that, so the run lasts 250 cycles. A start left
+* undecided is run again for 600 cycles, which decide up to the row's 1000 ns.
 setplot new
 set results = $curplot
 let fr3 = vector(16) * 0
 let fr9 = vector(16) * 0
-let cycles = 600
+compose cycles values 250 600
 let steps = 100
 let final = 20
 let least = 100
@@ -137,53 +140,69 @@ if count > 0
   let period = 1 / {$acplot}.fr
   destroy $acplot
   let tstep = period / steps
-  let tstop = 1n + cycles * period
 
-  * differential amplitude in each window of one cycle after EN rises
-  * The transient is resampled on its own step, so that a window is a fixed
-  * count of samples. The resonance is a little below the oscillation, so
-  * each window holds at least one whole cycle.
-  tran $&tstep $&tstop
-  set tranplot = $curplot
-  let half = {$results}.vsup / 2
-  meas tran ten when v(en)=$&half rise=1
-  let vd = v(la) - v(lb)
-  linearize vd
-  set sampled = $curplot
-  let first = ceil({$tranplot}.ten / {$results}.tstep)
-  let windows = floor((length(vd) - first) / {$results}.steps)
-  let envelope = vector(windows) * 0
-  let k = 0
-  while k < windows
-    let start = first + k * {$results}.steps
-    let stop = start + {$results}.steps - 1
-    let envelope[k] = (vecmax(vd[start, stop]) - vecmin(vd[start, stop])) / 2
-    let k = k + 1
+  * short run first, long run if undecided
+  let pass = 0
+  let decided = 0
+  while (decided eq 0) & (pass < length(cycles))
+    if pass > 0
+      destroy $sampled
+      destroy $tranplot
+    end
+    let tstop = 1n + cycles[pass] * period
+    let pass = pass + 1
+
+    * differential amplitude in each window of one cycle after EN rises
+    * The transient is resampled on its own step, so that a window is a fixed
+    * count of samples. The resonance is a little below the oscillation, so
+    * each window holds at least one whole cycle.
+    tran $&tstep $&tstop
+    set tranplot = $curplot
+    let half = {$results}.vsup / 2
+    meas tran ten when v(en)=$&half rise=1
+    let vd = v(la) - v(lb)
+    linearize vd
+    set sampled = $curplot
+    let first = ceil({$tranplot}.ten / {$results}.tstep)
+    let windows = floor((length(vd) - first) / {$results}.steps)
+    let envelope = vector(windows) * 0
+    let k = 0
+    while k < windows
+      let start = first + k * {$results}.steps
+      let stop = start + {$results}.steps - 1
+      let envelope[k] = (vecmax(vd[start, stop]) - vecmin(vd[start, stop])) / 2
+      let k = k + 1
+    end
+
+    * final amplitude over the last windows, and its spread
+    let tail = envelope[windows - {$results}.final, windows - 1]
+    let level = mean(tail)
+    let spread = (vecmax(tail) - vecmin(tail)) / level
+
+    * last window outside 10 % of the final amplitude
+    let settled = 0
+    let k = 0
+    while k < windows
+      if (envelope[k] < 0.9 * level) | (envelope[k] > 1.1 * level)
+        let settled = k + 1
+      end
+      let k = k + 1
+    end
+    let settle = ((first + settled * {$results}.steps) * {$results}.tstep - {$tranplot}.ten) * 1e9
+
+    * A start that is not settled with 100 windows to spare, or a final
+    * amplitude that still moves, is not decided and fails.
+    let decided = (windows - settled ge {$results}.least) & (spread le 0.02) & (level gt 1e-3)
+    setplot $results
+    let decided = {$sampled}.decided
   end
 
-  * final amplitude over the last windows, and its spread
-  let tail = envelope[windows - {$results}.final, windows - 1]
-  let level = mean(tail)
-  let spread = (vecmax(tail) - vecmin(tail)) / level
+  * figures of the last pass
+  setplot $sampled
   let millivolts = level * 1000
   echo "amplitude_final_mv = $&millivolts"
   echo "amplitude_spread = $&spread"
-
-  * last window outside 10 % of the final amplitude
-  let settled = 0
-  let k = 0
-  while k < windows
-    if (envelope[k] < 0.9 * level) | (envelope[k] > 1.1 * level)
-      let settled = k + 1
-    end
-    let k = k + 1
-  end
-  let settle = ((first + settled * {$results}.steps) * {$results}.tstep - {$tranplot}.ten) * 1e9
   echo "windows_settled = $&settled"
-
-  * A start that is not settled with 100 windows to spare, or a final
-  * amplitude that still moves, is not decided and fails.
-  let decided = (windows - settled ge {$results}.least) & (spread le 0.02) & (level gt 1e-3)
   if decided eq 0
     echo "settling is not decided within the run"
     let settle = {$results}.failing

@@ -1,6 +1,6 @@
 tuning bench of the VCO core
 * -----------------------------------------------------------------------------
-* tuning.sp   Oscillation frequency over VTUNE at every code used
+* tuning.sp   Oscillation frequency at both VTUNE ends, every code used
 * -----------------------------------------------------------------------------
 
 * supplies and controls
@@ -43,16 +43,13 @@ setplot $results
 let vsup = {$opplot}.vsup
 destroy $opplot
 
-* VTUNE at both rails and at five points from 0.3 V to 0.9 V
-let points = vector(7)
-let points[0] = 0
-let points[1] = 0.3
-let points[2] = 0.45
-let points[3] = 0.6
-let points[4] = 0.75
-let points[5] = 0.9
-let points[6] = vsup
-let fosc = vector(112) * 0
+* VTUNE at both ends of the band
+* Monotonic tuning over 0 V to VDD is held by the small-signal resonance in
+* tests/test_tuning_monotonic.py, so the transients run at the ends only.
+let points = vector(2)
+let points[0] = 0.3
+let points[1] = 0.9
+let fosc = vector(32) * 0
 
 * resonance of every code at both ends of VTUNE
 * A resonance below the sweep is kept as 0 and one above it as 1e12.
@@ -112,7 +109,7 @@ while code < 16
 end
 echo "codes_used = $&count"
 
-* every code used at every point, 50 cycles from a kick
+* every code used at both ends, 50 cycles from a kick
 let pick = 0
 while pick < count
   let code = used[pick]
@@ -126,7 +123,7 @@ while pick < count
   let level = (code - 2 * floor(code / 2)) * vsup
   alter @vb0[dc] = $&level
   let point = 0
-  while point < 7
+  while point < 2
     let volts = points[point]
     alter @vtune[dc] = $&volts
     let millivolts = floor(volts * 1000 + 0.5)
@@ -161,30 +158,12 @@ while pick < count
     let whole = floor((tlast - tfirst) / (tnext - tfirst) + 0.5)
     let mhz = whole / (tlast - tfirst) / 1e6
     setplot $results
-    let fosc[7 * pick + point] = {$tranplot}.mhz
+    let fosc[2 * pick + point] = {$tranplot}.mhz
     destroy $tranplot
-    let mhz = fosc[7 * pick + point]
+    let mhz = fosc[2 * pick + point]
     echo "fosc_mhz_c{$codename}_v{$pointname} = $&mhz"
     let point = point + 1
   end
-  let pick = pick + 1
-end
-
-* frequency falls from each point to the next in every code
-let monotonic = count gt 0
-let pick = 0
-while pick < count
-  let code = used[pick]
-  let falls = 1
-  let point = 1
-  while point < 7
-    if fosc[7 * pick + point] >= fosc[7 * pick + point - 1]
-      let falls = 0
-    end
-    let point = point + 1
-  end
-  echo "monotonic_c{$&code} = $&falls"
-  let monotonic = monotonic * falls
   let pick = pick + 1
 end
 
@@ -193,18 +172,11 @@ let bandlow = vector(16) * 0
 let bandtop = vector(16) * 0
 let pick = 0
 while pick < count
-  let low = 1e99
-  let top = 0
-  let point = 1
-  while point < 6
-    let mhz = fosc[7 * pick + point]
-    if mhz < low
-      let low = mhz
-    end
-    if mhz > top
-      let top = mhz
-    end
-    let point = point + 1
+  let low = fosc[2 * pick]
+  let top = fosc[2 * pick + 1]
+  if top < low
+    let low = fosc[2 * pick + 1]
+    let top = fosc[2 * pick]
   end
   let bandlow[pick] = low
   let bandtop[pick] = top
@@ -253,6 +225,5 @@ if count eq 0
   echo "no code reaches 424 MHz to 442 MHz over VTUNE 0.3 V to 0.9 V"
 end
 echo "cover_pct = $&cover"
-echo "monotonic = $&monotonic"
 .endc
 .end

@@ -186,12 +186,11 @@ def startup(corner_name, cells, folder, limits=LIMITS):
 # -----------------------------------------------------------------------------
 
 CENTRE_MHZ = 433.0
-POINTS_MV = (0, 300, 450, 600, 750, 900)
 BAND_MV = (300, 900)
 COVER_TOLERANCE_PCT = 1e-3
 
 _FREQUENCY = re.compile(r"^fosc_mhz_c(\d+)_v(\d+)$")
-_FLAG = re.compile(r"^monotonic_c(\d+)$")
+_FLAG = re.compile(r"^monotonic(_c\d+)?$")
 
 
 def cover(bands, centre=CENTRE_MHZ):
@@ -227,63 +226,44 @@ def falls(points):
 
 
 def tuning_figures(output):
-    """Frequencies of every code measured at every VTUNE point, and cover_pct
-    and monotonic recomputed from them. The bench's own cover_pct, monotonic
-    and per-code flags must agree with the recomputed ones."""
+    """Frequencies of every code measured at both ends of the band, VTUNE
+    0.3 V and 0.9 V, and cover_pct recomputed from them. The bench's own
+    cover_pct must agree with the recomputed one. Two points tell nothing of
+    monotonic tuning, so a run that still prints monotonic flags is refused."""
     found = printed(output)
     frequencies = {}
-    flags = {}
     for name, values in found.items():
-        match = _FREQUENCY.match(name) or _FLAG.match(name)
+        if _FLAG.match(name):
+            raise FouvoError(f"the bench printed {name}, but two VTUNE points cannot show monotonic tuning")
+        match = _FREQUENCY.match(name)
         if not match:
             continue
         if len(values) != 1:
             raise FouvoError(f"the bench printed {name} {len(values)} times")
-        if match.re is _FLAG:
-            flags[int(match.group(1))] = values[0]
-        else:
-            frequencies.setdefault(int(match.group(1)), {})[int(match.group(2))] = values[0]
+        frequencies.setdefault(int(match.group(1)), {})[int(match.group(2))] = values[0]
 
     count = single(found, "codes_used")
     if count != len(frequencies):
         raise FouvoError(f"the bench printed codes_used = {count:g} but the frequencies of {len(frequencies)} codes")
     for code, points in sorted(frequencies.items()):
-        top = [volts for volts in points if volts > BAND_MV[1]]
-        if sorted(points) != [*POINTS_MV, *top] or len(top) != 1:
+        if sorted(points) != list(BAND_MV):
             raise FouvoError(f"code {code} was measured at VTUNE {sorted(points)} mV, not at "
-                             f"{', '.join(map(str, POINTS_MV))} mV and VDD")
+                             f"{' and '.join(map(str, BAND_MV))} mV")
         if not all(value > 0 for value in points.values()):
             raise FouvoError(f"code {code} has a frequency that is not positive: {points}")
-    if sorted(flags) != sorted(frequencies):
-        raise FouvoError(f"the bench printed monotonic flags of codes {sorted(flags)}, but measured {sorted(frequencies)}")
 
-    bands = {}
-    monotonic = {}
-    for code, points in frequencies.items():
-        inside = [value for volts, value in points.items() if BAND_MV[0] <= volts <= BAND_MV[1]]
-        bands[code] = (min(inside), max(inside))
-        monotonic[code] = falls(points.items())
-        if flags[code] != float(monotonic[code]):
-            raise FouvoError(f"the bench printed monotonic_c{code} = {flags[code]:g}, but its frequencies "
-                             f"give {int(monotonic[code])}")
+    bands = {code: (min(points.values()), max(points.values())) for code, points in frequencies.items()}
     percent, low, top = cover(bands.values())
-    every = bool(frequencies) and all(monotonic.values())
-
     printed_cover = single(found, "cover_pct")
     if abs(printed_cover - percent) > COVER_TOLERANCE_PCT:
         raise FouvoError(f"the bench printed cover_pct = {printed_cover:g}, but its frequencies give {percent:.6g}")
-    if single(found, "monotonic") != float(every):
-        raise FouvoError(f"the bench printed monotonic = {single(found, 'monotonic'):g}, but its frequencies "
-                         f"give {int(every)}")
     return {
         "cover_pct":    percent,
         "reach_mhz":    (low, top),
-        "monotonic":    every,
         "codes":        sorted(frequencies),
         "frequencies":  {code: {volts / 1000: value for volts, value in sorted(points.items())}
                          for code, points in frequencies.items()},
         "bands":        bands,
-        "falls":        monotonic,
     }
 
 

@@ -64,7 +64,7 @@ def test_codes_benched_agree_at_ss(built, bench_ss):
 def test_bench_shift_is_the_tools():
     """Every VCO bench takes the same shifted window as targets/vco.toml."""
     shift = tomllib.loads((ROOT / "targets" / "vco.toml").read_text())["vco"]["bench_shift"]
-    for name in ("startup", "amplitude", "tuning", "montecarlo", "enable", "noise"):
+    for name in ("startup", "amplitude", "tuning", "tuning_ac", "montecarlo", "enable", "noise"):
         text = (ROOT / "benches" / f"{name}.sp").read_text()
         assert f"(top >= 424e6 / {shift:g})" in text, name
 

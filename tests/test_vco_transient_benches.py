@@ -157,67 +157,62 @@ def test_falls_in_every_step(frequencies, expected):
 # Printed tuning figures
 # -----------------------------------------------------------------------------
 
-def _tuning_output(codes=None, drop=None, **changes):
-    """A tuning run's printed figures: two codes of 2 MHz steps whose bands
-    overlap by 1 MHz and reach 427 MHz to 442 MHz, so cover_pct = 100 * 6 / 433."""
+def _tuning_output(codes=None, **changes):
+    """A tuning run's printed figures: two codes whose bands over VTUNE 0.3 V
+    to 0.9 V overlap by 1 MHz and reach 427 MHz to 442 MHz, so
+    cover_pct = 100 * 6 / 433."""
     codes = codes or {7: 444.0, 8: 437.0}
     lines = {"codes_used": str(len(codes))}
-    flags = {}
     for code, start in codes.items():
-        steps = [start - 2 * k for k in range(7)]
-        if drop is not None and code == drop[0]:
-            steps[drop[1]] = drop[2]
-        for volts, value in zip(("0", "300", "450", "600", "750", "900", "1200"), steps):
-            lines[f"fosc_mhz_c{code}_v{volts}"] = f"{value:g}"
-        flags[code] = int(all(b < a for a, b in zip(steps, steps[1:])))
-        lines[f"monotonic_c{code}"] = str(flags[code])
+        lines[f"fosc_mhz_c{code}_v300"] = f"{start - 2:g}"
+        lines[f"fosc_mhz_c{code}_v900"] = f"{start - 10:g}"
     bands = [(start - 10, start - 2) for start in codes.values()]
     lines["cover_pct"] = f"{benches.cover(bands)[0]:.6g}"
-    lines["monotonic"] = str(int(all(flags.values())))
     lines.update(changes)
     return "\n".join(f"{name} = {value}" for name, value in lines.items() if value is not None)
 
 
 def test_tuning_figures_read_back():
     found = benches.tuning_figures(_tuning_output())
-    assert found["cover_pct"] == pytest.approx(100 * 6 / 433) and found["monotonic"]
+    assert found["cover_pct"] == pytest.approx(100 * 6 / 433)
     assert found["reach_mhz"] == (427.0, 442.0) and found["bands"] == {7: (434.0, 442.0), 8: (427.0, 435.0)}
-    assert found["frequencies"][8][1.2] == 425.0 and found["codes"] == [7, 8]
+    assert found["frequencies"][8] == {0.3: 435.0, 0.9: 427.0} and found["codes"] == [7, 8]
 
 
-def test_tuning_figures_of_a_rising_code():
-    found = benches.tuning_figures(_tuning_output(drop=(8, 6, 428.0), monotonic_c8="0", monotonic="0"))
-    assert found["falls"] == {7: True, 8: False} and not found["monotonic"]
+def test_tuning_figures_of_a_rising_band():
+    """A code that rises from 0.3 V to 0.9 V still spans its two ends."""
+    found = benches.tuning_figures(_tuning_output(fosc_mhz_c8_v300="427", fosc_mhz_c8_v900="435"))
+    assert found["bands"][8] == (427.0, 435.0) and found["cover_pct"] == pytest.approx(100 * 6 / 433)
 
 
 def test_tuning_figures_without_a_code_fail_the_row():
-    found = benches.tuning_figures("codes_used = 0\ncover_pct = 0\nmonotonic = 0")
-    assert found["cover_pct"] == 0.0 and not found["monotonic"] and found["codes"] == []
+    found = benches.tuning_figures("codes_used = 0\ncover_pct = 0")
+    assert found["cover_pct"] == 0.0 and found["codes"] == []
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"fosc_mhz_c8_v450": None}, "not at 0, 300, 450"),
-    ({"fosc_mhz_c8_v1200": None}, "not at 0, 300, 450"),
-    ({"fosc_mhz_c8_v600": "nan"}, "not a number"),
-    ({"fosc_mhz_c8_v600": "433.1.2"}, "not a number"),
-    ({"fosc_mhz_c8_v600": "-1"}, "not positive"),
-    ({"fosc_mhz_c8_v1260": "420"}, "not at 0, 300, 450"),
+    ({"fosc_mhz_c8_v300": None}, "not at 300 and 900"),
+    ({"fosc_mhz_c8_v900": None}, "not at 300 and 900"),
+    ({"fosc_mhz_c8_v900": "nan"}, "not a number"),
+    ({"fosc_mhz_c8_v900": "433.1.2"}, "not a number"),
+    ({"fosc_mhz_c8_v900": "-1"}, "not positive"),
+    ({"fosc_mhz_c8_v600": "430"}, "not at 300 and 900"),
+    ({"fosc_mhz_c8_v1200": "420"}, "not at 300 and 900"),
     ({"codes_used": "3"}, "codes_used = 3 but the frequencies of 2"),
     ({"cover_pct": None}, "printed no cover_pct"),
     ({"cover_pct": "2.5"}, "frequencies give 1.38"),
-    ({"monotonic": "0"}, "printed monotonic = 0"),
-    ({"monotonic_c7": None}, "monotonic flags of codes"),
-    ({"monotonic_c7": "0"}, "monotonic_c7 = 0"),
-], ids=["point-missing", "vdd-missing", "nan", "garbled", "negative", "extra-point", "count", "no-cover",
-        "wrong-cover", "wrong-flag", "no-code-flag", "wrong-code-flag"])
+    ({"monotonic": "1"}, "printed monotonic, but two VTUNE points"),
+    ({"monotonic_c7": "1"}, "printed monotonic_c7, but two VTUNE points"),
+], ids=["low-end-missing", "top-end-missing", "nan", "garbled", "negative", "middle-point", "vdd-point", "count",
+        "no-cover", "wrong-cover", "flag", "code-flag"])
 def test_garbled_tuning_output_fails(changes, message):
     with pytest.raises(FouvoError, match=message):
         benches.tuning_figures(_tuning_output(**changes))
 
 
 def test_repeated_tuning_figure_fails():
-    with pytest.raises(FouvoError, match="fosc_mhz_c8_v600 2 times"):
-        benches.tuning_figures(_tuning_output() + "\nfosc_mhz_c8_v600 = 431")
+    with pytest.raises(FouvoError, match="fosc_mhz_c8_v900 2 times"):
+        benches.tuning_figures(_tuning_output() + "\nfosc_mhz_c8_v900 = 431")
 
 
 # -----------------------------------------------------------------------------
@@ -234,24 +229,25 @@ def _used(values, rising=()):
     return used
 
 
-@pytest.mark.parametrize("c0, centre, rising", [(40e-15, 7.5, ()), (80e-15, 7, ()), (40e-15, 7.5, (5,))],
-                         ids=["overlapping", "gaps", "rising-at-vdd"])
-def test_tuning_bench_on_the_stand_in(tmp_path, c0, centre, rising):
-    """Each frequency within 0.3 % of the stand-in's LC resonance, the codes
-    those of the window, and cover_pct and the flags as recomputed from the
-    printed frequencies (tuning_figures refuses any disagreement)."""
-    output, values = _run("tuning", tmp_path, c0=c0, centre=centre, rising=rising)
+@pytest.mark.parametrize("c0, centre", [(40e-15, 7.5), (80e-15, 7)], ids=["overlapping", "gaps"])
+def test_tuning_bench_on_the_stand_in(tmp_path, c0, centre):
+    """Each frequency within 0.3 % of the stand-in's LC resonance at both
+    VTUNE ends, the codes those of the window, and cover_pct as recomputed
+    from the printed frequencies (tuning_figures refuses any disagreement).
+    A varactor that rises with VTUNE is caught by the small-signal scan in
+    test_tuning_monotonic.py, not here."""
+    output, values = _run("tuning", tmp_path, c0=c0, centre=centre)
     found = benches.tuning_figures(output)
-    assert found["codes"] == _used(values, rising)
+    assert found["codes"] == _used(values)
     for code, points in found["frequencies"].items():
+        assert sorted(points) == [0.3, 0.9]
         for vtune, measured in points.items():
-            expected = _frequency_mhz(_capacitance(values, code, vtune, rising))
+            expected = _frequency_mhz(_capacitance(values, code, vtune))
             assert measured == pytest.approx(expected, rel=0.003)
 
-    bands = {code: (_frequency_mhz(_capacitance(values, code, 0.9, rising)),
-                    _frequency_mhz(_capacitance(values, code, 0.3, rising))) for code in found["codes"]}
+    bands = {code: (_frequency_mhz(_capacitance(values, code, 0.9)),
+                    _frequency_mhz(_capacitance(values, code, 0.3))) for code in found["codes"]}
     assert found["cover_pct"] == pytest.approx(benches.cover(bands.values())[0], abs=0.1)
-    assert found["monotonic"] == (not rising)
     if c0 > 40e-15:
         low, top = found["reach_mhz"]
         assert sum(low <= 433 <= top for low, top in found["bands"].values()) == 1
@@ -342,15 +338,6 @@ def tuning_runs(built, tmp_path_factory):
     return run
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_tuning_is_monotonic_in_every_code(tuning_runs, corner):
-    """Frequency falls from each VTUNE point to the next, 0 V to VDD, in every
-    code used (design review, finding 5)."""
-    found = tuning_runs(corner)
-    assert 1 <= len(found["codes"]) <= 5
-    assert found["falls"] == {code: True for code in found["codes"]} and found["monotonic"]
-
-
 def test_tool_predictions_against_the_tuning_bench_at_tt(built, tuning_runs):
     """The tool's frequency of every code used at every VTUNE point of the
     bench within 1 % of the bench at tt (design review, finding 12)."""
@@ -363,3 +350,20 @@ def test_tool_predictions_against_the_tuning_bench_at_tt(built, tuning_runs):
             errors[code, vtune] = measured / tool - 1
     worst = max(errors, key=lambda key: abs(errors[key]))
     assert abs(errors[worst]) <= 0.01, f"code {worst[0]} at {worst[1]} V: {100 * errors[worst]:+.2f} %"
+
+
+# -----------------------------------------------------------------------------
+# Enable bench on the built core
+# -----------------------------------------------------------------------------
+
+HOT_HIGH = {"name": "ff_hot_high", "process": "ff", "vdd": 1.26, "temp": 85.0, "res": "bcs", "cap": "bcs"}
+
+
+def test_enable_bench_converges_hot_at_the_high_supply(built, tmp_path):
+    """Fast and hot at 1.26 V, where the transient was reported to stop with
+    'Timestep too small' at IREF, runs through and decides in a single run
+    of 150 cycles, which leaves the 100 settled windows that the rule needs."""
+    output = benches.run(benches.BENCHES / "enable.sp", HOT_HIGH, built["cells"], tmp_path,
+                         replace=[("compose cycles values 250 600", "compose cycles values 150 150")])
+    assert "too small" not in (tmp_path / "enable.out").read_text().lower()
+    assert benches.enable_figures(output)["settle_ns"] < 150

@@ -25,7 +25,7 @@ make
 make test
 ```
 
-On a clean clone of commit 6bfa350 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), `make` took 130 s (the virtual environment included), `make test` 256 s and the whole CI run 13 min 41 s, of which the sign-off run took 435 s. The tests run as two pytest processes at once, the long transient benches in one and the rest in the other. The first search of a fresh clone also compiles the search's generation step with numba, which takes about 10 s and is cached in `__pycache__`.
+On a clean clone of commit b00f0a9 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`) while other runs used the machine's other cores, `make` took 180 s (the virtual environment and the build of gdspy included), `make test` 629 s and the whole CI run 33 min 11 s, of which the sign-off run took 1182 s (the schematic benches 1092 s of it). The tests run as two pytest processes at once, the long transient benches in one and the rest in the other. The first search of a fresh clone also compiles the search's generation step with numba, which takes about 10 s and is cached in `__pycache__`.
 
 All the field libraries are served by PyPI here, so none is replaced. matplotlib is the `plot` extra, which `make` installs. `fouvo tank` draws tank.png with it and stops with an error, before it writes anything, when it is missing.
 
@@ -220,17 +220,17 @@ Every core bench loads LA and LB with 50 fF each, uses `spiral_pi` as the tank a
 | amplitude | `swing_mvpp` | differential peak-to-peak over about 20 whole cycles at the end of a 50-cycle transient from a kick, one value for each code measured |
 | amplitude | `core_ma` | mean VDD current over the same cycles, IREF included, one value for each code measured |
 | amplitude | `code_measured`, `fr_mhz_cK`, `fosc_mhz_cK` | the lowest, middle and highest code used, with the AC resonance at VTUNE 0.6 V that sets the run's length and the frequency of the oscillation |
-| tuning | `fosc_mhz_cK_vM` | frequency of code K at VTUNE M mV (0, 300, 450, 600, 750 and 900 mV and VDD), from the rising zero crossings of the last 20 whole cycles |
+| tuning | `fosc_mhz_cK_vM` | frequency of code K at VTUNE M mV (300 and 900 mV, the two ends that cover_pct reads), from the rising zero crossings of the last 20 whole cycles |
 | tuning | `cover_pct` | 100 min(433 - f_low, f_high - 433) / 433, where f_low to f_high is the reach around 433 MHz of the code bands (the lowest to the highest frequency of each code over VTUNE 0.3 V to 0.9 V) joined where neighbouring bands overlap or touch; 0 when 433 MHz lies in no band |
 | tuning | `cover_low_mhz`, `cover_top_mhz` | f_low and f_high of that reach |
-| tuning | `monotonic_cK`, `monotonic` | 1 when the frequency of code K (of every code) falls from each of the seven VTUNE points to the next, else 0 |
+| tuning_ac (not a sign-off bench) | `fr_mhz_cK_vM` | small-signal resonance of each code used at VTUNE 0, 300, 450, 600, 750 and 900 mV and VDD |
 | montecarlo | `asym_pct` | 200 (A_P - A_N) / (A_P + A_N) at the middle code used and VTUNE 0.6 V, where A_P and A_N are the peak-to-peak swings at LA and LB over the last 20 whole cycles; 100 when no code reaches the window |
 | montecarlo | `swing_la_mvpp`, `swing_lb_mvpp`, `code_measured` | A_P, A_N and the code |
 | enable | `settle_ns` | time from EN rising through half of VDD to the start of the first one-cycle window after which every window's differential amplitude lies within 10 % of the final amplitude; 1e6 when that is not decided within the run |
 | enable | `amplitude_final_mv`, `amplitude_spread`, `windows_settled` | the final amplitude (mean of the last 20 windows), their spread relative to it, and the windows before the settled ones |
 | noise | `pn_600k_dbc` | 10 log10(f0^3 sigma_T^2 / (600 kHz)^2) from the period jitter of 1,000 cycles at the middle code measured and VTUNE 0.6 V, with trnoise sources across LA-LB sized in the same run from a .noise analysis of the static core (white and 1/f for the devices, white for the spiral) |
 
-The enable bench holds the core at the middle code used and VTUNE 0.6 V with no kick, and EN rises at 1 ns with IREF from a source that gives way as IREF nears VDD, as the reference mirror on the chip does. The core starts from EN alone in ngspice. A run lasts 600 cycles, and it is decided only if at least 100 settled windows follow the settling point, the last 20 windows spread by at most 2 % and the final amplitude exceeds 1 mV. In any other case the bench prints 1e6 ns, which fails the row.
+The enable bench holds the core at the middle code used and VTUNE 0.6 V with no kick, and EN rises at 1 ns with IREF from a source that gives way as IREF nears VDD, as the reference mirror on the chip does. The core starts from EN alone in ngspice. A run lasts 250 cycles, and a run that is not decided is run again for 600 cycles, which decide a settling time up to the row's 1000 ns. A run is decided only if at least 100 settled windows follow the settling point, the last 20 windows spread by at most 2 % and the final amplitude exceeds 1 mV. In any other case the bench prints 1e6 ns, which fails the row.
 
 The Monte Carlo bench runs once for each mismatch sample that signoff draws (40 at each of tt, ss and ff). signoff judges asym_pct by its mean plus and minus three standard deviations.
 
@@ -242,7 +242,7 @@ The Monte Carlo bench runs once for each mismatch sample that signoff draws (40 
 
 It ends with `gm_ratio = 2.24011`, the figure that signoff judges as startup_margin at ss, after the ratio and resonance of every code at both VTUNE ends. An unknown bench or corner, a corner value out of range (such as `vdd = 1200`, a supply written in mV) or a missing netlist ends with exit 2 and one line.
 
-`fouvo.benches` runs any bench at a corner of the locked limits outside signoff, with the same model sections, and `fouvo.benches.startup` returns the ratios of each code used at each VTUNE end. `fouvo.benches.tuning_figures` reads a tuning run, recomputes cover_pct and the monotonic flags from the printed frequencies and refuses a run whose own figures disagree with them. The monotonic flag has no row in the specification, and signoff's goals see only the figures of its rows, so tests/test_vco_transient_benches.py runs the tuning bench on the built core at tt, ss and ff and fails if any code used does not fall monotonically. tests/test_startup_check.py is the independent start-up check. At the typical corner, at the code and VTUNE point where the sizing predicts its start-up current (the middle code at 0.6 V), a transient with the tail at the predicted start-up current must grow from a 1 mV kick over 40 cycles and one at half of it must decay, and a bisection of six steps finds the measured threshold.
+`fouvo.benches` runs any bench at a corner of the locked limits outside signoff, with the same model sections, and `fouvo.benches.startup` returns the ratios of each code used at each VTUNE end. `fouvo.benches.tuning_figures` reads a tuning run, recomputes cover_pct from the frequencies at VTUNE 0.3 V and 0.9 V, and refuses a run whose cover_pct disagrees or that prints a monotonic flag. Monotonic tuning has no row in the specification, so tests/test_tuning_monotonic.py runs benches/tuning_ac.sp, an AC scan of the small-signal resonance at seven VTUNE points, on the built core at tt, ss and ff. It fails if any code used does not fall from each point to the next, and the extracted core joins its list of cores once it is built. tests/test_startup_check.py is the independent start-up check. At the typical corner, at the code and VTUNE point where the sizing predicts its start-up current (the middle code at 0.6 V), a transient with the tail at the predicted start-up current must grow from a 1 mV kick over 40 cycles and one at half of it must decay, and a bisection of six steps finds the measured threshold.
 
 ## 5 One spiral
 
