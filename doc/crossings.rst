@@ -132,13 +132,13 @@ The start-up ratio is lowest at ss_passives_bcs (2.23) and ff_hot (2.26). At bot
 3 Full grid
 -----------
 
-The enable bench was also run over the full grid of the specification's ranges, outside CI: every MOS process (tt, ss, ff, sf, fs), both supply ends (1.14 V and 1.26 V), both temperature ends (0 C and 85 C) and both passive extremes (MIM and resistor together at wcs or bcs), 40 runs. The runs used commit a6a5e78 with the enable deck of this change (250 cycles, run again for 600 if undecided) and one ngspice thread a run, from /work/main:
+The enable bench was also run over the full grid of the specification's ranges, outside CI: every MOS process (tt, ss, ff, sf, fs), both supply ends (1.14 V and 1.26 V), both temperature ends (0 C and 85 C) and both passive extremes (MIM and resistor together at wcs or bcs), 40 runs. The runs used commit a6a5e78 with the 250-cycle enable deck of commit f74d9e6, one ngspice thread a run, from the project's root. The deck's second run of 600 cycles for an undecided first run was added after the grid run; every grid run decided in its 250 cycles, so the final deck gives the same figures.
 
 .. code-block:: text
 
-   taskset -c 7 .venv/bin/python grid.py enable OUT
+   PYTHONPATH=. .venv/bin/python doc/runs/grid.py enable OUT
 
-The script grid.py is kept outside the repository. It calls fouvo.benches.run once for each corner of the grid, with the corner written out as fouvo.benches.header takes it. The table below gives settle_ns (enable_settling, at most 1000 ns) at each corner of the grid.
+The script doc/runs/grid.py is committed with this document. It calls fouvo.benches.run once for each corner of the grid, with the corner written out as fouvo.benches.header takes it. The table below gives settle_ns (enable_settling, at most 1000 ns) at each corner of the grid.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ make
 make test
 ```
 
-On a clean clone of commit b00f0a9 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`) while other runs used the machine's other cores, `make` took 180 s (the virtual environment and the build of gdspy included), `make test` 629 s and the whole CI run 33 min 11 s, of which the sign-off run took 1182 s (the schematic benches 1092 s of it). The tests run as two pytest processes at once, the long transient benches in one and the rest in the other. The first search of a fresh clone also compiles the search's generation step with numba, which takes about 10 s and is cached in `__pycache__`.
+On a clean clone of commit f74d9e6 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`) on an otherwise quiet machine, `make` took 231 s (the virtual environment and the build of gdspy included), `make test` 717 s and the whole CI run 30 min 42 s, of which the sign-off run took 894 s (the schematic benches 796 s of it). The tests run as two pytest processes at once, the long transient benches in one and the rest in the other. The first search of a fresh clone also compiles the search's generation step with numba, which takes about 10 s and is cached in `__pycache__`.
 
 All the field libraries are served by PyPI here, so none is replaced. matplotlib is the `plot` extra, which `make` installs. `fouvo tank` draws tank.png with it and stops with an error, before it writes anything, when it is missing.
 
